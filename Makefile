@@ -1,0 +1,65 @@
+LEAVES := bitcell refcell precharge write_driver sense_amp dout wl_driver rwl_driver pulse_timer delay_cell
+NETDIR := build/netlist
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: netlists stimulus clean
+
+netlists: $(LEAVES:%=$(NETDIR)/%.spice) $(NETDIR)/bitcell_open_q.spice $(NETDIR)/bitcell_open_qb.spice \
+	$(NETDIR)/bitcell_snm.spice $(NETDIR)/macro_screen.spice
+
+$(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(NETDIR) $(HOME)/.xschem
+	$(XSCHEM) -o $(NETDIR) -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+# DEFECT CELLS
+# A pull-up open is a bench resistor between VDD and the source of one pull-up, cut into
+# a copy of the bitcell netlist so the product cell is never retyped.
+$(NETDIR)/bitcell_open_q.spice: $(NETDIR)/bitcell.spice scripts/open_pullup.tcl
+	tclsh scripts/open_pullup.tcl $< $@ bitcell_open_q MPQ
+
+$(NETDIR)/bitcell_open_qb.spice: $(NETDIR)/bitcell.spice scripts/open_pullup.tcl
+	tclsh scripts/open_pullup.tcl $< $@ bitcell_open_qb MPQB
+
+# SNM FIXTURE
+# The read SNM bench needs the bitcell with its loop opened, cut from the same netlist.
+$(NETDIR)/bitcell_snm.spice: $(NETDIR)/bitcell.spice benches/snm_open_loop.tcl
+	tclsh benches/snm_open_loop.tcl $< $@
+
+clean:
+	rm -rf build
+
+# STIMULUS
+stimulus: build/stim/march.spice build/stim/screen.spice
+
+build/stim/march.spice: scripts/stimulus.tcl scripts/cycles.tcl
+	tclsh scripts/stimulus.tcl march $@
+
+build/stim/screen.spice: scripts/stimulus.tcl scripts/cycles.tcl spice/wlpt_codes.spice
+	tclsh scripts/stimulus.tcl screen $@
+
+# SCREENING MACRO
+build/netlist/macro_screen.spice: scripts/plant_open.tcl scripts/cycles.tcl spice/column.spice spice/array.spice spice/macro.spice
+	@mkdir -p $(NETDIR)
+	tclsh scripts/plant_open.tcl $@
+
+# TESTS AND SIGN-OFF
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: typical unit-tests check
+
+# The main job at the typical corner: the march and the screening pass on the whole macro.
+typical: netlists stimulus
+	signoff sim signoff/fenmark.toml macro --corner tt
+	signoff sim signoff/fenmark.toml wlpt --corner tt
+
+unit-tests: netlists
+	tclsh tests/march_check_test.tcl
+	tclsh tests/snm_test.tcl
+	tclsh tests/steps_tests.tcl
+	tclsh tests/sense_search_test.tcl
+
+check: netlists stimulus unit-tests
+	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status

@@ -1,0 +1,49 @@
+Fenmark macro: checkerboard march at 50 MHz, then a stopped clock
+.include spice/macro.spice
+.include build/stim/march.spice
+
+.include benches/macro_fixture.spice
+
+xdut CLK CE WE REF TM A0 A1 A2 A3
++ DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
++ DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
++ vdd_array vdd_periph vdd_ctrl 0 macro_split
+
+.control
+save v(clk) v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
++ i(vam_array) i(vam_periph) i(vam_ctrl)
+let tstop = stim_end + 100e-9
+tran 50p $&tstop 0 2n
+
+* READ-WRITE PHASE
+* Cycles 18 to 49 alternate a read and a write of the inverse, word by word.
+meas tran iarr_rw avg i(vam_array) from=370n to=1010n
+meas tran iper_rw avg i(vam_periph) from=370n to=1010n
+meas tran ictl_rw avg i(vam_ctrl) from=370n to=1010n
+let idd = 1e6 * (iarr_rw + iper_rw + ictl_rw)
+echo "idd_ua = $&idd"
+
+* STANDBY
+let tsb = tstop - 50e-9
+meas tran iarr_sb avg i(vam_array) from=$&tsb to=$&tstop
+meas tran iper_sb avg i(vam_periph) from=$&tsb to=$&tstop
+meas tran ictl_sb avg i(vam_ctrl) from=$&tsb to=$&tstop
+let isb = 1e6 * (iarr_sb + iper_sb + ictl_sb)
+let isb_array = 1e6 * iarr_sb
+let isb_periph = 1e6 * iper_sb
+let isb_ctrl = 1e6 * ictl_sb
+echo "istandby_ua = $&isb"
+echo "standby_array_ua = $&isb_array"
+echo "standby_periph_ua = $&isb_periph"
+echo "standby_control_ua = $&isb_ctrl"
+
+let points = length(time)
+echo "time_points = $&points"
+
+set wr_singlescale
+set wr_vecnames
+wrdata march_dout.txt v(clk) v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+.endc
+.end

@@ -1,0 +1,92 @@
+Fenmark WLPT screen of a healthy cell, both backgrounds, at the code of the supply
+
+.include spice/column.spice
+.include spice/wlpt_codes.spice
+.include benches/wlpt_common.sp
+.include benches/wlpt_stimulus.sp
+
+* COLUMN
+* The unselected word lines are held low by their drivers.
+xcol BL BLB WL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RWL_FAR RWWL PCH_B TLOAD WEN WEN_B D SAE ISO_B SAT SAC VDD 0 column
+
+* RWL LOAD
+* The other 15 columns' reference cells load RWL and RWWL. Their bitlines sit at VDD.
+xload1 VDD VDD RWL RWWL VDD 0 refcell
+xload2 VDD VDD RWL RWWL VDD 0 refcell
+xload3 VDD VDD RWL RWWL VDD 0 refcell
+xload4 VDD VDD RWL RWWL VDD 0 refcell
+xload5 VDD VDD RWL RWWL VDD 0 refcell
+xload6 VDD VDD RWL RWWL VDD 0 refcell
+xload7 VDD VDD RWL RWWL VDD 0 refcell
+xload8 VDD VDD RWL RWWL VDD 0 refcell
+xload9 VDD VDD RWL RWWL VDD 0 refcell
+xload10 VDD VDD RWL RWWL VDD 0 refcell
+xload11 VDD VDD RWL RWWL VDD 0 refcell
+xload12 VDD VDD RWL RWWL VDD 0 refcell
+xload13 VDD VDD RWL RWWL VDD 0 refcell
+xload14 VDD VDD RWL RWWL VDD 0 refcell
+xload15 VDD VDD RWL RWWL VDD 0 refcell
+
+.csparam vddval = {vdd}
+.csparam code = {k}
+.csparam periodval = {period}
+.csparam tendval = {tend}
+.csparam written0 = {tc(pass(0)+1)-0.5n}
+.csparam written1 = {tc(pass(1)+1)-0.5n}
+.csparam stress0 = {tc(stress(0))}
+.csparam stress1 = {tc(stress(1))}
+.csparam end0 = {tc(pass(1))-0.5n}
+.csparam end1 = {tc(2*npass)-0.5n}
+
+* The pulse end is a slow ramp crossing an inverter's trip. At the default trtol the solver steps
+* over it and the pulse width wanders by half a nanosecond.
+.option trtol=2
+
+.control
+save BL BLB xcol.xcell0.q xcol.xcell0.qb
+tran 20p $&tendval 0 2n
+let np = length(time)
+echo time_points = $&np
+echo code = $&code
+
+* BITLINE AT STRESS
+* The stepped bitline is BL with D = 1 and BLB with D = 0, sampled at the stress cycle's CLK edge.
+let stress_bl0 = -1e9
+let stress_bl1 = -1e9
+meas tran stress_bl0 find v(bl) at=$&stress0
+meas tran stress_bl1 find v(blb) at=$&stress1
+let stress_to = stress0 + periodval
+meas tran node_min0 min v(xcol.xcell0.q) from=$&stress0 to=$&stress_to
+let stress_to = stress1 + periodval
+meas tran node_min1 min v(xcol.xcell0.qb) from=$&stress1 to=$&stress_to
+
+* FLIPS
+let flips_void = 0
+let flips_vdd = vddval
+let flips_q = v(xcol.xcell0.q)
+let flips_qb = v(xcol.xcell0.qb)
+let flips_data = 1
+let flips_written_at = written0
+let flips_end_at = end0
+.include benches/wlpt_flip.sp
+let flipped0 = flips_flipped
+let flips_q = v(xcol.xcell0.q)
+let flips_qb = v(xcol.xcell0.qb)
+let flips_data = 0
+let flips_written_at = written1
+let flips_end_at = end1
+.include benches/wlpt_flip.sp
+let flipped1 = flips_flipped
+
+if flips_void eq 0
+  let healthy = max(flipped0, flipped1)
+  let stress_bl = min(stress_bl0, stress_bl1)
+  let node_min = min(node_min0, node_min1)
+  echo healthy_flips = $&healthy
+  echo stress_bl_v = $&stress_bl
+  echo node_min_v = $&node_min
+else
+  echo error: the screen of the healthy cell could not be judged
+end
+.endc
+.end

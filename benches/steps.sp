@@ -1,0 +1,104 @@
+Fenmark WLPT bitline steps, both reference polarities
+
+.include spice/column.spice
+.include benches/wlpt_common.sp
+
+.param npulse=63
+.param tslow={tc(npulse+2)}
+.param tend={tslow + 100n}
+
+* SUPPLY
+vvdd VDD 0 pwl(0 0 {tramp} {vdd})
+
+* CLOCK
+* 65 cycles at 50 MHz, then one 10 MHz cycle with CLK high for 50 ns.
+vclk clk_fast 0 pulse(0 {vdd} {tc(0)} {tedge} {tedge} {period/2-tedge} {period} {npulse+2})
+vclkslow clk_src clk_fast pwl(0 0 {tslow} 0 {tslow+tedge} {vdd} {tslow+50n} {vdd} {tslow+50n+tedge} 0)
+rclk clk_src CLK 50
+
+* CONTROL
+* Cycle 0 writes the reference row, cycle 1 is idle with TM = 1, cycles 2 to npulse+1 pulse.
+vpchb pchb_src 0 pwl(0 0 {tc(0)+tpoff} 0 {tc(0)+tpoff+tedge} {vdd} {tc(0)+tpon} {vdd} {tc(0)+tpon+tedge} 0
++ {tc(2)+tpoff} 0 {tc(2)+tpoff+tedge} {vdd})
+rpchb pchb_src PCH_B 50
+vtload tload_src 0 pwl(0 0 {tc(1)+tpoff} 0 {tc(1)+tpoff+tedge} {vdd})
+rtload tload_src TLOAD 50
+vwen wen_src 0 pwl(0 0 {tc(0)+ton} 0 {tc(0)+ton+tedge} {vdd} {tc(0)+toff} {vdd} {tc(0)+toff+tedge} 0)
+rwen wen_src WEN 50
+vwenb wenb_src 0 pwl(0 0 {tramp} {vdd} {tc(0)+ton} {vdd} {tc(0)+ton+tedge} 0 {tc(0)+toff} 0 {tc(0)+toff+tedge} {vdd})
+rwenb wenb_src WEN_B 50
+vrwwl rwwl_src 0 pwl(0 0 {tc(0)+ton} 0 {tc(0)+ton+tedge} {vdd} {tc(0)+toff} {vdd} {tc(0)+toff+tedge} 0)
+rrwwl rwwl_src RWWL_IN 50
+vdpulse dpulse_src 0 pwl(0 0 {tc(2)-2n} 0 {tc(2)-2n+tedge} {vdd})
+rdpulse dpulse_src DPULSE 50
+vsae sae_src 0 0
+rsae sae_src SAE 50
+visob isob_src 0 pwl(0 0 {tramp} {vdd})
+risob isob_src ISO_B 50
+
+* DATA
+* Column a takes reference Q = 0 and steps BL; column b takes Q = 1 and steps BLB.
+vda da_src 0 0
+rda da_src DA 50
+vdb db_src 0 pwl(0 0 {tramp} {vdd})
+rdb db_src DB 50
+
+* COLUMNS
+* The unselected word lines are held low by their drivers.
+xa BLA BLBA 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RWL_FAR RWWL PCH_B TLOAD WEN WEN_B DA SAE ISO_B SATA SACA VDD 0 column
+xb BLB BLBB 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RWL_FAR RWWL PCH_B TLOAD WEN WEN_B DB SAE ISO_B SATB SACB VDD 0 column
+
+* PULSE PATH AND RWL LOAD
+* The other 14 columns' reference cells load RWL and RWWL. Their bitlines sit at VDD.
+xpulse CLK DPULSE RWWL_IN RWL RWL_FAR RWWL VDD 0 wlpt_pulse_path
+xload1 VDD VDD RWL RWWL VDD 0 refcell
+xload2 VDD VDD RWL RWWL VDD 0 refcell
+xload3 VDD VDD RWL RWWL VDD 0 refcell
+xload4 VDD VDD RWL RWWL VDD 0 refcell
+xload5 VDD VDD RWL RWWL VDD 0 refcell
+xload6 VDD VDD RWL RWWL VDD 0 refcell
+xload7 VDD VDD RWL RWWL VDD 0 refcell
+xload8 VDD VDD RWL RWWL VDD 0 refcell
+xload9 VDD VDD RWL RWWL VDD 0 refcell
+xload10 VDD VDD RWL RWWL VDD 0 refcell
+xload11 VDD VDD RWL RWWL VDD 0 refcell
+xload12 VDD VDD RWL RWWL VDD 0 refcell
+xload13 VDD VDD RWL RWWL VDD 0 refcell
+xload14 VDD VDD RWL RWWL VDD 0 refcell
+
+.csparam vddval = {vdd}
+.csparam tfirstpulse = {tc(2)}
+.csparam periodval = {period}
+.csparam npulseval = {npulse}
+.csparam tslowval = {tslow}
+.csparam tendval = {tend}
+
+* The pulse ends where a slow ramp on CR crosses an inverter's trip. At the default trtol the
+* solver steps over that crossing and the pulse width wanders by half a nanosecond.
+.option trtol=1
+
+.control
+save BLA BLBB RWL RWL_FAR CLK xa.xref.q xb.xref.q
+tran 20p $&tendval 0 2n
+let np = length(time)
+echo time_points = $&np
+
+* STEPS
+let steps_bl_a = v(bla)
+let steps_bl_b = v(blbb)
+let steps_t0 = tfirstpulse - 0.3n
+let steps_period = periodval
+let steps_count = npulseval
+let steps_vdd = vddval
+.include benches/wlpt_step_figures.sp
+
+* SLOW CLOCK
+* RWL pulses counted over one 10 MHz cycle, from its CLK edge to the end of the run.
+let rwl_high = v(rwl_far) gt 0.5*vddval
+let rwl_count = length(rwl_high)
+let rwl_rise = (rwl_high[1,rwl_count-1] - rwl_high[0,rwl_count-2]) gt 0.5
+let rwl_window = time[1,rwl_count-1] gt tslowval
+let slow_pulses = mean(rwl_rise*rwl_window)*(rwl_count-1)
+echo slow_clock_pulses = $&slow_pulses
+.endc
+.end

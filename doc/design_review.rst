@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, and again later by a second reading of the
+plan and the specification. The table keeps every finding with the case that fails, its
+severity, the fix that is now in the design (or why there is none), the test or run that
+shows it, and its state. States are written from the runs named in the README's results
+table; "not yet built" means the part that would show it does not exist yet.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - State
+   * - R1
+     - Minimum-length pull-ups leak 42 nA each at ff, 1.98 V, 125 C; 256 cells alone exceed 10 uA.
+     - serious
+     - Bitcell pull-ups at L 0.25 um; every PMOS off in standby at L >= 0.25 um or hvt.
+     - ``standby`` row at ff, with the standby current by block printed beside it (macro bench).
+     - @R1@
+   * - R2
+     - Off PMOS on a floating test bitline leak it upward between pulses at ff, 125 C, so steps vanish.
+     - serious
+     - Precharge, equaliser, write-driver and isolation PMOS at L >= 0.25 um; write driver behind enables.
+     - ``step_monotonic``, ``step_bottom`` at ff (steps bench).
+     - @R2@
+   * - R3
+     - The reference row cannot be written through its long read devices within one word line.
+     - serious
+     - Two minimum access devices on RWWL for the reference-row write.
+     - steps, screen and defect decks write the reference row through the write driver from power-up, no .ic, at every corner including fs, -40 C.
+     - @R3@
+   * - R4
+     - A row-sized driver brings RWL (about 0.5 pF) to only 0.6 V within a pulse at ss.
+     - serious
+     - Tapered rwl_driver; the timer replica gated from the far end of RWL.
+     - steps deck with rwl_driver, RWL wire and 15 more reference cells (RWL edges 0.14/0.08 ns at ss, schematic).
+     - @R4@
+   * - R5
+     - The pulse end and the long channel fall outside the step ratio (65 % larger steps at ss).
+     - serious
+     - L 4 um read devices, tpw about 2 ns, CT 350 fF, replica that keeps discharging CR.
+     - step rows at every corner; screen rows at every process corner with one code a supply. The loop delay is 20 % of tpw at ss, against the 15 % aim.
+     - @R5@
+   * - R6
+     - WEN as a registered level overlaps precharge, draws about 1.7 mA and corrupts the next read.
+     - serious
+     - WEN is a pulse from the self-timed chain that ends with WL; precharge starts after WL and WEN fall.
+     - macro march (read right after the write of the inverse of its neighbour) and ``supply_current``.
+     - @R6@
+   * - R7
+     - WLPT never runs through the real control path.
+     - serious
+     - wlpt bench runs one screening pass on the whole macro; column decks carry pulse_timer, rwl_driver and RWL load.
+     - ``screen_tt_healthy``, ``screen_tt_defect`` (wlpt bench).
+     - @R7@
+   * - R8
+     - An open on the side that one background does not stress escapes.
+     - serious
+     - Both backgrounds in screen, defect and wlpt; a flip in either pass counts.
+     - defect bench.
+     - @R8@
+   * - R9
+     - A latch in the pulse timer powers up holding 1, so RWL stays open all cycle.
+     - serious
+     - The timer is a latch-free replica read path; CR is precharged while RWL is low.
+     - steps deck from power-up, first step counted.
+     - @R9@
+   * - R10
+     - Run-time budgets were two to four times short.
+     - serious
+     - Decks budgeted in time points; screen deck holds only the healthy column.
+     - time points and CPU per bench in the README; .ci/run time on a clean clone.
+     - @R10@
+   * - R11
+     - fs and sf were placed at the wrong temperatures, missing the hardest write and read disturb.
+     - serious
+     - fs at -40 C, sf at 125 C, both at 1.62 V.
+     - ``pattern`` at fs; ``read_snm`` at sf.
+     - @R11@
+   * - M1
+     - Writes and test cycles reach the output latch through always-on isolation.
+     - minor
+     - Isolation conducts only in a read, from WL rise to SAE; the output latch is set only by the sense nodes.
+     - macro bench counts every DOUT change in a write or idle cycle as an error; wlpt counts it in test cycles.
+     - @M1@
+   * - M2
+     - The first step was under its own band (2.3 % of VDD).
+     - minor
+     - Budget rewritten with the new sizes.
+     - steps bench, first step 3.8 % of VDD at tt (schematic).
+     - @M2@
+   * - M3
+     - The timer inverter's trip moves with skew, about 6 % of the timed swing.
+     - minor
+     - None in the circuit; the code sits at the middle of the window.
+     - ``screen_healthy`` and ``screen_defect`` at every process corner.
+     - @M3@
+   * - M4
+     - The access budget was short at the registers.
+     - minor
+     - 0.9 ns for clock and registers, 3.3 ns in total.
+     - ``access`` row at every corner.
+     - @M4@
+   * - M5
+     - Stale MIM charge shares onto the bitlines when a pulse cycle comes first after TM rises.
+     - minor
+     - Each MIM load is held at VDD by a small PMOS whenever its switch is open.
+     - steps deck ``start_pct`` (first cycle after the reference-row write).
+     - @M5@
+
+Findings of the second review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - State
+   * - C1
+     - Detection checked on one bitline only: a dead BLB-side read device lets every QB-side open escape while every row passes.
+     - serious
+     - Steps run both reference polarities and report the worse bitline; defect and wlpt carry a 500 kohm open on each side in separate cells and report the lower side.
+     - steps figures (two columns); ``screen_defect_q_side``, ``screen_defect_qb_side``, ``screen_tt_defect_q_side``, ``screen_tt_defect_qb_side``.
+     - @C1@
+   * - C2
+     - A latch-free timer fires again within one pulse cycle when CLK is high for long (10 MHz tester).
+     - serious
+     - A pulse latch in control (dfrtp) set by the CLK edge of a pulse cycle and cleared by the timer; it clears itself after power-up.
+     - ``one_pulse_slow_clock`` (steps deck, one cycle with CLK high for 50 ns).
+     - @C2@

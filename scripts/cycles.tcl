@@ -1,0 +1,153 @@
+# Cycle lists of the macro testbenches and the PWL stimulus that plays them.
+# A cycle is {op addr data}; op is one of idle tidle write read refw pulse stress.
+
+namespace eval cycles {
+    variable period 20e-9
+    variable edge 100e-12
+    variable first_edge 10e-9
+    variable pins {CLK CE WE REF TM A0 A1 A2 A3
+        DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15}
+}
+
+# PATTERNS
+proc cycles::checkerboard {word} {
+    set value 0
+    for {set bit 0} {$bit < 16} {incr bit} {
+        if {($word + $bit) % 2} {set value [expr {$value | (1 << $bit)}]}
+    }
+    return $value
+}
+
+proc cycles::invert {value} {
+    return [expr {$value ^ 0xffff}]
+}
+
+# SCHEDULES
+proc cycles::march {} {
+    set list {{idle 0 0} {idle 0 0}}
+    for {set word 0} {$word < 16} {incr word} {
+        lappend list [list write $word [checkerboard $word]]
+    }
+    for {set word 0} {$word < 16} {incr word} {
+        lappend list [list read $word 0]
+        lappend list [list write $word [invert [checkerboard $word]]]
+    }
+    for {set word 0} {$word < 16} {incr word} {
+        lappend list [list read $word 0]
+    }
+    return $list
+}
+
+# One screening pass of one word with both backgrounds, then reads of the word and its
+# neighbours. Data outside the word under test is the checkerboard.
+proc cycles::screen {word k} {
+    set list {{idle 0 0} {idle 0 0}}
+    foreach neighbour [list [expr {$word - 1}] [expr {$word + 1}]] {
+        lappend list [list write $neighbour [checkerboard $neighbour]]
+    }
+    lappend list [list read [expr {$word - 1}] 0]
+    set background [checkerboard $word]
+    foreach data [list $background [invert $background]] {
+        lappend list [list write $word $data]
+        lappend list [list refw 0 [invert $data]]
+        lappend list {tidle 0 0}
+        for {set pulse 0} {$pulse < $k} {incr pulse} {
+            lappend list {pulse 0 0}
+        }
+        lappend list [list stress $word 0]
+        lappend list {idle 0 0}
+        lappend list [list read $word 0]
+    }
+    foreach neighbour [list [expr {$word - 1}] [expr {$word + 1}]] {
+        lappend list [list read $neighbour 0]
+    }
+    return $list
+}
+
+proc cycles::code {supply} {
+    set fh [open [file join [file dirname [info script]] .. spice wlpt_codes.spice]]
+    set text [read $fh]
+    close $fh
+    set name [string map {. v} [format "k_%.2f" $supply]]
+    if {![regexp "$name\\s*=\\s*(\\d+)" $text -> k]} {
+        error "no code $name in the code table"
+    }
+    return $k
+}
+
+# PIN LEVELS
+proc cycles::levels {op addr data previous} {
+    array set level $previous
+    lassign {0 0 0 0} ce we ref tm
+    switch -- $op {
+        idle   {}
+        tidle  {set tm 1}
+        write  {lassign {1 1 0 0} ce we ref tm}
+        read   {lassign {1 0 0 0} ce we ref tm}
+        refw   {lassign {1 1 1 0} ce we ref tm}
+        pulse  {lassign {1 0 1 1} ce we ref tm}
+        stress {lassign {1 0 0 1} ce we ref tm}
+        default {error "unknown cycle $op"}
+    }
+    array set level [list CE $ce WE $we REF $ref TM $tm]
+    if {$op in {write read stress}} {
+        for {set bit 0} {$bit < 4} {incr bit} {set level(A$bit) [expr {($addr >> $bit) & 1}]}
+    }
+    if {$op in {write refw}} {
+        for {set bit 0} {$bit < 16} {incr bit} {set level(DIN$bit) [expr {($data >> $bit) & 1}]}
+    }
+    return [array get level]
+}
+
+proc cycles::edge_time {index} {
+    variable period
+    variable first_edge
+    return [expr {$first_edge + $index * $period}]
+}
+
+# Inputs change at the falling edge before their cycle; CLK rises at edge_time.
+proc cycles::stimulus {list fh} {
+    variable period
+    variable edge
+    variable pins
+    foreach pin $pins {set level($pin) 0; set wave($pin) [list 0 0]}
+    set index 0
+    foreach cycle $list {
+        lassign $cycle op addr data
+        set next [levels $op $addr $data [array get level]]
+        set t [expr {[edge_time $index] - $period / 2}]
+        foreach {pin value} $next {
+            if {$value != $level($pin)} {
+                lappend wave($pin) $t $level($pin) [expr {$t + $edge}] $value
+                set level($pin) $value
+            }
+        }
+        set rise [edge_time $index]
+        lappend wave(CLK) $rise 0 [expr {$rise + $edge}] 1
+        lappend wave(CLK) [expr {$rise + $period / 2}] 1 [expr {$rise + $period / 2 + $edge}] 0
+        incr index
+    }
+    foreach pin $pins {
+        set points {}
+        foreach {t v} $wave($pin) {
+            lappend points [format %.4fn [expr {$t * 1e9}]] [expr {$v ? "{vdd}" : 0}]
+        }
+        set name [string tolower $pin]
+        set rows {}
+        for {set i 0} {$i < [llength $points]} {incr i 16} {
+            lappend rows [join [lrange $points $i [expr {$i + 15}]]]
+        }
+        puts $fh "v$name ${name}_src 0 pwl([join $rows "\n+ "])"
+        puts $fh "r$name ${name}_src $pin 50"
+    }
+}
+
+# End of the last cycle, at the CLK edge that would start the next one.
+proc cycles::length {list} {
+    return [edge_time [llength $list]]
+}
+
+# Defective cells of the screening testbench: word, bit and the side of the open pull-up.
+proc cycles::defects {} {
+    return {{5 2 q} {5 9 qb}}
+}

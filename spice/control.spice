@@ -1,0 +1,114 @@
+* Fenmark control: input registers, predecoder, self-timed cycle and test-mode gating
+
+.subckt control CLK CE WE REF TM A0 A1 A2 A3
++ DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
++ PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 RWL_IN RWWL_IN DONE_B
++ PCH_B TLOAD WEN WEN_B SAE ISO_B
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 VDD VSS
+
+* CLOCK TREE
+xck0 CLK VSS VSS VDD VDD ckc sky130_fd_sc_hd__clkbuf_4
+xck1 CLK VSS VSS VDD VDD ckd sky130_fd_sc_hd__clkbuf_4
+
+* CYCLE START
+* The three cycle flops take their decode from the pins, so that each starts on the
+* edge itself rather than a register later.
+xgod TM CE VSS VSS VDD VDD go_d sky130_fd_sc_hd__and2b_1
+xpgd WE CE REF TM VSS VSS VDD VDD pulse_d sky130_fd_sc_hd__and4b_1
+xpgo ckc pulse_d DONE_B VSS VSS VDD VDD RWL_IN sky130_fd_sc_hd__dfrtp_1
+
+* MODE REGISTERS
+xrce ckc CE VSS VSS VDD VDD ce_q sky130_fd_sc_hd__dfxtp_1
+xrwe ckc WE VSS VSS VDD VDD we_q sky130_fd_sc_hd__dfxtp_1
+xrref ckc REF VSS VSS VDD VDD ref_q sky130_fd_sc_hd__dfxtp_1
+xrtm ckc TM VSS VSS VDD VDD tm_q sky130_fd_sc_hd__dfxtp_1
+xra0 ckc A0 VSS VSS VDD VDD a0_q sky130_fd_sc_hd__dfxtp_1
+xra1 ckc A1 VSS VSS VDD VDD a1_q sky130_fd_sc_hd__dfxtp_1
+xra2 ckc A2 VSS VSS VDD VDD a2_q sky130_fd_sc_hd__dfxtp_1
+xra3 ckc A3 VSS VSS VDD VDD a3_q sky130_fd_sc_hd__dfxtp_1
+
+* DATA REGISTERS
+xrd0 ckd DIN0 VSS VSS VDD VDD D0 sky130_fd_sc_hd__dfxtp_1
+xrd1 ckd DIN1 VSS VSS VDD VDD D1 sky130_fd_sc_hd__dfxtp_1
+xrd2 ckd DIN2 VSS VSS VDD VDD D2 sky130_fd_sc_hd__dfxtp_1
+xrd3 ckd DIN3 VSS VSS VDD VDD D3 sky130_fd_sc_hd__dfxtp_1
+xrd4 ckd DIN4 VSS VSS VDD VDD D4 sky130_fd_sc_hd__dfxtp_1
+xrd5 ckd DIN5 VSS VSS VDD VDD D5 sky130_fd_sc_hd__dfxtp_1
+xrd6 ckd DIN6 VSS VSS VDD VDD D6 sky130_fd_sc_hd__dfxtp_1
+xrd7 ckd DIN7 VSS VSS VDD VDD D7 sky130_fd_sc_hd__dfxtp_1
+xrd8 ckd DIN8 VSS VSS VDD VDD D8 sky130_fd_sc_hd__dfxtp_1
+xrd9 ckd DIN9 VSS VSS VDD VDD D9 sky130_fd_sc_hd__dfxtp_1
+xrd10 ckd DIN10 VSS VSS VDD VDD D10 sky130_fd_sc_hd__dfxtp_1
+xrd11 ckd DIN11 VSS VSS VDD VDD D11 sky130_fd_sc_hd__dfxtp_1
+xrd12 ckd DIN12 VSS VSS VDD VDD D12 sky130_fd_sc_hd__dfxtp_1
+xrd13 ckd DIN13 VSS VSS VDD VDD D13 sky130_fd_sc_hd__dfxtp_1
+xrd14 ckd DIN14 VSS VSS VDD VDD D14 sky130_fd_sc_hd__dfxtp_1
+xrd15 ckd DIN15 VSS VSS VDD VDD D15 sky130_fd_sc_hd__dfxtp_1
+
+* OPERATION DECODE
+xnref ref_q VSS VSS VDD VDD nref sky130_fd_sc_hd__inv_1
+xwr tm_q ce_q we_q VSS VSS VDD VDD wr_q sky130_fd_sc_hd__and3b_1
+xnrd we_q tm_q ref_q VSS VSS VDD VDD nowrite sky130_fd_sc_hd__nor3_1
+xrd nowrite ce_q VSS VSS VDD VDD rd_q sky130_fd_sc_hd__and2_1
+xtst we_q ce_q tm_q VSS VSS VDD VDD test_q sky130_fd_sc_hd__and3b_1
+xstr ref_q test_q VSS VSS VDD VDD stress_q sky130_fd_sc_hd__and2b_1
+
+* A stress cycle holds its word line until CLK falls. The late copy of CLK lets stress_q
+* settle first, so the edge that ends a stress cycle cannot flash the old word line.
+xdlc1 ckc ck_a VDD VSS delay_cell
+xdlc2 ck_a ck_late VDD VSS delay_cell
+xsen stress_q ck_late VSS VSS VDD VDD stress_en sky130_fd_sc_hd__and2_1
+
+* CYCLE TIMING
+xtime ckc go_d rd_q wr_q test_q stress_en go_late wl_act WEN WEN_B SAE ISO_B PCH_B VDD VSS self_timer
+
+* PREDECODER
+xpa0 a1_q a0_q wl_act nref VSS VSS VDD VDD PA0 sky130_fd_sc_hd__and4bb_1
+xpa1 a1_q a0_q wl_act nref VSS VSS VDD VDD PA1 sky130_fd_sc_hd__and4b_1
+xpa2 a0_q a1_q wl_act nref VSS VSS VDD VDD PA2 sky130_fd_sc_hd__and4b_1
+xpa3 a1_q a0_q wl_act nref VSS VSS VDD VDD PA3 sky130_fd_sc_hd__and4_1
+xpb0 a3_q a2_q VSS VSS VDD VDD PB0 sky130_fd_sc_hd__nor2_1
+xpb1 a3_q a2_q VSS VSS VDD VDD PB1 sky130_fd_sc_hd__and2b_1
+xpb2 a2_q a3_q VSS VSS VDD VDD PB2 sky130_fd_sc_hd__and2b_1
+xpb3 a3_q a2_q VSS VSS VDD VDD PB3 sky130_fd_sc_hd__and2_1
+xrww go_late ref_q wr_q VSS VSS VDD VDD RWWL_IN sky130_fd_sc_hd__and3_1
+
+* TEST LOAD
+xtl tm_q VSS VSS VDD VDD TLOAD sky130_fd_sc_hd__buf_4
+.ends
+
+* SELF-TIMED CYCLE
+* The cycle flop starts a read or write on the CLK edge. go_late trails it by a delay cell, so
+* the predecoder never sees the old address with the new enable. Sense waits one more delay
+* cell and three buffers for the bitline split, and done ends the cycle by clearing go; the
+* chain then empties before the next edge.
+.subckt self_timer CK GO_D RD WR TEST STRESS_EN GO_LATE WL_ACT WEN WEN_B SAE ISO_B PCH_B VDD VSS
+xgo CK GO_D go_rst_b VSS VSS VDD VDD go sky130_fd_sc_hd__dfrtp_1
+xdl1 go GO_LATE VDD VSS delay_cell
+xdl2 GO_LATE split_a VDD VSS delay_cell
+xsb1 split_a VSS VSS VDD VDD split_b sky130_fd_sc_hd__buf_2
+xsb2 split_b VSS VSS VDD VDD split_c sky130_fd_sc_hd__buf_2
+xsb3 split_c VSS VSS VDD VDD sense_a sky130_fd_sc_hd__buf_2
+xdl3 sense_a done VDD VSS delay_cell
+xgrst done VSS VSS VDD VDD go_rst_b sky130_fd_sc_hd__inv_1
+xwla GO_LATE STRESS_EN VSS VSS VDD VDD WL_ACT sky130_fd_sc_hd__or2_1
+
+* WRITE ENABLE
+xwen GO_LATE WR VSS VSS VDD VDD wen_n sky130_fd_sc_hd__nand2_1
+xwenb wen_n VSS VSS VDD VDD WEN_B sky130_fd_sc_hd__buf_4
+xwenp wen_n VSS VSS VDD VDD WEN sky130_fd_sc_hd__inv_4
+
+* SENSE AND ISOLATION
+* Isolation opens three gates ahead of SAE, so that the latch never fires while a
+* discharged bitline still reaches its sense node.
+xiso sense_a GO_LATE RD VSS VSS VDD VDD iso_n sky130_fd_sc_hd__nand3b_1
+xisob iso_n VSS VSS VDD VDD ISO_B sky130_fd_sc_hd__buf_4
+xsae sense_a RD VSS VSS VDD VDD sae_a sky130_fd_sc_hd__and2_1
+xsaed sae_a VSS VSS VDD VDD sae_b sky130_fd_sc_hd__buf_2
+xsaeb sae_b VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_4
+
+* PRECHARGE
+* Precharge waits for sense_a to fall, which is after the word line and WEN are low.
+xpch go GO_LATE sense_a TEST VSS VSS VDD VDD pch_hold sky130_fd_sc_hd__or4_1
+xpchb pch_hold VSS VSS VDD VDD PCH_B sky130_fd_sc_hd__buf_8
+.ends

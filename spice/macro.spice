@@ -1,0 +1,52 @@
+* Fenmark macro: control, row decoder, reference-row drivers, pulse timer and array
+
+.include spice/control.spice
+.include spice/column.spice
+.include spice/array.spice
+
+* The three supply ports exist so that testbenches can split the supply current by block.
+.subckt macro_split CLK CE WE REF TM A0 A1 A2 A3
++ DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
++ DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
++ VDD_ARRAY VDD_PERIPH VDD_CTRL VSS
+xctl CLK CE WE REF TM A0 A1 A2 A3
++ DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
++ PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 RWL_IN RWWL_IN DONE_B
++ PCH_B TLOAD WEN WEN_B SAE ISO_B
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 VDD_CTRL VSS control
+
+* ROW DECODER
+xwl0 PA0 PB0 WL0 VDD_PERIPH VSS wl_driver
+xwl1 PA1 PB0 WL1 VDD_PERIPH VSS wl_driver
+xwl2 PA2 PB0 WL2 VDD_PERIPH VSS wl_driver
+xwl3 PA3 PB0 WL3 VDD_PERIPH VSS wl_driver
+xwl4 PA0 PB1 WL4 VDD_PERIPH VSS wl_driver
+xwl5 PA1 PB1 WL5 VDD_PERIPH VSS wl_driver
+xwl6 PA2 PB1 WL6 VDD_PERIPH VSS wl_driver
+xwl7 PA3 PB1 WL7 VDD_PERIPH VSS wl_driver
+xwl8 PA0 PB2 WL8 VDD_PERIPH VSS wl_driver
+xwl9 PA1 PB2 WL9 VDD_PERIPH VSS wl_driver
+xwl10 PA2 PB2 WL10 VDD_PERIPH VSS wl_driver
+xwl11 PA3 PB2 WL11 VDD_PERIPH VSS wl_driver
+xwl12 PA0 PB3 WL12 VDD_PERIPH VSS wl_driver
+xwl13 PA1 PB3 WL13 VDD_PERIPH VSS wl_driver
+xwl14 PA2 PB3 WL14 VDD_PERIPH VSS wl_driver
+xwl15 PA3 PB3 WL15 VDD_PERIPH VSS wl_driver
+
+* REFERENCE ROW
+xrwl RWL_IN RWWL_IN RWL RWWL VDD_PERIPH VSS rwl_driver
+xtimer RWL DONE_B VDD_PERIPH VSS pulse_timer
+
+xarr WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ RWL RWWL PCH_B TLOAD WEN WEN_B SAE ISO_B
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 VDD_ARRAY VDD_PERIPH VSS array
+.ends
+
+.subckt macro CLK CE WE REF TM A0 A1 A2 A3
++ DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
++ DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 VDD VSS
+xcore CLK CE WE REF TM A0 A1 A2 A3
++ DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
++ DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 VDD VDD VDD VSS macro_split
+.ends

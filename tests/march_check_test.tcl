@@ -1,0 +1,162 @@
+# Runs the march and screen checker on synthetic DOUT waveforms with known answers.
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+source scripts/cycles.tcl
+
+set vdd 1.8
+set scratch [file join [pwd] build tests march_check]
+file mkdir $scratch
+
+# SYNTHETIC WAVEFORMS
+# Each DOUT ramps over 0.2 ns to the value read, starting a set delay after the CLK edge.
+# overrides: list of {cycle bit kind value}; kind is delay (ns), wrong (read returns the
+# inverse), or glitch (a 0.3 ns pulse to the other rail in that cycle).
+proc synthesize {schedule overrides path} {
+    global vdd
+    set period $cycles::period
+    foreach item $overrides {
+        lassign $item cycle bit kind value
+        set override($cycle,$bit,$kind) $value
+    }
+    for {set bit 0} {$bit < 16} {incr bit} {
+        set level($bit) 0
+        set wave($bit) [list 0 0]
+    }
+    set clk [list 0 0]
+    set index 0
+    set ref 0
+    foreach cycle $schedule {
+        lassign $cycle op addr data
+        set edge [cycles::edge_time $index]
+        lappend clk $edge 0 [expr {$edge + 1e-10}] $vdd [expr {$edge + $period / 2}] $vdd [expr {$edge + $period / 2 + 1e-10}] 0
+        for {set bit 0} {$bit < 16} {incr bit} {
+            if {$op eq "read"} {
+                set value [expr {($memory($addr) >> $bit) & 1}]
+                if {[info exists override($index,$bit,wrong)]} {set value [expr {1 - $value}]}
+                set delay 1.3e-9
+                if {[info exists override($index,$bit,delay)]} {set delay [expr {$override($index,$bit,delay) * 1e-9}]}
+                set start [expr {$edge + $delay}]
+                lappend wave($bit) $start [expr {$level($bit) * $vdd}] [expr {$start + 2e-10}] [expr {$value * $vdd}]
+                set level($bit) $value
+            } elseif {[info exists override($index,$bit,glitch)]} {
+                set start [expr {$edge + 2e-9}]
+                set held [expr {$level($bit) * $vdd}]
+                set other [expr {(1 - $level($bit)) * $vdd}]
+                lappend wave($bit) $start $held [expr {$start + 1e-10}] $other [expr {$start + 4e-10}] $other [expr {$start + 5e-10}] $held
+            }
+        }
+        if {$op eq "write"} {set memory($addr) $data}
+        incr index
+    }
+    set stop [expr {[cycles::edge_time $index] + 1e-9}]
+    set times {}
+    foreach {t v} $clk {lappend times $t}
+    foreach bit [array names wave] {foreach {t v} $wave($bit) {lappend times $t}}
+    lappend times $stop
+    set times [lsort -real -unique $times]
+    set fh [open $path w]
+    puts $fh "time v(clk) v(vdd) [join [lmap b [lsort -integer [array names wave]] {format v(dout%d) $b}]]"
+    foreach t $times {
+        set row [list $t [pwl $clk $t] $vdd]
+        for {set bit 0} {$bit < 16} {incr bit} {lappend row [pwl $wave($bit) $t]}
+        puts $fh [join $row " "]
+    }
+    close $fh
+}
+
+proc pwl {points t} {
+    set value [lindex $points 1]
+    foreach {t0 v0} $points {
+        if {$t0 <= $t} {set value $v0; set last_t $t0; set last_v $v0; continue}
+        return [expr {$last_v + ($v0 - $last_v) * ($t - $last_t) / ($t0 - $last_t)}]
+    }
+    return $value
+}
+
+proc check {schedule path} {
+    if {[catch {exec tclsh benches/march_check.tcl $schedule $path 2>@1} output]} {
+        return [list failed $output]
+    }
+    set figures {}
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {dict set figures $name $value}
+    }
+    return [list ok $figures]
+}
+
+set passed 0
+set failed 0
+proc expect {name condition} {
+    global passed failed
+    if {[uplevel 1 [list expr $condition]]} {
+        incr passed
+    } else {
+        incr failed
+        puts "FAILED: $name"
+    }
+}
+
+# CASES
+set march [cycles::march]
+set first_read [lsearch -index 0 $march read]
+# Bits of word 0 that read 1 change in the first read; every bit changes in later reads.
+set later_read [expr {$first_read + 8}]
+set write_cycle [expr {$first_read + 3}]
+
+synthesize $march {} $scratch/clean.txt
+lassign [check march $scratch/clean.txt] status figures
+expect "clean march passes" {$status eq "ok" && [dict get $figures errors] == 0}
+# CLK crosses half supply 50 ps into its edge; DOUT reaches 90 % 180 ps into its ramp.
+expect "clean march access is 1.43 ns" {$status eq "ok" && abs([dict get $figures access_ns] - 1.43) < 0.005}
+
+synthesize $march [list [list $first_read 1 delay 2.3]] $scratch/slow_bit1.txt
+lassign [check march $scratch/slow_bit1.txt] status figures
+expect "a slow bit sets access" {$status eq "ok" && abs([dict get $figures access_ns] - 2.43) < 0.005}
+
+synthesize $march [list [list $later_read 15 delay 2.3] [list $first_read 1 delay 1.8]] $scratch/slow_bit15.txt
+lassign [check march $scratch/slow_bit15.txt] status figures
+expect "slowest of two, later and higher bit" {$status eq "ok" && abs([dict get $figures access_ns] - 2.43) < 0.005}
+
+synthesize $march [list [list $later_read 15 delay 1.8] [list $first_read 1 delay 2.3]] $scratch/slow_first.txt
+lassign [check march $scratch/slow_first.txt] status figures
+expect "slowest of two, earlier and lower bit" {$status eq "ok" && abs([dict get $figures access_ns] - 2.43) < 0.005}
+
+synthesize $march [list [list $later_read 7 wrong 1]] $scratch/wrong.txt
+lassign [check march $scratch/wrong.txt] status figures
+expect "a wrong bit is one error" {$status eq "ok" && [dict get $figures errors] == 1 && [dict get $figures read_errors] == 1}
+
+synthesize $march [list [list $write_cycle 4 glitch 1]] $scratch/glitch.txt
+lassign [check march $scratch/glitch.txt] status figures
+expect "a DOUT glitch in a write is one error" {$status eq "ok" && [dict get $figures errors] == 1 && [dict get $figures dout_disturbs] == 1}
+
+set screen [cycles::screen 5 [cycles::code 1.80]]
+set passes [lsearch -all -index 0 $screen read]
+set pass1 [lindex $passes 1]
+set pass2 [lindex $passes 2]
+synthesize $screen {} $scratch/screen_clean.txt
+lassign [check screen $scratch/screen_clean.txt] status figures
+expect "screen with no flip" {$status eq "ok" && [dict get $figures healthy_flips] == 0 && [dict get $figures defect_flips] == 0}
+
+synthesize $screen [list [list $pass1 2 wrong 1]] $scratch/screen_q.txt
+lassign [check screen $scratch/screen_q.txt] status figures
+expect "one side flipped is still no catch" {$status eq "ok" && [dict get $figures defect_flips] == 0 && [dict get $figures defect_flips_q] == 1}
+
+synthesize $screen [list [list $pass1 2 wrong 1] [list $pass2 9 wrong 1]] $scratch/screen_both.txt
+lassign [check screen $scratch/screen_both.txt] status figures
+expect "both sides flipped in either pass" {$status eq "ok" && [dict get $figures defect_flips] == 1 && [dict get $figures healthy_flips] == 0}
+
+synthesize $screen [list [list $pass2 11 wrong 1]] $scratch/screen_healthy.txt
+lassign [check screen $scratch/screen_healthy.txt] status figures
+expect "a healthy flip is counted" {$status eq "ok" && [dict get $figures healthy_flips] == 1}
+
+lassign [check march $scratch/absent.txt] status figures
+expect "missing file fails" {$status eq "failed"}
+lassign [check march tests/cases/march_garbled.txt] status figures
+expect "garbled file fails" {$status eq "failed"}
+lassign [check march tests/cases/march_no_dout.txt] status figures
+expect "missing column fails" {$status eq "failed"}
+lassign [check nokit $scratch/clean.txt] status figures
+expect "unknown schedule fails" {$status eq "failed"}
+
+puts "march_check: $passed passed, $failed failed"
+exit [expr {$failed > 0}]

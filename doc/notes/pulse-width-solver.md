@@ -1,0 +1,8 @@
+# Pulse width followed the solver
+
+At tt the reference pulse width moved from 2.4 to 3.8 ns with the maximum time step. The pulse
+ends where the slow CR ramp crosses the timer inverter's trip, and at the default trtol the
+solver stepped across that crossing.
+
+The steps deck sets `trtol=1` and the screen and defect decks `trtol=2`, with a 2 ns maximum
+step. Repeated runs now agree within 0.1 % of VDD.
