@@ -14,7 +14,9 @@ save v(clk) v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 + i(vam_array) i(vam_periph) i(vam_ctrl)
 let tstop = stim_end + 100e-9
-tran 50p $&tstop 0 2n
+* A latch resolved by SAE was seen to land in its other state across one 0.28 ns step at
+* fs, -40 C; a 0.2 ns maximum step keeps the solver from jumping it.
+tran 50p $&tstop 0 0.2n
 
 * READ-WRITE PHASE
 * Cycles 18 to 49 alternate a read and a write of the inverse, word by word.
