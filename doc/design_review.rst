@@ -25,97 +25,97 @@ Findings of the first review
      - serious
      - Bitcell pull-ups at L 0.25 um; every PMOS off in standby at L >= 0.25 um or hvt.
      - ``standby`` row at ff, with the standby current by block printed beside it (macro bench).
-     - @R1@
+     - shown: 0.41 uA at ff (schematic)
    * - R2
      - Off PMOS on a floating test bitline leak it upward between pulses at ff, 125 C, so steps vanish.
      - serious
      - Precharge, equaliser, write-driver and isolation PMOS at L >= 0.25 um; write driver behind enables.
      - ``step_monotonic``, ``step_bottom`` at ff (steps bench).
-     - @R2@
+     - shown: smallest step 2.60 % at ff, bottom -1.1 %
    * - R3
      - The reference row cannot be written through its long read devices within one word line.
      - serious
      - Two minimum access devices on RWWL for the reference-row write.
      - steps, screen and defect decks write the reference row through the write driver from power-up, no .ic, at every corner including fs, -40 C.
-     - @R3@
+     - shown at all five corners
    * - R4
      - A row-sized driver brings RWL (about 0.5 pF) to only 0.6 V within a pulse at ss.
      - serious
      - Tapered rwl_driver; the timer replica gated from the far end of RWL.
      - steps deck with rwl_driver, RWL wire and 15 more reference cells (RWL edges 0.14/0.08 ns at ss, schematic).
-     - @R4@
+     - shown at all five corners
    * - R5
      - The pulse end and the long channel fall outside the step ratio (65 % larger steps at ss).
      - serious
      - L 4 um read devices, tpw about 2 ns, CT 350 fF, replica that keeps discharging CR.
      - step rows at every corner; screen rows at every process corner with one code a supply. The loop delay is 20 % of tpw at ss, against the 15 % aim.
-     - @R5@
+     - step rows shown; screen rows failing at ff, sf, fs and with mismatch at tt
    * - R6
      - WEN as a registered level overlaps precharge, draws about 1.7 mA and corrupts the next read.
      - serious
      - WEN is a pulse from the self-timed chain that ends with WL; precharge starts after WL and WEN fall.
      - macro march (read right after the write of the inverse of its neighbour) and ``supply_current``.
-     - @R6@
+     - shown: 0 errors at tt, 127.6 uA
    * - R7
      - WLPT never runs through the real control path.
      - serious
      - wlpt bench runs one screening pass on the whole macro; column decks carry pulse_timer, rwl_driver and RWL load.
      - ``screen_tt_healthy``, ``screen_tt_defect`` (wlpt bench).
-     - @R7@
+     - shown at tt
    * - R8
      - An open on the side that one background does not stress escapes.
      - serious
      - Both backgrounds in screen, defect and wlpt; a flip in either pass counts.
      - defect bench.
-     - @R8@
+     - shown at tt, ss, ff, sf; fs misses both opens (see R5)
    * - R9
      - A latch in the pulse timer powers up holding 1, so RWL stays open all cycle.
      - serious
      - The timer is a latch-free replica read path; CR is precharged while RWL is low.
      - steps deck from power-up, first step counted.
-     - @R9@
+     - shown at all five corners
    * - R10
      - Run-time budgets were two to four times short.
      - serious
      - Decks budgeted in time points; screen deck holds only the healthy column.
      - time points and CPU per bench in the README; .ci/run time on a clean clone.
-     - @R10@
+     - tabled; the CI run took 56 minutes on 8 cores, over the 30-minute aim
    * - R11
      - fs and sf were placed at the wrong temperatures, missing the hardest write and read disturb.
      - serious
      - fs at -40 C, sf at 125 C, both at 1.62 V.
      - ``pattern`` at fs; ``read_snm`` at sf.
-     - @R11@
+     - shown: pattern met at fs, read SNM 199 mV at sf
    * - M1
      - Writes and test cycles reach the output latch through always-on isolation.
      - minor
      - Isolation conducts only in a read, from WL rise to SAE; the output latch is set only by the sense nodes.
      - macro bench counts every DOUT change in a write or idle cycle as an error; wlpt counts it in test cycles.
-     - @M1@
+     - shown: no DOUT change in a write or idle cycle at any corner, nor in the test cycles of the wlpt run
    * - M2
      - The first step was under its own band (2.3 % of VDD).
      - minor
      - Budget rewritten with the new sizes.
      - steps bench, first step 3.8 % of VDD at tt (schematic).
-     - @M2@
+     - shown: 3.8 % at tt
    * - M3
      - The timer inverter's trip moves with skew, about 6 % of the timed swing.
      - minor
      - None in the circuit; the code sits at the middle of the window.
      - ``screen_healthy`` and ``screen_defect`` at every process corner.
-     - @M3@
+     - failing: the code does not yet serve every process corner
    * - M4
      - The access budget was short at the registers.
      - minor
      - 0.9 ns for clock and registers, 3.3 ns in total.
      - ``access`` row at every corner.
-     - @M4@
+     - shown: 3.37 ns at ss, the worst corner
    * - M5
      - Stale MIM charge shares onto the bitlines when a pulse cycle comes first after TM rises.
      - minor
      - Each MIM load is held at VDD by a small PMOS whenever its switch is open.
      - steps deck ``start_pct`` (first cycle after the reference-row write).
-     - @M5@
+     - shown: start at 99.85 % of VDD or more
 
 Findings of the second review
 -----------------------------
@@ -135,10 +135,10 @@ Findings of the second review
      - serious
      - Steps run both reference polarities and report the worse bitline; defect and wlpt carry a 500 kohm open on each side in separate cells and report the lower side.
      - steps figures (two columns); ``screen_defect_q_side``, ``screen_defect_qb_side``, ``screen_tt_defect_q_side``, ``screen_tt_defect_qb_side``.
-     - @C1@
+     - shown at tt, ss, ff, sf; fs misses both sides
    * - C2
      - A latch-free timer fires again within one pulse cycle when CLK is high for long (10 MHz tester).
      - serious
      - A pulse latch in control (dfrtp) set by the CLK edge of a pulse cycle and cleared by the timer; it clears itself after power-up.
      - ``one_pulse_slow_clock`` (steps deck, one cycle with CLK high for 50 ns).
-     - @C2@
+     - shown: one pulse at all five corners

@@ -27,7 +27,30 @@ Every figure below comes from the schematic (xschem leaves with estimated wire l
 above them), simulated in ngspice by `signoff run signoff/fenmark.toml`. No layout exists
 yet, so nothing here is extracted. The run that made each figure is named in its row.
 
-@RESULTS@
+| Row (limit) | Figure | Corner | Run |
+|---|---|---|---|
+| function_tt: checkerboard and inverse, whole macro (0 bits) | 0 bits | tt | macro bench |
+| pattern: the same at every corner (0 bits) | 0 bits at tt, ff, sf, fs; 16 bits at ss (first read of the march) | all five | macro bench |
+| access: CLK to DOUT within 10 % (4.0 ns) | 2.40 ns tt, 3.37 ns ss, 1.86 ns ff, 3.05 ns sf, 2.97 ns fs | all five | macro bench |
+| access_stretch (2.5 ns, stretch) | met at tt and ff only | all five | macro bench |
+| supply_current, 50 MHz read/write (200 uA) | 127.6 uA | tt | macro bench |
+| standby, clock stopped (10 uA) | 0.41 uA (array 0.21, periphery 0.07, control 0.12) | ff, 1.98 V, 125 C | macro bench |
+| screen_tt_healthy, whole macro (0 cells) | 0 cells | tt, code 15 | wlpt bench |
+| screen_tt_defect, whole macro (at least 1) | 1 (Q side 1, QB side 1) | tt, code 15 | wlpt bench |
+| sense_margin_read0 / read1, mean - 3 sigma (20 mV) | 1155 mV / 1182 mV; offset within +-29 mV over 40 samples | ss, 40 samples | sense bench |
+| read_snm, mean - 3 sigma (80 mV) | 199 mV at sf (worst), 229 ff, 259 tt, 295 ss, 312 fs | 1.62 V, 125 C, 40 samples each | snm bench |
+| step_size (8 % of VDD) | 4.97 % at ss | all five | steps bench |
+| step_monotonic (at least 0) | 2.60 % at ff | all five | steps bench |
+| step_top (at least 90 %) | 99.85 % at ss | all five | steps bench |
+| step_bottom (at most 30 %) | -1.04 % at ss (the bitline ends about 20 mV below ground) | all five | steps bench |
+| one_pulse_slow_clock (exactly 1, project row) | 1 pulse | all five | steps bench |
+| screen_healthy, 40 samples (0 cells) | 148 of 400 samples flip (sf all, ff most, tt 13 of 80) | 25 C, 1.62 and 1.98 V | screen bench |
+| screen_defect, 500 kohm open (at least 1) | flips at tt, ss, ff, sf; not at fs | 25 C, 1.62 and 1.98 V | defect bench |
+| screen_defect_200k (stretch) | flips at tt, ss, ff, sf; not at fs | 25 C, 1.62 and 1.98 V | defect bench |
+
+The code is 15 pulses at every supply for now, placed at the middle of the window found at
+tt (see `spice/wlpt_codes.spice`). The window moves with the process corner and with
+mismatch, so one code does not yet serve every corner; the screen rows stay open.
 
 Rows not met, and parts not yet built, are listed in `signoff/pending`, which CI prints.
 
@@ -55,7 +78,22 @@ The tests (netlists from source, unit tests of the project's measurements, then
 Each bench is a plain ngspice deck in `benches/`, run by signoff at the corners and samples
 of its rows. Time points and CPU are for one run at tt.
 
-@BENCHES@
+| Bench | What it holds | Runs in CI | Time points at tt | Wall time of one run in CI |
+|---|---|---|---|---|
+| macro | whole macro, march at 50 MHz, then a stopped clock | 5 | 9,584 | 32 min |
+| wlpt | whole macro, one screening pass with planted opens | 1 | 6,440 | 20 min |
+| sense | one column read at the control block's timing, and the sense amplifier's offset | 40 | 490 read, 2,168 search | 38 s |
+| snm | read butterfly of the bitcell | 200 | 1,441 (DC) | 1 s |
+| steps | two columns (both reference polarities), 63 pulses, then one 10 MHz cycle | 5 | 7,646 | 98 s |
+| screen | one column, healthy cell, both backgrounds | 400 | 3,435 | 26 s |
+| defect | four columns with 500 k and 200 k opens on each side | 10 | 3,575 | 104 s |
+
+Wall times were read from one CI run on 8 cores with every bench running at once, so they
+include sharing the cores. The whole of `make check` took 56 minutes on 8 cores, over the
+30-minute aim; the macro runs are the long pole, and about four minutes of each is ngspice's
+subcircuit expansion of 3,400 kit devices. On a machine with two cores it would take about
+four times as long, past the 120-minute limit of CI, so cutting the macro's run time is an
+open item.
 
 ## Layout of the repository
 
