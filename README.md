@@ -76,7 +76,7 @@ The tests (netlists from source, unit tests of the project's measurements, then
 ## Benches
 
 Each bench is a plain ngspice deck in `benches/`, run by signoff at the corners and samples
-of its rows. Time points and CPU are for one run at tt.
+of its rows. Time points are for one run at tt; wall times are from the CI run below.
 
 | Bench | What it holds | Runs in CI | Time points at tt | Wall time of one run in CI |
 |---|---|---|---|---|
