@@ -1,6 +1,7 @@
 Fenmark WLPT screen of pull-up opens on both sides, both backgrounds, at the code of the supply
 
 .include spice/column.spice
+.include spice/stress.spice
 .include spice/wlpt_codes.spice
 .include build/netlist/bitcell_open_q.spice
 .include build/netlist/bitcell_open_qb.spice
@@ -45,14 +46,14 @@ xload12 VDD VDD RWL RWWL VDD 0 refcell
 .csparam end0 = {tc(pass(1))-0.5n}
 .csparam end1 = {tc(2*npass)-0.5n}
 
-* The pulse end is a slow ramp crossing an inverter's trip. At the default trtol the solver steps
-* over it and the pulse width wanders by half a nanosecond.
+* The pulse end is a slow ramp crossing an inverter's trip, so trtol is tight. The stress timer's
+* reset loop resolves within a nanosecond, and 2 ns steps jumped it (doc/notes/stress-width-solver.md).
 .option trtol=2
 
 .control
-save BLQ5 BLBQB5 xq500.xcell0.q xq500.xcell0.qb xqb500.xcell0.q xqb500.xcell0.qb
+save BLQ5 BLBQB5 WL0 xq500.xcell0.q xq500.xcell0.qb xqb500.xcell0.q xqb500.xcell0.qb
 + xq200.xcell0.q xq200.xcell0.qb xqb200.xcell0.q xqb200.xcell0.qb
-tran 20p $&tendval 0 2n
+tran 20p $&tendval 0 0.5n
 let np = length(time)
 echo time_points = $&np
 echo code = $&code
@@ -60,6 +61,13 @@ echo code = $&code
 * BITLINE AT STRESS
 meas tran stress_bl0 find v(blq5) at=$&stress0
 meas tran stress_bl1 find v(blbqb5) at=$&stress1
+
+* STRESS WIDTH
+* Word line of the first stress cycle above VDD/2, as timed by the stress path.
+let stress_half = vddval/2
+meas tran stress_width trig v(wl0) val=$&stress_half rise=1 td=$&stress0 targ v(wl0) val=$&stress_half fall=1 td=$&stress0
+let stress_ns = 1e9*stress_width
+echo stress_ns = $&stress_ns
 
 * FLIPS
 * Each open counts once if it flips in either background.

@@ -1,6 +1,7 @@
 Fenmark WLPT screen of a healthy cell, both backgrounds, at the code of the supply
 
 .include spice/column.spice
+.include spice/stress.spice
 .include spice/wlpt_codes.spice
 .include benches/wlpt_common.sp
 .include benches/wlpt_stimulus.sp
@@ -38,13 +39,13 @@ xload15 VDD VDD RWL RWWL VDD 0 refcell
 .csparam end0 = {tc(pass(1))-0.5n}
 .csparam end1 = {tc(2*npass)-0.5n}
 
-* The pulse end is a slow ramp crossing an inverter's trip. At the default trtol the solver steps
-* over it and the pulse width wanders by half a nanosecond.
+* The pulse end is a slow ramp crossing an inverter's trip, so trtol is tight. The stress timer's
+* reset loop resolves within a nanosecond, and 2 ns steps jumped it (doc/notes/stress-width-solver.md).
 .option trtol=2
 
 .control
-save BL BLB xcol.xcell0.q xcol.xcell0.qb
-tran 20p $&tendval 0 2n
+save BL BLB WL0 xcol.xcell0.q xcol.xcell0.qb
+tran 20p $&tendval 0 0.5n
 let np = length(time)
 echo time_points = $&np
 echo code = $&code
@@ -59,6 +60,13 @@ let stress_to = stress0 + periodval
 meas tran node_min0 min v(xcol.xcell0.q) from=$&stress0 to=$&stress_to
 let stress_to = stress1 + periodval
 meas tran node_min1 min v(xcol.xcell0.qb) from=$&stress1 to=$&stress_to
+
+* STRESS WIDTH
+* Word line of the first stress cycle above VDD/2, as timed by the stress path.
+let stress_half = vddval/2
+meas tran stress_width trig v(wl0) val=$&stress_half rise=1 td=$&stress0 targ v(wl0) val=$&stress_half fall=1 td=$&stress0
+let stress_ns = 1e9*stress_width
+echo stress_ns = $&stress_ns
 
 * FLIPS
 let flips_void = 0

@@ -61,13 +61,18 @@ vd d_src 0 pwl(0 0
 rd d_src D 50
 
 * WORD LINE
-* Word 0 opens in its write cycles and, in the stress cycles, from the CLK edge until CLK falls.
+* Word 0 opens in its write cycles from the bench, and in the stress cycles from the stress path
+* of the control, set by the CLK edge and cleared by its own timer.
 vpa pa_src 0 pwl(0 0
 + {tc(pass(0))+ton} 0 {tc(pass(0))+ton+tedge} {vdd} {tc(pass(0))+toff} {vdd} {tc(pass(0))+toff+tedge} 0
-+ {tc(stress(0))+ton} 0 {tc(stress(0))+ton+tedge} {vdd} {tc(stress(0))+period/2} {vdd} {tc(stress(0))+period/2+tedge} 0
-+ {tc(pass(1))+ton} 0 {tc(pass(1))+ton+tedge} {vdd} {tc(pass(1))+toff} {vdd} {tc(pass(1))+toff+tedge} 0
-+ {tc(stress(1))+ton} 0 {tc(stress(1))+ton+tedge} {vdd} {tc(stress(1))+period/2} {vdd} {tc(stress(1))+period/2+tedge} 0)
-rpa pa_src PA 50
++ {tc(pass(1))+ton} 0 {tc(pass(1))+ton+tedge} {vdd} {tc(pass(1))+toff} {vdd} {tc(pass(1))+toff+tedge} 0)
+rpa pa_src PA_WRITE 50
+vstress stress_src 0 pwl(0 0
++ {tc(stress(0))-2n} 0 {tc(stress(0))-2n+tedge} {vdd} {tc(stress(0))+2n} {vdd} {tc(stress(0))+2n+tedge} 0
++ {tc(stress(1))-2n} 0 {tc(stress(1))-2n+tedge} {vdd} {tc(stress(1))+2n} {vdd} {tc(stress(1))+2n+tedge} 0)
+rstress stress_src STRESS_D 50
+xstress CLK STRESS_D STRESS_EN VDD 0 stress_path
+xpa PA_WRITE STRESS_EN 0 0 VDD VDD PA sky130_fd_sc_hd__or2_1
 vpb pb_src 0 pwl(0 0 {tramp} {vdd})
 rpb pb_src PB 50
 xrow PA PB WL0 VDD 0 wl_driver

@@ -11,7 +11,7 @@ xck0 CLK VSS VSS VDD VDD ckc sky130_fd_sc_hd__clkbuf_4
 xck1 CLK VSS VSS VDD VDD ckd sky130_fd_sc_hd__clkbuf_4
 
 * CYCLE START
-* The three cycle flops take their decode from the pins, so that each starts on the
+* The cycle flops take their decode from the pins, so that each starts on the
 * edge itself rather than a register later.
 xgod TM CE VSS VSS VDD VDD go_d sky130_fd_sc_hd__and2b_1
 xpgd WE CE REF TM VSS VSS VDD VDD pulse_d sky130_fd_sc_hd__and4b_1
@@ -51,13 +51,10 @@ xwr tm_q ce_q we_q VSS VSS VDD VDD wr_q sky130_fd_sc_hd__and3b_1
 xnrd we_q tm_q ref_q VSS VSS VDD VDD nowrite sky130_fd_sc_hd__nor3_1
 xrd nowrite ce_q VSS VSS VDD VDD rd_q sky130_fd_sc_hd__and2_1
 xtst we_q ce_q tm_q VSS VSS VDD VDD test_q sky130_fd_sc_hd__and3b_1
-xstr ref_q test_q VSS VSS VDD VDD stress_q sky130_fd_sc_hd__and2b_1
 
-* A stress cycle holds its word line until CLK falls. The late copy of CLK lets stress_q
-* settle first, so the edge that ends a stress cycle cannot flash the old word line.
-xdlc1 ckc ck_a VDD VSS delay_cell
-xdlc2 ck_a ck_late VDD VSS delay_cell
-xsen stress_q ck_late VSS VSS VDD VDD stress_en sky130_fd_sc_hd__and2_1
+* STRESS
+xsgd WE REF CE TM VSS VSS VDD VDD stress_d sky130_fd_sc_hd__and4bb_1
+xstress ckc stress_d stress_en VDD VSS stress_path
 
 * CYCLE TIMING
 xtime ckc go_d rd_q wr_q test_q stress_en go_late wl_act WEN WEN_B SAE ISO_B PCH_B VDD VSS self_timer

@@ -1,6 +1,7 @@
 * Fenmark macro: control, row decoder, reference-row drivers, pulse timer and array
 
 .include spice/control.spice
+.include spice/stress.spice
 .include spice/column.spice
 .include spice/array.spice
 
