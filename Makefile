@@ -59,7 +59,24 @@ unit-tests: netlists
 	tclsh tests/snm_test.tcl
 	tclsh tests/steps_tests.tcl
 	tclsh tests/sense_search_test.tcl
+	tclsh tests/code_table_test.tcl
 
 check: netlists stimulus unit-tests
 	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# SCREEN WINDOW AND CODE TABLE
+# Longer sweeps outside CI. windows runs the healthy cell's flip level over 40 samples and the
+# opens' at every corner and screening supply (about 600 runs), and the steps bench at 25 C;
+# codes writes spice/wlpt_codes.spice from them.
+JOBS ?= 4
+WINDOWS := build/windows
+
+.PHONY: windows codes
+
+windows: netlists
+	signoff sim sweeps/window.toml window window_open --corner tt,ss,ff,sf,fs --samples 40 -j $(JOBS) --out $(WINDOWS)/sweep
+	signoff sim signoff/fenmark.toml steps --corner tt,ss,ff,sf,fs --at temp=25 --at vdd=1.62,1.80,1.98 --samples 0 -j $(JOBS) --out $(WINDOWS)/steps
+
+codes:
+	tclsh scripts/code_table.tcl $(WINDOWS)/sweep $(WINDOWS)/steps spice/wlpt_codes.spice

@@ -1,0 +1,119 @@
+# Writes the WLPT code table from the window sweep and the steps runs:
+#   tclsh scripts/code_table.tcl SWEEP_DIR STEPS_DIR TABLE
+# SWEEP_DIR holds the runs of sweeps/window.toml, STEPS_DIR those of the steps bench, both at
+# 25 C and each screening supply, and TABLE is the SPICE code table to write.
+
+set corners {tt ss ff sf fs}
+set supplies {1.62 1.80 1.98}
+
+# RUN LOGS
+# Every run folder of BENCH at CORNER and SUPPLY, 25 C, with one or more samples.
+proc runs {dir bench corner supply} {
+    set pattern [file join $dir spec $bench "${corner}_temp_25*_vdd_${supply}*"]
+    set folders [lsort [glob -nocomplain -type d $pattern]]
+    if {![llength $folders]} {
+        error "no $bench run at $corner, $supply V, 25 C under $dir"
+    }
+    return $folders
+}
+
+proc figure {folder name} {
+    set fh [open [file join $folder run.log]]
+    set text [read $fh]
+    close $fh
+    if {![regexp -line "^$name = (\[-+0-9.eE\]+)\\s*$" $text -> value]} {
+        error "no figure $name in [file join $folder run.log]"
+    }
+    return $value
+}
+
+# LEVEL AFTER K PULSES
+# The worse of the two stepped bitlines at each code: the higher one must still flip an open
+# and the lower one must still spare a healthy cell.
+proc levels {folder} {
+    set high {}
+    set low {}
+    for {set k 0} {$k <= 63} {incr k} {
+        set a [figure $folder [format level_a_%02d $k]]
+        set b [figure $folder [format level_b_%02d $k]]
+        lappend high [expr {max($a, $b)}]
+        lappend low [expr {min($a, $b)}]
+    }
+    return [list $high $low]
+}
+
+# WINDOW OF ONE CORNER
+# Codes whose level lies above the highest healthy flip level and below the open's.
+proc window {high low healthy open} {
+    set codes {}
+    for {set k 0} {$k <= 63} {incr k} {
+        if {[lindex $low $k] > $healthy && [lindex $high $k] < $open} {lappend codes $k}
+    }
+    return $codes
+}
+
+proc main {sweep steps table} {
+    global corners supplies
+    set lines {}
+    set params {}
+    foreach supply $supplies {
+        set common {}
+        set first 1
+        set rows {}
+        foreach corner $corners {
+            set healthy -1e9
+            set samples 0
+            foreach folder [runs $sweep window $corner $supply] {
+                set healthy [expr {max($healthy, [figure $folder vh_v])}]
+                set width [figure $folder stress_ns]
+                incr samples
+            }
+            set open [figure [lindex [runs $sweep window_open $corner $supply] 0] vd_v]
+            lassign [levels [lindex [runs $steps steps $corner $supply] 0]] high low
+            set codes [window $high $low $healthy $open]
+            if {$first} {
+                set common $codes
+                set first 0
+            } else {
+                set kept {}
+                foreach k $common {if {$k in $codes} {lappend kept $k}}
+                set common $kept
+            }
+            set span [expr {[llength $codes] ? "codes [lindex $codes 0] to [lindex $codes end]" : "no code"}]
+            lappend rows [format "*   %-2s  healthy flips below %.3f V (highest of %d samples), 500 kohm open below %.3f V, stress %.1f ns: %s" \
+                $corner $healthy $samples $open $width $span]
+        }
+        if {![llength $common]} {
+            set code [expr {int(round(([lindex $codes 0] + [lindex $codes end]) / 2.0))}]
+            lappend rows "*   no code serves every corner; the table keeps the middle of the last corner's window"
+        } else {
+            set code [lindex $common [expr {[llength $common] / 2}]]
+            lappend rows "*   every corner: codes [lindex $common 0] to [lindex $common end], code $code"
+        }
+        set name [string map {. v} [format "k_%.2f" $supply]]
+        lappend lines "* $supply V" {*}$rows
+        lappend params "$name=$code"
+    }
+
+    set fh [open $table w]
+    puts $fh "* WLPT CODE TABLE"
+    puts $fh "* Written by scripts/code_table.tcl (make codes) from the runs of make windows: sweeps/window.toml"
+    puts $fh "* (benches window and window_open, 40 mismatch samples of the healthy cell) and the steps bench,"
+    puts $fh "* each at 25 C and the supply of its block, schematic. A corner's window is the set of codes"
+    puts $fh "* whose stepped bitline lies above every healthy flip level and below the open's flip level."
+    puts $fh [join $lines "\n"]
+    puts $fh ".param [join $params { }]"
+    puts $fh ""
+    puts $fh "* CODE OF THE SUPPLY IN USE"
+    puts $fh ".param wlpt_code=\{vdd < 1.71 ? k_1v62 : vdd < 1.89 ? k_1v80 : k_1v98\}"
+    close $fh
+}
+
+if {[llength $argv] != 3} {
+    puts stderr "usage: tclsh scripts/code_table.tcl SWEEP_DIR STEPS_DIR TABLE"
+    exit 1
+}
+if {[catch {main {*}$argv} message]} {
+    puts stderr "code_table: $message"
+    exit 1
+}
