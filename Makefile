@@ -80,3 +80,14 @@ windows: netlists
 
 codes:
 	tclsh scripts/code_table.tcl $(WINDOWS)/sweep $(WINDOWS)/steps spice/wlpt_codes.spice
+
+# CROSSINGS
+# Each block's shortest bench once at the crossings of the specification's ranges (corners in
+# sweeps/crossings.toml), outside CI. Results are recorded in doc/crossings.md.
+CROSSINGS := ss_hot,ff_cold,ff_low_hot,tt_low,tt_high,ss_rc_low,ff_rc_high
+
+.PHONY: crossings
+
+crossings: netlists stimulus
+	signoff sim sweeps/crossings.toml snm sense steps screen --corner $(CROSSINGS) --samples 1 -j $(JOBS) --out build/crossings/column
+	signoff sim sweeps/crossings.toml macro --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/macro

@@ -142,3 +142,51 @@ Findings of the second review
      - A pulse latch in control (dfrtp) set by the CLK edge of a pulse cycle and cleared by the timer; it clears itself after power-up.
      - ``one_pulse_slow_clock`` (steps deck, one cycle with CLK high for 50 ns).
      - shown: one pulse at all five corners
+
+Findings of the screen-tracking review
+--------------------------------------
+
+The first cut met the step rows but not the screen beyond tt. The plan changed to a bitcell with
+a wider window and a pulse that ends at the flip level of a replica cell, and that change was
+reviewed on its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - State
+   * - D1
+     - An inverter replica trips where two nfets balance, so it stays near 0.74 V while the window moves by about 0.3 V with skew.
+     - serious
+     - The pulse ends at the flip level of a replica cell: the bitcell with its Q-side pull-up left out, CR as its bitline and VDD as the other.
+     - Window table (make windows, spice/wlpt_codes.spice) with the replica's flip level from the steps bench at every corner and screening supply; ``screen_healthy`` and ``screen_defect``.
+     - D1_STATE
+   * - D2
+     - An inverter replica with its access from VDD draws about 140 uA at tt and 180 uA at ff all the time.
+     - serious
+     - Both access devices of the replica cell are on RWL; its reset PMOS only holds Q at VDD while RWL is low.
+     - ``standby`` with the standby current by block, and ``supply_current`` (macro bench).
+     - D2_STATE
+   * - D3
+     - A soft trip hands the pulse end to the threshold of the next gate, 89 mV of spread between sf and fs.
+     - serious
+     - The replica cell's cross-coupled pair flips sharply once CR passes its flip level.
+     - Steps bench: CR at the moment RWL_FAR starts to fall beside the replica's flip level, every corner.
+     - D3_STATE
+   * - D4
+     - The charge after the trip is 30 to 50 % of a step and scales with Iref times the loop delay.
+     - serious
+     - The replica pulls RWL down at its far end directly and the pulse latch is cleared behind it; tpw of several nanoseconds.
+     - Steps bench: the share of each pulse's step that comes after the flip, every corner.
+     - D4_STATE
+   * - D5
+     - The window came from a quasi-static ramp, and the open's flip level moves with the stress width, which CLK falling handed to the tester.
+     - serious
+     - The stress word line is timed by the stress path (a flop cleared by its own timer); the code table is taken from the stress cycle at that width.
+     - Screen and defect benches at every corner, each printing the stress width; the code table naming it.
+     - D5_STATE
