@@ -60,6 +60,7 @@ unit-tests: netlists
 	tclsh tests/steps_tests.tcl
 	tclsh tests/sense_search_test.tcl
 	tclsh tests/code_table_test.tcl
+	tclsh tests/flip_level_test.tcl
 
 check: netlists stimulus unit-tests
 	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
