@@ -6,6 +6,7 @@ Fenmark WLPT bitline steps, both reference polarities
 .param npulse=63
 .param tslow={tc(npulse+2)}
 .param tend={tslow + 100n}
+.param tflipon=10n
 
 * SUPPLY
 vvdd VDD 0 pwl(0 0 {tramp} {vdd})
@@ -66,6 +67,15 @@ xload12 VDD VDD RWL RWWL VDD 0 refcell
 xload13 VDD VDD RWL RWWL VDD 0 refcell
 xload14 VDD VDD RWL RWWL VDD 0 refcell
 
+* REPLICA FLIP LEVEL
+* A second timer holds RWL high while its CR is ramped down at 2 mV/ns, slow against the cell's
+* own regeneration, so its flip is quasi-static. CR is an inner net, driven here by name. The
+* ramp starts at 0.75 VDD, above every corner's flip level.
+xflip RWL_FLIP DONE_FLIP VDD 0 pulse_timer
+vrwlflip rwlflip_src 0 pwl(0 0 {tflipon} 0 {tflipon+tedge} {vdd})
+rrwlflip rwlflip_src RWL_FLIP 50
+vcrflip xflip.cr 0 pwl(0 0 {tramp} {vdd} {tflipon+5n} {vdd} {tflipon+10n} {0.75*vdd} {tflipon+10n+0.45*vdd/2e6} {0.3*vdd})
+
 .csparam vddval = {vdd}
 .csparam tfirstpulse = {tc(2)}
 .csparam periodval = {period}
@@ -73,12 +83,13 @@ xload14 VDD VDD RWL RWWL VDD 0 refcell
 .csparam tslowval = {tslow}
 .csparam tendval = {tend}
 
-* The pulse ends where a slow ramp on CR crosses an inverter's trip. At the default trtol the
-* solver steps over that crossing and the pulse width wanders by half a nanosecond.
-.option trtol=1
+* Before it flips, the replica's Q and QB drift slowly and evenly, and at trtol=1 the solver
+* took single steps of about 0.6 ns across the start of the flip, ending some pulses 0.2 ns
+* early. At 0.6 every pulse after the first agrees within 10 ps (tt).
+.option trtol=0.6
 
 .control
-save BLA BLBB RWL RWL_FAR CLK xa.xref.q xb.xref.q
+save BLA BLBB RWL RWL_FAR CLK xpulse.xtimer.qb xpulse.xtimer.cr xflip.cr xflip.qb
 tran 20p $&tendval 0 2n
 let np = length(time)
 echo time_points = $&np
@@ -90,7 +101,38 @@ let steps_t0 = tfirstpulse - 0.3n
 let steps_period = periodval
 let steps_count = npulseval
 let steps_vdd = vddval
+let steps_pulse = v(rwl_far)
+let steps_flip = v(xpulse.xtimer.qb)
 .include benches/wlpt_step_figures.sp
+
+* TRIP LEVEL
+* CR in the first pulse as the replica's QB passes VDD/2 and as the far end of RWL starts to
+* fall, beside the replica's own quasi-static flip level. Once flipped, the replica pulls CR down
+* through its access devices, so CR falls fast between the two.
+let trip_edge = 0.9*vddval
+let trip_half = 0.5*vddval
+let trip_fall_at = -1
+let trip_flip_at = -1
+let cr_at_flip = -1e9
+let cr_at_fall = -1e9
+let vflip = -1e9
+meas tran trip_flip_at when v(xpulse.xtimer.qb)=$&trip_half rise=1 td=$&tfirstpulse
+meas tran trip_fall_at when v(rwl_far)=$&trip_edge fall=1 td=$&tfirstpulse
+let trip_to = tfirstpulse + periodval
+if (trip_flip_at gt tfirstpulse) and (trip_flip_at lt trip_to)
+  meas tran cr_at_flip find v(xpulse.xtimer.cr) at=$&trip_flip_at
+end
+if (trip_fall_at gt tfirstpulse) and (trip_fall_at lt trip_to)
+  meas tran cr_at_fall find v(xpulse.xtimer.cr) at=$&trip_fall_at
+end
+meas tran vflip find v(xflip.cr) when v(xflip.qb)=$&trip_half rise=1
+if (cr_at_flip gt -1e8) and (cr_at_fall gt -1e8) and (vflip gt 0.3*vddval) and (vflip lt 0.75*vddval)
+  echo cr_at_flip_v = $&cr_at_flip
+  echo cr_at_fall_v = $&cr_at_fall
+  echo vflip_v = $&vflip
+else
+  echo error: the trip level could not be measured
+end
 
 * SLOW CLOCK
 * RWL pulses counted over one 10 MHz cycle, from its CLK edge to the end of the run.

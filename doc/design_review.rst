@@ -71,8 +71,8 @@ Findings of the first review
    * - R9
      - A latch in the pulse timer powers up holding 1, so RWL stays open all cycle.
      - serious
-     - The timer is a latch-free replica read path; CR is precharged while RWL is low.
-     - steps deck from power-up, first step counted.
+     - The timer's replica cell is held in its reset state while RWL is low (Q by MRSQ, QB by MRSQB after the reset delay), and CR is precharged while RWL is low.
+     - steps deck from power-up, first step counted (``first_step_pct``).
      - shown at all five corners
    * - R10
      - Run-time budgets were two to four times short.
@@ -142,3 +142,48 @@ Findings of the second review
      - A pulse latch in control (dfrtp) set by the CLK edge of a pulse cycle and cleared by the timer; it clears itself after power-up.
      - ``one_pulse_slow_clock`` (steps deck, one cycle with CLK high for 50 ns).
      - shown: one pulse at all five corners
+
+Findings of the screen-tracking review
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - State
+   * - D1
+     - An inverter replica trips where two nfets balance, near 0.74 V at every corner, while the cells' flip levels move by about 0.3 V.
+     - serious
+     - The pulse ends at the flip of a replica cell: the bitcell's devices with CR as one bitline, VDD as the other and the Q-side pull-up left out.
+     - steps deck ``vflip_v`` and ``cr_at_flip_v`` at every corner; screen rows.
+     - vflip_v 0.75 to 1.11 V over the corners, followed by CR at the flip; screen rows not yet rerun on the new timer
+   * - D2
+     - An inverter replica with its access from VDD draws a read current at all times.
+     - serious
+     - Both access devices of the replica are on RWL, and MRSQ only holds a node at VDD.
+     - Operating point of the timer with RWL low at ff, 1.98 V, 125 C; ``standby`` row.
+     - shown: 2.7 nA before and 3.4 nA after a pulse (transient, ff, 1.98 V, 125 C); standby row not yet rerun
+   * - D3
+     - A soft trip hands the level to the next gate.
+     - serious
+     - The replica cell's cross-coupled pair sets the trip.
+     - steps deck ``cr_at_flip_v`` and ``cr_at_fall_v`` beside ``vflip_v``.
+     - partly shown: CR at the flip sits 0.15 to 0.23 V below vflip_v; the trip is soft at ss and fs (see the pulse timer note)
+   * - D4
+     - The charge after the trip is 30 to 50 % of a step and does not track.
+     - serious
+     - RWL is pulled down at its far end from the replica through two gates, the pulse latch is cleared behind it, and tpw is 5.0 to 8.0 ns.
+     - steps deck ``loop_pct`` and ``after_flip_pct`` at every corner.
+     - failing: loop_pct 2.1 % (ff) to 5.9 % (ss), not equal within 1 %; after_flip_pct (14 to 25 %) is dominated by channel charge released below 0.5 VDD
+   * - D5
+     - The window table came from a quasi-static ramp, not from the stress cycle.
+     - serious
+     - Stress word line timed by the self-timed chain; code table from the stress cycle.
+     - screen and defect benches at every corner.
+     - not yet shown on the new timer
+

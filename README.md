@@ -39,14 +39,19 @@ yet, so nothing here is extracted. The run that made each figure is named in its
 | screen_tt_defect, whole macro (at least 1) | 1 (Q side 1, QB side 1) | tt, code 15 | wlpt bench |
 | sense_margin_read0 / read1, mean - 3 sigma (20 mV) | 1155 mV / 1182 mV; offset within +-29 mV over 40 samples | ss, 40 samples | sense bench |
 | read_snm, mean - 3 sigma (80 mV) | 199 mV at sf (worst), 229 ff, 259 tt, 295 ss, 312 fs | 1.62 V, 125 C, 40 samples each | snm bench |
-| step_size (8 % of VDD) | 4.97 % at ss | all five | steps bench |
-| step_monotonic (at least 0) | 2.60 % at ff | all five | steps bench |
-| step_top (at least 90 %) | 99.85 % at ss | all five | steps bench |
-| step_bottom (at most 30 %) | -1.04 % at ss (the bitline ends about 20 mV below ground) | all five | steps bench |
+| step_size (8 % of VDD) | 6.35 % at fs (first step 6.15 % at ss and fs) | all five | steps bench |
+| step_monotonic (at least 0) | 3.01 % at ff | all five | steps bench |
+| step_top (at least 90 %) | 99.86 % at ss | all five | steps bench |
+| step_bottom (at most 30 %) | 3.66 % at ff (about -10 mV at ss and fs) | all five | steps bench |
 | one_pulse_slow_clock (exactly 1, project row) | 1 pulse | all five | steps bench |
 | screen_healthy, 40 samples (0 cells) | 148 of 400 samples flip (sf all, ff most, tt 13 of 80) | 25 C, 1.62 and 1.98 V | screen bench |
 | screen_defect, 500 kohm open (at least 1) | flips at tt, ss, ff, sf; not at fs | 25 C, 1.62 and 1.98 V | defect bench |
 | screen_defect_200k (stretch) | flips at tt, ss, ff, sf; not at fs | 25 C, 1.62 and 1.98 V | defect bench |
+
+The screen rows above were measured with the first-cut bitcell and pulse timer and have not
+been rerun since the timer ends each pulse at a replica cell's flip level. With the new timer the
+steps are about 5 % of VDD at tt, and at code 15 a healthy cell flips in the screen bench at tt
+(bitline at stress 0.51 V).
 
 The code is 15 pulses at every supply for now, placed at the middle of the window found at
 tt (see `spice/wlpt_codes.spice`). The window moves with the process corner and with
@@ -84,7 +89,7 @@ of its rows. Time points are for one run at tt; wall times are from the CI run b
 | wlpt | whole macro, one screening pass with planted opens | 1 | 6,440 | 20 min |
 | sense | one column read at the control block's timing, and the sense amplifier's offset | 40 | 490 read, 2,168 search | 38 s |
 | snm | read butterfly of the bitcell | 200 | 1,441 (DC) | 1 s |
-| steps | two columns (both reference polarities), 63 pulses, then one 10 MHz cycle | 5 | 7,646 | 98 s |
+| steps | two columns (both reference polarities), 63 pulses, then one 10 MHz cycle, and a second timer for the replica's flip level | 5 | 12,316 | not yet run in CI |
 | screen | one column, healthy cell, both backgrounds | 400 | 3,435 | 26 s |
 | defect | four columns with 500 k and 200 k opens on each side | 10 | 3,575 | 104 s |
 

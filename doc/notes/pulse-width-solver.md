@@ -6,3 +6,7 @@ solver stepped across that crossing.
 
 The steps deck sets `trtol=1` and the screen and defect decks `trtol=2`, with a 2 ns maximum
 step. Repeated runs now agree within 0.1 % of VDD.
+
+The timer now ends each pulse at the flip of a replica cell, and the steps deck runs at
+`trtol=0.6` for the same kind of fault (see the pulse timer note). The screen and defect decks
+have not been checked against it yet.
