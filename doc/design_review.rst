@@ -71,8 +71,8 @@ Findings of the first review
    * - R9
      - A latch in the pulse timer powers up holding 1, so RWL stays open all cycle.
      - serious
-     - The timer is a latch-free replica read path; CR is precharged while RWL is low.
-     - steps deck from power-up, first step counted.
+     - The timer's replica cell is held in its reset state while RWL is low (Q by MRSQ, QB by MRSQB after the reset delay), and CR is precharged while RWL is low.
+     - steps deck from power-up, first step counted (``first_step_pct``).
      - shown at all five corners
    * - R10
      - Run-time budgets were two to four times short.

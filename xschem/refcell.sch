@@ -49,12 +49,24 @@ T {minimum access for the reference-row write} 370 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 200 0 0 {name=MRQ L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 170 0 1 {name=l_MRQ_d lab=BL}
 C {lab_pin.sym} 620 200 0 0 {name=l_MRQ_g lab=RWL}
-C {lab_pin.sym} 660 230 0 1 {name=l_MRQ_s lab=Q}
+C {lab_pin.sym} 660 230 0 1 {name=l_MRQ_s lab=RQ}
 C {lab_pin.sym} 660 200 0 1 {name=l_MRQ_b lab=VSS}
-T {long read device, Iref about 13 uA at tt} 690 240 0 0 0.2 0.2 {}
+T {upper unit of the read stack} 690 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 200 0 0 {name=MRQB L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 170 0 1 {name=l_MRQB_d lab=BLB}
 C {lab_pin.sym} 940 200 0 0 {name=l_MRQB_g lab=RWL}
-C {lab_pin.sym} 980 230 0 1 {name=l_MRQB_s lab=QB}
+C {lab_pin.sym} 980 230 0 1 {name=l_MRQB_s lab=RQB}
 C {lab_pin.sym} 980 200 0 1 {name=l_MRQB_b lab=VSS}
-T {long read device, Iref about 13 uA at tt} 1010 240 0 0 0.2 0.2 {}
+T {upper unit of the read stack} 1010 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MRQ2 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l_MRQ2_d lab=RQ}
+C {lab_pin.sym} -20 400 0 0 {name=l_MRQ2_g lab=RWL}
+C {lab_pin.sym} 20 430 0 1 {name=l_MRQ2_s lab=Q}
+C {lab_pin.sym} 20 400 0 1 {name=l_MRQ2_b lab=VSS}
+T {two units of W 0.42 L 4 in series halve Iref to about 7 uA at tt, so a pulse of several ns still gives a step under 6.5 % of VDD} 50 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 400 0 0 {name=MRQB2 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 370 0 1 {name=l_MRQB2_d lab=RQB}
+C {lab_pin.sym} 300 400 0 0 {name=l_MRQB2_g lab=RWL}
+C {lab_pin.sym} 340 430 0 1 {name=l_MRQB2_s lab=QB}
+C {lab_pin.sym} 340 400 0 1 {name=l_MRQB2_b lab=VSS}
+T {lower unit of the read stack} 370 440 0 0 0.2 0.2 {}
