@@ -104,6 +104,7 @@ let steps_vdd = vddval
 let steps_pulse = v(rwl_far)
 let steps_flip = v(xpulse.xtimer.qb)
 .include benches/wlpt_step_figures.sp
+.include benches/wlpt_step_levels.sp
 
 * TRIP LEVEL
 * CR in the first pulse as the replica's QB passes VDD/2 and as the far end of RWL starts to
