@@ -76,11 +76,12 @@ WINDOWS := build/windows
 .PHONY: windows codes
 
 windows: netlists
-	signoff sim sweeps/window.toml window window_open --corner tt,ss,ff,sf,fs --samples 40 -j $(JOBS) --out $(WINDOWS)/sweep
+	signoff sim sweeps/window.toml window --corner tt,ss,ff,sf,fs --samples 40 -j $(JOBS) --out $(WINDOWS)/healthy
+	signoff sim sweeps/window.toml window_open --corner tt,ss,ff,sf,fs --samples 0 -j $(JOBS) --out $(WINDOWS)/open
 	signoff sim signoff/fenmark.toml steps --corner tt,ss,ff,sf,fs --at temp=25 --at vdd=1.62,1.80,1.98 --samples 0 -j $(JOBS) --out $(WINDOWS)/steps
 
 codes:
-	tclsh scripts/code_table.tcl $(WINDOWS)/sweep $(WINDOWS)/steps spice/wlpt_codes.spice
+	tclsh scripts/code_table.tcl $(WINDOWS)/healthy $(WINDOWS)/open $(WINDOWS)/steps spice/wlpt_codes.spice
 
 # CROSSINGS
 # Each block's shortest bench once at the crossings of the specification's ranges (corners in

@@ -1,7 +1,8 @@
 # Writes the WLPT code table from the window sweep and the steps runs:
-#   tclsh scripts/code_table.tcl SWEEP_DIR STEPS_DIR TABLE
-# SWEEP_DIR holds the runs of sweeps/window.toml, STEPS_DIR those of the steps bench, both at
-# 25 C and each screening supply, and TABLE is the SPICE code table to write.
+#   tclsh scripts/code_table.tcl HEALTHY_DIR OPEN_DIR STEPS_DIR TABLE
+# HEALTHY_DIR and OPEN_DIR hold the runs of the window and window_open benches of
+# sweeps/window.toml, STEPS_DIR those of the steps bench, all at 25 C and each screening supply,
+# and TABLE is the SPICE code table to write.
 
 set corners {tt ss ff sf fs}
 set supplies {1.62 1.80 1.98}
@@ -9,8 +10,12 @@ set supplies {1.62 1.80 1.98}
 # RUN LOGS
 # Every run folder of BENCH at CORNER and SUPPLY, 25 C, with one or more samples.
 proc runs {dir bench corner supply} {
-    set pattern [file join $dir spec $bench "${corner}_temp_25*_vdd_${supply}*"]
-    set folders [lsort [glob -nocomplain -type d $pattern]]
+    set folders {}
+    foreach folder [lsort [glob -nocomplain -type d [file join $dir spec $bench "${corner}_temp_25*_vdd_*"]]] {
+        if {[regexp {_vdd_([0-9.]+)(_sample_[0-9]+)?$} $folder -> vdd] && abs($vdd - $supply) < 0.001} {
+            lappend folders $folder
+        }
+    }
     if {![llength $folders]} {
         error "no $bench run at $corner, $supply V, 25 C under $dir"
     }
@@ -52,7 +57,7 @@ proc window {high low healthy open} {
     return $codes
 }
 
-proc main {sweep steps table} {
+proc main {healthy_dir open_dir steps table} {
     global corners supplies
     set lines {}
     set params {}
@@ -63,12 +68,12 @@ proc main {sweep steps table} {
         foreach corner $corners {
             set healthy -1e9
             set samples 0
-            foreach folder [runs $sweep window $corner $supply] {
+            foreach folder [runs $healthy_dir window $corner $supply] {
                 set healthy [expr {max($healthy, [figure $folder vh_v])}]
                 set width [figure $folder stress_ns]
                 incr samples
             }
-            set open [figure [lindex [runs $sweep window_open $corner $supply] 0] vd_v]
+            set open [figure [lindex [runs $open_dir window_open $corner $supply] 0] vd_v]
             lassign [levels [lindex [runs $steps steps $corner $supply] 0]] high low
             set codes [window $high $low $healthy $open]
             if {$first} {
@@ -109,8 +114,8 @@ proc main {sweep steps table} {
     close $fh
 }
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh scripts/code_table.tcl SWEEP_DIR STEPS_DIR TABLE"
+if {[llength $argv] != 4} {
+    puts stderr "usage: tclsh scripts/code_table.tcl HEALTHY_DIR OPEN_DIR STEPS_DIR TABLE"
     exit 1
 }
 if {[catch {main {*}$argv} message]} {

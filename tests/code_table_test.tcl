@@ -18,7 +18,7 @@ proc build {dir variant} {
     file delete -force $dir
     foreach corner {tt ss ff sf fs} {
         foreach supply {1.62 1.80 1.98} {
-            set tag "${corner}_temp_25_vdd_$supply"
+            set tag "${corner}_temp_25.0_vdd_[expr {$supply == 1.80 ? 1.8 : $supply}]"
             set levels {}
             for {set k 0} {$k <= 63} {incr k} {
                 lappend levels [format "level_a_%02d = %.4f" $k [expr {1.0 - 0.02 * $k}]]
@@ -39,14 +39,14 @@ proc build {dir variant} {
         }
     }
     if {$variant eq "missing"} {
-        file delete -force [file join $dir sweep spec window_open fs_temp_25_vdd_1.80]
+        file delete -force [file join $dir sweep spec window_open fs_temp_25.0_vdd_1.8]
     }
 }
 
 proc run {dir} {
     global script
     set table [file join $dir table.spice]
-    set status [catch {exec tclsh $script [file join $dir sweep] [file join $dir steps] $table 2>@1} output]
+    set status [catch {exec tclsh $script [file join $dir sweep] [file join $dir sweep] [file join $dir steps] $table 2>@1} output]
     return [list $status $table]
 }
 
