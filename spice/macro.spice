@@ -35,11 +35,18 @@ xwl14 PA2 PB3 WL14 VDD_PERIPH VSS wl_driver
 xwl15 PA3 PB3 WL15 VDD_PERIPH VSS wl_driver
 
 * REFERENCE ROW
+* RWL runs across the 16 columns, about 70 um of metal 1 at 0.9 ohm/um and 0.15 fF/um. The
+* array hangs on its middle and the pulse timer on its far end, so the timer sees the slowest
+* edge and its pull-down acts at the far end.
 xrwl RWL_IN RWWL_IN RWL RWWL VDD_PERIPH VSS rwl_driver
-xtimer RWL DONE_B VDD_PERIPH VSS pulse_timer
+rrwl1 RWL RWL_MID 30
+rrwl2 RWL_MID RWL_FAR 30
+crwl1 RWL_MID VSS 5f
+crwl2 RWL_FAR VSS 5f
+xtimer RWL_FAR DONE_B VDD_PERIPH VSS pulse_timer
 
 xarr WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ RWL RWWL PCH_B TLOAD WEN WEN_B SAE ISO_B
++ RWL_MID RWWL PCH_B TLOAD WEN WEN_B SAE ISO_B
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 VDD_ARRAY VDD_PERIPH VSS array
 .ends
