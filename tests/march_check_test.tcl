@@ -10,7 +10,8 @@ file mkdir $scratch
 # SYNTHETIC WAVEFORMS
 # Each DOUT ramps over 0.2 ns to the value read, starting a set delay after the CLK edge.
 # overrides: list of {cycle bit kind value}; kind is delay (ns), wrong (read returns the
-# inverse), or glitch (a 0.3 ns pulse to the other rail in that cycle).
+# inverse), stale (a read returns the data of the write just before it, if the cycle before
+# is a write), or glitch (a 0.3 ns pulse to the other rail in that cycle).
 proc synthesize {schedule overrides path} {
     global vdd
     set period $cycles::period
@@ -25,6 +26,7 @@ proc synthesize {schedule overrides path} {
     set clk [list 0 0]
     set index 0
     set ref 0
+    set previous {idle 0 0}
     foreach cycle $schedule {
         lassign $cycle op addr data
         set edge [cycles::edge_time $index]
@@ -33,6 +35,9 @@ proc synthesize {schedule overrides path} {
             if {$op eq "read"} {
                 set value [expr {($memory($addr) >> $bit) & 1}]
                 if {[info exists override($index,$bit,wrong)]} {set value [expr {1 - $value}]}
+                if {[info exists override($index,$bit,stale)] && [lindex $previous 0] eq "write"} {
+                    set value [expr {([lindex $previous 2] >> $bit) & 1}]
+                }
                 set delay 1.3e-9
                 if {[info exists override($index,$bit,delay)]} {set delay [expr {$override($index,$bit,delay) * 1e-9}]}
                 set start [expr {$edge + $delay}]
@@ -46,6 +51,7 @@ proc synthesize {schedule overrides path} {
             }
         }
         if {$op eq "write"} {set memory($addr) $data}
+        set previous $cycle
         incr index
     }
     set stop [expr {[cycles::edge_time $index] + 1e-9}]
@@ -99,8 +105,23 @@ proc expect {name condition} {
 # CASES
 set march [cycles::march]
 set first_read [lsearch -index 0 $march read]
-# Bits of word 0 that read 1 change in the first read; every bit changes in later reads.
-set later_read [expr {$first_read + 8}]
+# Bits of word 0 that read 1 change in the first read. later_read is the first later read
+# that returns the inverse of the read before it, so that every bit changes.
+proc expected_reads {schedule} {
+    set reads {}
+    set index 0
+    foreach cycle $schedule {
+        lassign $cycle op addr data
+        if {$op eq "write"} {set memory($addr) $data}
+        if {$op eq "read"} {lappend reads [list $index $memory($addr)]}
+        incr index
+    }
+    return $reads
+}
+set later_read {}
+foreach {before after} [concat {*}[lmap a [lrange [expected_reads $march] 0 end-1] b [lrange [expected_reads $march] 1 end] {list $a $b}]] {
+    if {[lindex $after 1] == ([lindex $before 1] ^ 0xffff)} {set later_read [lindex $after 0]; break}
+}
 set write_cycle [expr {$first_read + 3}]
 
 synthesize $march {} $scratch/clean.txt
@@ -128,6 +149,33 @@ expect "a wrong bit is one error" {$status eq "ok" && [dict get $figures errors]
 synthesize $march [list [list $write_cycle 4 glitch 1]] $scratch/glitch.txt
 lassign [check march $scratch/glitch.txt] status figures
 expect "a DOUT glitch in a write is one error" {$status eq "ok" && [dict get $figures errors] == 1 && [dict get $figures dout_disturbs] == 1}
+
+# MARCH ORDER
+# In the second phase a read follows a write of the opposite data, except at the one boundary
+# between the even and the odd words (read 1 after the inverse written to word 14).
+set opposite 0
+set equal {}
+set previous {}
+foreach cycle $march {
+    lassign $cycle op addr data
+    if {$op eq "write"} {set stored($addr) $data}
+    if {$op eq "read" && [lindex $previous 0] eq "write"} {
+        if {[lindex $previous 2] == ($stored($addr) ^ 0xffff)} {incr opposite} else {lappend equal $addr}
+    }
+    set previous $cycle
+}
+expect "all but one read after a write follow opposite data" {$opposite == 16 && $equal eq {1}}
+expect "the even words are read before the odd ones" {[lrange [lmap c [lsearch -all -inline -index 0 $march read] {lindex $c 1}] 0 15] eq {0 2 4 6 8 10 12 14 1 3 5 7 9 11 13 15}}
+
+# A read that returns the data of the write before it fails at every such read but the
+# boundary one: 16 reads of 16 bits.
+set stale {}
+foreach index [lsearch -all -index 0 $march read] {
+    for {set bit 0} {$bit < 16} {incr bit} {lappend stale [list $index $bit stale 1]}
+}
+synthesize $march $stale $scratch/stale.txt
+lassign [check march $scratch/stale.txt] status figures
+expect "a read returning the previous write's data is 256 errors" {$status eq "ok" && [dict get $figures read_errors] == 256}
 
 set screen [cycles::screen 5 [cycles::code 1.80]]
 set passes [lsearch -all -index 0 $screen read]
