@@ -9,17 +9,20 @@ xdut CLK CE WE REF TM A0 A1 A2 A3
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
 + vdd_array vdd_periph vdd_ctrl 0 macro_split
 
+* At the default trtol the solver crossed the sense latch's regeneration in 150 ps steps,
+* which flipped the latch, and the delay cells' slow ramps in steps that moved the access
+* time by 0.2 ns. trtol=1 sizes the steps by their error instead of a short maximum step.
+.options trtol=1
+
 .control
 save v(clk) v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 + i(vam_array) i(vam_periph) i(vam_ctrl)
 let tstop = stim_end + 100e-9
-* A latch resolved by SAE was seen to land in its other state across one 0.28 ns step at
-* fs, -40 C; a 0.2 ns maximum step keeps the solver from jumping it.
-tran 50p $&tstop 0 0.2n
+tran 50p $&tstop 0 2n
 
 * READ-WRITE PHASE
-* Cycles 18 to 49 alternate a read and a write of the inverse, word by word.
+* Cycles 18 to 49 alternate a read and a write of the inverse, even words first.
 meas tran iarr_rw avg i(vam_array) from=370n to=1010n
 meas tran iper_rw avg i(vam_periph) from=370n to=1010n
 meas tran ictl_rw avg i(vam_ctrl) from=370n to=1010n

@@ -90,10 +90,12 @@ of its rows. Time points are for one run at tt; wall times are from the CI run b
 
 Wall times were read from one CI run on 8 cores with every bench running at once, so they
 include sharing the cores. The whole of `make check` took 56 minutes on 8 cores, over the
-30-minute aim; the macro runs are the long pole, and about four minutes of each is ngspice's
-subcircuit expansion of 3,400 kit devices. On a machine with two cores it would take about
-four times as long, past the 120-minute limit of CI, so cutting the macro's run time is an
-open item.
+30-minute aim; the macro runs are the long pole. Reading and expanding the macro's 3,400 kit
+devices takes about 13 s of a run and the operating point about 5 s; the rest is the
+transient, at about 110 ms a time point (5 to 6 Newton iterations). Since the macro deck sets
+trtol=1, which its access figure needs, a run takes 12,761 time points and 23 minutes of one
+core at ss, and 14,451 and 26 minutes at tt (schematic). On a machine with two cores `make
+check` would pass the 120-minute limit of CI, so cutting the macro's run time is an open item.
 
 ## Layout of the repository
 
