@@ -39,13 +39,14 @@ xload15 VDD VDD RWL RWWL VDD 0 refcell
 .csparam end0 = {tc(pass(1))-0.5n}
 .csparam end1 = {tc(2*npass)-0.5n}
 
-* The pulse end is a slow ramp crossing an inverter's trip, so trtol is tight. The stress timer's
-* reset loop resolves within a nanosecond, and 2 ns steps jumped it (doc/notes/stress-width-solver.md).
-.option trtol=2
+* As in the steps deck, trtol is tight so that the solver cannot step over the replica's flip.
+* At trtol=2 the bitline after 15 pulses read 55 mV higher at tt; at 0.6 and 0.3 it agrees
+* within 1 mV (doc/notes/stress-width-solver.md).
+.option trtol=0.6
 
 .control
 save BL BLB WL0 xcol.xcell0.q xcol.xcell0.qb
-tran 20p $&tendval 0 0.5n
+tran 20p $&tendval 0 2n
 let np = length(time)
 echo time_points = $&np
 echo code = $&code

@@ -12,14 +12,17 @@ xdut CLK CE WE REF TM A0 A1 A2 A3
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
 + vdd_array vdd_periph vdd_ctrl 0 macro_screen
 
+* As in the macro and steps decks, the steps are sized by their error: at the default trtol the
+* solver flipped a resolving sense latch and stepped over the pulse timer's replica flip. trtol
+* is the steps deck's, since the pulses set the bitline level.
+.options trtol=0.6
+
 .control
 save v(clk) v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 + v(xdut.xarr.bl2) v(xdut.xarr.blb9)
 let tstop = stim_end
-* A latch resolved by SAE was seen to land in its other state across one 0.28 ns step at
-* fs, -40 C; a 0.2 ns maximum step keeps the solver from jumping it.
-tran 50p $&tstop 0 0.2n
+tran 50p $&tstop 0 2n
 
 let points = length(time)
 echo "time_points = $&points"

@@ -34,12 +34,12 @@ C {lab_pin.sym} 940 0 0 0 {name=l_MN2_g lab=R1}
 C {lab_pin.sym} 980 30 0 1 {name=l_MN2_s lab=VSS}
 C {lab_pin.sym} 980 0 0 1 {name=l_MN2_b lab=VSS}
 T {taper stage 2} 1010 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 200 0 0 {name=MP3 L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 200 0 0 {name=MP3 L=0.15 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l_MP3_d lab=R3}
 C {lab_pin.sym} -20 200 0 0 {name=l_MP3_g lab=R2}
 C {lab_pin.sym} 20 170 0 1 {name=l_MP3_s lab=VDD}
 C {lab_pin.sym} 20 200 0 1 {name=l_MP3_b lab=VDD}
-T {taper stage 3} 50 240 0 0 0.2 0.2 {}
+T {taper stage 3, sized for the W 28 pull-down} 50 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 200 0 0 {name=MN3 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 170 0 1 {name=l_MN3_d lab=R3}
 C {lab_pin.sym} 300 200 0 0 {name=l_MN3_g lab=R2}
@@ -52,12 +52,12 @@ C {lab_pin.sym} 620 200 0 0 {name=l_MP4_g lab=R3}
 C {lab_pin.sym} 660 170 0 1 {name=l_MP4_s lab=VDD}
 C {lab_pin.sym} 660 200 0 1 {name=l_MP4_b lab=VDD}
 T {0.5 pF in under 0.3 ns at ss; hvt, off in standby} 690 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 200 0 0 {name=MN4 L=0.15 W=14 nf=2 mult=1 ad=2.03 as=4.06 pd=14.58 ps=29.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 200 0 0 {name=MN4 L=0.15 W=28 nf=4 mult=1 ad=4.06 as=6.09 pd=29.16 ps=43.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 170 0 1 {name=l_MN4_d lab=RWL}
 C {lab_pin.sym} 940 200 0 0 {name=l_MN4_g lab=R3}
 C {lab_pin.sym} 980 230 0 1 {name=l_MN4_s lab=VSS}
 C {lab_pin.sym} 980 200 0 1 {name=l_MN4_b lab=VSS}
-T {0.5 pF in under 0.3 ns at ss} 1010 240 0 0 0.2 0.2 {}
+T {64 long read gates and the wire, about 1 pF, fall under 0.3 ns at ss} 1010 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 400 0 0 {name=MP5 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 430 0 1 {name=l_MP5_d lab=W1}
 C {lab_pin.sym} -20 400 0 0 {name=l_MP5_g lab=RWWL_IN}
