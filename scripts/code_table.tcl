@@ -57,6 +57,26 @@ proc window {high low healthy open} {
     return $codes
 }
 
+# MIDDLE OF THE INTERSECTION
+# The code whose stepped bitline keeps the largest distance, at the worst corner, to either
+# edge of that corner's window; the lower code wins a tie.
+proc middle {codes edges} {
+    set best -1
+    set best_margin -1e9
+    foreach k $codes {
+        set margin 1e9
+        foreach edge $edges {
+            lassign $edge high low healthy open
+            set margin [expr {min($margin, [lindex $low $k] - $healthy, $open - [lindex $high $k])}]
+        }
+        if {$margin > $best_margin} {
+            set best $k
+            set best_margin $margin
+        }
+    }
+    return [list $best $best_margin]
+}
+
 proc main {healthy_dir open_dir steps table} {
     global corners supplies
     set lines {}
@@ -65,6 +85,7 @@ proc main {healthy_dir open_dir steps table} {
         set common {}
         set first 1
         set rows {}
+        set edges {}
         foreach corner $corners {
             set healthy -1e9
             set samples 0
@@ -76,6 +97,7 @@ proc main {healthy_dir open_dir steps table} {
             set open [figure [lindex [runs $open_dir window_open $corner $supply] 0] vd_v]
             lassign [levels [lindex [runs $steps steps $corner $supply] 0]] high low
             set codes [window $high $low $healthy $open]
+            lappend edges [list $high $low $healthy $open]
             if {$first} {
                 set common $codes
                 set first 0
@@ -85,16 +107,25 @@ proc main {healthy_dir open_dir steps table} {
                 set common $kept
             }
             set span [expr {[llength $codes] ? "codes [lindex $codes 0] to [lindex $codes end]" : "no code"}]
-            lappend rows [format "*   %-2s  healthy flips below %.3f V (highest of %d samples), 500 kohm open below %.3f V, stress %.1f ns: %s" \
-                $corner $healthy $samples $open $width $span]
+            lappend rows [list $corner $healthy $samples $open $width $span]
         }
         if {![llength $common]} {
             set code [expr {int(round(([lindex $codes 0] + [lindex $codes end]) / 2.0))}]
-            lappend rows "*   no code serves every corner; the table keeps the middle of the last corner's window"
+            set verdict "*   no code serves every corner; the table keeps the middle of the last corner's window"
         } else {
-            set code [lindex $common [expr {[llength $common] / 2}]]
-            lappend rows "*   every corner: codes [lindex $common 0] to [lindex $common end], code $code"
+            lassign [middle $common $edges] code margin
+            set verdict [format "*   every corner: codes %d to %d; code %d leaves at least %.0f mV to either edge" \
+                [lindex $common 0] [lindex $common end] $code [expr {1000 * $margin}]]
         }
+        set lines_here {}
+        foreach row $rows edge $edges {
+            lassign $row corner healthy samples open width span
+            lassign $edge high low
+            lappend lines_here [format "*   %-2s  healthy flips below %.3f V (highest of %d samples), 500 kohm open below %.3f V, stress %.1f ns: %s; code %d leaves %.3f to %.3f V" \
+                $corner $healthy $samples $open $width $span $code [lindex $low $code] [lindex $high $code]]
+        }
+        lappend lines_here $verdict
+        set rows $lines_here
         set name [string map {. v} [format "k_%.2f" $supply]]
         lappend lines "* $supply V" {*}$rows
         lappend params "$name=$code"

@@ -10,8 +10,9 @@ The whole reset loop (trip, DONE_B, reset, CS recharge) resolves in under a nano
 at that step Newton settled on the loop's cleared state early.
 
 We added a snap device to the timer (MNF with MNG, so that CS falls sharply once TRIP starts to
-rise and the snap path opens when GO falls), and the screen and defect decks now use a 0.5 ns
-maximum step. At tt the stress width is 8.91 ns at 0.5 ns and 8.92 ns at 0.25 ns, and the
-bitline at stress 0.750 and 0.745 V (screen bench, schematic). Gear integration at 2 ns was
-tried as well: it kept the width with trtol=2 but not at the default trtol, and it moved the
-bitline level at stress by 50 mV, so it was not kept.
+rise and the snap path opens when GO falls). The screen and defect decks now run at the steps
+deck's trtol=0.6, which the replica cell of the pulse timer needs anyway, with the 2 ns maximum
+step. At tt the stress width is then 8.92 ns, against 8.90 ns at a 0.5 ns maximum step, and the
+bitline after 15 pulses 0.4664 V against 0.4665 V (0.4663 V at trtol=0.3), screen bench,
+schematic. At trtol=2 the same bitline read 0.521 V. Gear integration at trtol=2 kept the
+stress width but left the bitline 4 mV off, at about the same cost, so it was not kept.
