@@ -14,23 +14,5 @@ set cases {
     missing   {}
 }
 
-set passed 0
-set failed 0
-foreach {name expected} $cases {
-    set deck tests/cases/flip_level_$name.sp
-    set figure {}
-    if {[file exists $deck]} {
-        catch {exec ngspice -b $deck 2>@1} log
-        regexp -line {^flip_level_v = (\S+)} $log -> figure
-    } else {
-        set figure error
-    }
-    if {$expected eq ""} {
-        set good [expr {$figure eq ""}]
-    } else {
-        set good [expr {[string is double -strict $figure] && abs($figure - $expected) <= 0.003}]
-    }
-    if {$good} {incr passed} else {incr failed; puts "FAILED: $name gave '$figure'"}
-}
-puts "flip_level: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+source [file join $root tests known_answer.tcl]
+exit [expr {[known_answer flip_level tests/cases/flip_level_%s.sp flip_level_v 0.003 $cases 0] > 0}]

@@ -12,22 +12,5 @@ set cases {
     slow     {}
 }
 
-set passed 0
-set failed 0
-foreach {name expected} $cases {
-    set deck tests/cases/sense_offset_$name.sp
-    set figure {}
-    if {[file exists $deck] && ![catch {exec ngspice -b $deck 2>@1} log]} {
-        regexp -line {^offset_mv = (\S+)} $log -> figure
-    } else {
-        set figure error
-    }
-    if {$expected eq ""} {
-        set good [expr {$figure eq ""}]
-    } else {
-        set good [expr {[string is double -strict $figure] && abs($figure - $expected) <= 0.8}]
-    }
-    if {$good} {incr passed} else {incr failed; puts "FAILED: $name gave '$figure'"}
-}
-puts "sense_search: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+source [file join $root tests known_answer.tcl]
+exit [expr {[known_answer sense_search tests/cases/sense_offset_%s.sp offset_mv 0.8 $cases 1] > 0}]
