@@ -91,5 +91,5 @@ CROSSINGS := ss_hot,ff_cold,ff_low_hot,tt_low,tt_high,ss_rc_low,ff_rc_high
 .PHONY: crossings
 
 crossings: netlists stimulus
-	signoff sim sweeps/crossings.toml snm sense steps screen --corner $(CROSSINGS) --samples 1 -j $(JOBS) --out build/crossings/column
+	signoff sim sweeps/crossings.toml snm sense steps screen --corner $(CROSSINGS) --samples 2 -j $(JOBS) --out build/crossings/column
 	signoff sim sweeps/crossings.toml macro --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/macro

@@ -49,7 +49,7 @@ Findings of the first review
      - serious
      - L 4 um read devices, tpw about 2 ns, CT 350 fF, replica that keeps discharging CR.
      - step rows at every corner; screen rows at every process corner with one code a supply. The loop delay is 20 % of tpw at ss, against the 15 % aim.
-     - step rows shown; screen rows failing at ff, sf, fs and with mismatch at tt
+     - step rows and screen rows shown at every corner (CI run); the loop delay is covered by D4
    * - R6
      - WEN as a registered level overlaps precharge, draws about 1.7 mA and corrupts the next read.
      - serious
@@ -67,7 +67,7 @@ Findings of the first review
      - serious
      - Both backgrounds in screen, defect and wlpt; a flip in either pass counts.
      - defect bench.
-     - shown at tt, ss, ff, sf; fs misses both opens (see R5)
+     - shown at all five corners, both supplies (defect bench)
    * - R9
      - A latch in the pulse timer powers up holding 1, so RWL stays open all cycle.
      - serious
@@ -103,7 +103,7 @@ Findings of the first review
      - minor
      - None in the circuit; the code sits at the middle of the window.
      - ``screen_healthy`` and ``screen_defect`` at every process corner.
-     - failing: the code does not yet serve every process corner
+     - shown: one code a supply serves every process corner (code table, screen rows)
    * - M4
      - The access budget was short at the registers.
      - minor
@@ -135,7 +135,7 @@ Findings of the second review
      - serious
      - Steps run both reference polarities and report the worse bitline; defect and wlpt carry a 500 kohm open on each side in separate cells and report the lower side.
      - steps figures (two columns); ``screen_defect_q_side``, ``screen_defect_qb_side``, ``screen_tt_defect_q_side``, ``screen_tt_defect_qb_side``.
-     - shown at tt, ss, ff, sf; fs misses both sides
+     - shown at all five corners, both sides, both supplies
    * - C2
      - A latch-free timer fires again within one pulse cycle when CLK is high for long (10 MHz tester).
      - serious
@@ -165,28 +165,28 @@ reviewed on its own.
      - serious
      - The pulse ends at the flip level of a replica cell: the bitcell with its Q-side pull-up left out, CR as its bitline and VDD as the other.
      - Window table (make windows, spice/wlpt_codes.spice) with the replica's flip level from the steps bench at every corner and screening supply; ``screen_healthy`` and ``screen_defect``.
-     - D1_STATE
+     - shown: the replica's quasi-static flip level runs from 0.75 V (fs) to 1.12 V (ff) at the corners' own supply and temperature (steps bench), and one code a supply serves every corner with at least 50 mV to either window edge (code table, make windows, schematic); screen rows met at every corner in the CI run
    * - D2
      - An inverter replica with its access from VDD draws about 140 uA at tt and 180 uA at ff all the time.
      - serious
      - Both access devices of the replica cell are on RWL; its reset PMOS only holds Q at VDD while RWL is low.
      - ``standby`` with the standby current by block, and ``supply_current`` (macro bench).
-     - D2_STATE
+     - shown: the timer draws 2.7 nA with RWL low at ff, 1.98 V, 125 C (transient of the timer alone, outside CI); standby row met. The replica's VDD-side access conducts a read current during each pulse, in test mode only
    * - D3
      - A soft trip hands the pulse end to the threshold of the next gate, 89 mV of spread between sf and fs.
      - serious
      - The replica cell's cross-coupled pair flips sharply once CR passes its flip level.
      - Steps bench: CR at the moment RWL_FAR starts to fall beside the replica's flip level, every corner.
-     - D3_STATE
+     - partly shown: CR at the flip sits 0.15 to 0.23 V below the replica's quasi-static flip level, because Q follows CR only through the access device; the bitline after k pulses still lands inside every corner's window (code table)
    * - D4
      - The charge after the trip is 30 to 50 % of a step and scales with Iref times the loop delay.
      - serious
      - The replica pulls RWL down at its far end directly and the pulse latch is cleared behind it; tpw of several nanoseconds.
      - Steps bench: the share of each pulse's step that comes after the flip, every corner.
-     - D4_STATE
+     - failing: the time from the replica's flip to the fall of RWL_FAR is 2.0 % (ff) to 5.4 % (ss) of the pulse (loop_pct, steps bench), against under 5 % and equal within 1 %
    * - D5
      - The window came from a quasi-static ramp, and the open's flip level moves with the stress width, which CLK falling handed to the tester.
      - serious
      - The stress word line is timed by the stress path (a flop cleared by its own timer); the code table is taken from the stress cycle at that width.
      - Screen and defect benches at every corner, each printing the stress width; the code table naming it.
-     - D5_STATE
+     - shown: stress 6.0 to 15.0 ns at 25 C over the corners and supplies; the code table is taken from stress cycles at that width, and the screen and defect rows are met at every corner in the CI run

@@ -24,38 +24,68 @@ rising CLK edge, and the rest of the cycle is self-timed.
 ## Results
 
 Every figure below comes from the schematic (xschem leaves with estimated wire loads, SPICE
-above them), simulated in ngspice by `signoff run signoff/fenmark.toml`. No layout exists
-yet, so nothing here is extracted. The run that made each figure is named in its row.
+above them), simulated in ngspice. No layout exists yet, so nothing here is extracted. "CI run"
+is one `.ci/run` on a clean clone of the commit that holds the present circuits (`signoff run
+signoff/fenmark.toml`); "window sweep" is `make windows`, which is not part of CI.
 
 | Row (limit) | Figure | Corner | Run |
 |---|---|---|---|
-| function_tt: checkerboard and inverse, whole macro (0 bits) | 0 bits | tt | macro bench |
-| pattern: the same at every corner (0 bits) | 0 bits at tt, ff, sf, fs; 16 bits at ss (first read of the march) | all five | macro bench |
-| access: CLK to DOUT within 10 % (4.0 ns) | 2.40 ns tt, 3.37 ns ss, 1.86 ns ff, 3.05 ns sf, 2.97 ns fs | all five | macro bench |
-| access_stretch (2.5 ns, stretch) | met at tt and ff only | all five | macro bench |
-| supply_current, 50 MHz read/write (200 uA) | 127.6 uA | tt | macro bench |
-| standby, clock stopped (10 uA) | 0.41 uA (array 0.21, periphery 0.07, control 0.12) | ff, 1.98 V, 125 C | macro bench |
-| screen_tt_healthy, whole macro (0 cells) | 0 cells | tt, code 15 | wlpt bench |
-| screen_tt_defect, whole macro (at least 1) | 1 (Q side 1, QB side 1) | tt, code 15 | wlpt bench |
-| sense_margin_read0 / read1, mean - 3 sigma (20 mV) | 1155 mV / 1182 mV; offset within +-29 mV over 40 samples | ss, 40 samples | sense bench |
-| read_snm, mean - 3 sigma (80 mV) | 199 mV at sf (worst), 229 ff, 259 tt, 295 ss, 312 fs | 1.62 V, 125 C, 40 samples each | snm bench |
-| step_size (8 % of VDD) | 6.35 % at fs (first step 6.15 % at ss and fs) | all five | steps bench |
-| step_monotonic (at least 0) | 3.01 % at ff | all five | steps bench |
-| step_top (at least 90 %) | 99.86 % at ss | all five | steps bench |
-| step_bottom (at most 30 %) | 3.66 % at ff (about -10 mV at ss and fs) | all five | steps bench |
-| one_pulse_slow_clock (exactly 1, project row) | 1 pulse | all five | steps bench |
-| screen_healthy, 40 samples (0 cells) | 148 of 400 samples flip (sf all, ff most, tt 13 of 80) | 25 C, 1.62 and 1.98 V | screen bench |
-| screen_defect, 500 kohm open (at least 1) | flips at tt, ss, ff, sf; not at fs | 25 C, 1.62 and 1.98 V | defect bench |
-| screen_defect_200k (stretch) | flips at tt, ss, ff, sf; not at fs | 25 C, 1.62 and 1.98 V | defect bench |
+| function_tt: checkerboard and inverse, whole macro (0 bits) | 0 bits | tt | CI run, macro bench |
+| pattern: the same at every corner (0 bits) | 0 bits at every corner | all five | CI run, macro bench |
+| access: CLK to DOUT within 10 % (4.0 ns) | ACCESS_FIGURES | all five | CI run, macro bench |
+| access_stretch (2.5 ns, stretch) | STRETCH_FIGURE | all five | CI run, macro bench |
+| supply_current, 50 MHz read/write (200 uA) | IDD_FIGURE | tt | CI run, macro bench |
+| standby, clock stopped (10 uA) | STANDBY_FIGURE | ff, 1.98 V, 125 C | CI run, macro bench |
+| screen_tt_healthy, whole macro (0 cells) | 0 cells | tt, code 11 | CI run, wlpt bench |
+| screen_tt_defect, whole macro (at least 1) | 1 (Q side 1, QB side 1) | tt, code 11 | CI run, wlpt bench |
+| sense_margin_read0 / read1, mean - 3 sigma (20 mV) | 1567 mV / 1557 mV | ss, 40 samples | CI run, sense bench |
+| read_snm, mean - 3 sigma (80 mV) | 296 mV at sf (worst), 326 ff, 337 tt, 348 ss, 372 fs | 1.62 V, 125 C, 40 samples each | CI run, snm bench |
+| step_size (8 % of VDD) | 6.35 % at fs; first step 6.15 % at fs and 6.11 % at ss | all five | CI run, steps bench |
+| step_monotonic (at least 0) | 3.00 % at ff | all five | CI run, steps bench |
+| step_top (at least 90 %) | 99.86 % at ss | all five | CI run, steps bench |
+| step_bottom (at most 30 %) | 3.64 % at ff (about -10 mV at ss and fs) | all five | CI run, steps bench |
+| one_pulse_slow_clock (exactly 1, project row) | 1 pulse | all five | CI run, steps bench |
+| screen_healthy, 40 samples (0 cells) | SCREEN_FIGURE | 25 C, 1.62 and 1.98 V | CI run, screen bench |
+| screen_defect, 500 kohm open (at least 1) | flips at every corner and both supplies | 25 C, 1.62 and 1.98 V | CI run, defect bench |
+| screen_defect_q_side, screen_defect_qb_side (at least 1, project rows) | both sides flip at every corner and both supplies | 25 C, 1.62 and 1.98 V | CI run, defect bench |
+| screen_defect_200k (stretch) | flips at every corner and both supplies | 25 C, 1.62 and 1.98 V | CI run, defect bench |
 
-The screen rows above were measured with the first-cut bitcell and pulse timer and have not
-been rerun since the timer ends each pulse at a replica cell's flip level. With the new timer the
-steps are about 5 % of VDD at tt, and at code 15 a healthy cell flips in the screen bench at tt
-(bitline at stress 0.51 V).
+The planted fault `pulldown_at_access_width` (both pull-downs drawn at the access device's
+width) is not caught by read_snm: read SNM, mean - 3 sigma, stays at 155 mV at sf with it
+(snm bench, 40 samples, schematic). It is kept and listed as a miss in `signoff/pending`.
 
-The code is 15 pulses at every supply for now, placed at the middle of the window found at
-tt (see `spice/wlpt_codes.spice`). The window moves with the process corner and with
-mismatch, so one code does not yet serve every corner; the screen rows stay open.
+## WLPT screen
+
+Each reference pulse ends when the pulse timer's CR reaches the flip level of a replica cell,
+the bitcell with its Q-side pull-up left out, so the stepped bitline follows the weakest cell's
+flip level over process and supply. The stress word line is timed by the stress path (a flop
+cleared by its own timer), so the tester's duty cycle does not move the open's flip level. The
+steps bench prints the pulse width, the replica's flip level and CR at the flip beside the step
+figures:
+
+| Corner | tpw (ns) | Replica flip level (V) | CR at the flip (V) | Code to 0.3 VDD | Flip to RWL fall (% of tpw) |
+|---|---|---|---|---|---|
+| tt | 5.66 | 1.019 | 0.794 | 14 | 2.6 |
+| ss | 8.00 | 0.783 | 0.573 | 12 | 5.4 |
+| ff | 5.02 | 1.119 | 0.974 | 17 | 2.0 |
+| sf | 7.70 | 0.967 | 0.767 | 16 | 2.3 |
+| fs | 6.73 | 0.751 | 0.575 | 12 | 4.0 |
+
+These come from the CI run (steps bench, each corner at its own supply and temperature). The
+time from the flip to the fall of RWL_FAR is over the 5 % aim at ss, and not equal across the
+corners (doc/notes/pulse-timer-replica-cell.md).
+
+The code table, `spice/wlpt_codes.spice`, is written by `scripts/code_table.tcl` from the window
+sweep: for every corner and screening supply at 25 C, the highest bitline level at which any of
+40 mismatch samples of a healthy cell flips in a stress cycle, the level at which a 500 kohm
+open flips, and the steps bench's level after each code. The code is the one of the common
+window that keeps the most margin at the worst corner:
+
+| Supply | Code | Common window | Least margin to a window edge |
+|---|---|---|---|
+| 1.62 V | 11 | codes 10 to 11 | 50 mV (sf, healthy side) |
+| 1.80 V | 11 | codes 11 to 12 | 68 mV (ss, open side) |
+| 1.98 V | 12 | codes 11 to 12 | 67 mV (sf, healthy side) |
 
 Rows not met, and parts not yet built, are listed in `signoff/pending`, which CI prints.
 
@@ -81,35 +111,44 @@ The tests (netlists from source, unit tests of the project's measurements, then
 ## Benches
 
 Each bench is a plain ngspice deck in `benches/`, run by signoff at the corners and samples
-of its rows. Time points are for one run at tt; wall times are from the CI run below.
+of its rows. Time points are for one run at tt. CPU is one ngspice thread, read from the CI
+run below, where all benches shared the 8 cores.
 
-| Bench | What it holds | Runs in CI | Time points at tt | Wall time of one run in CI |
+| Bench | What it holds | Runs in CI | Time points at tt | CPU of one run |
 |---|---|---|---|---|
-| macro | whole macro, march at 50 MHz, then a stopped clock | 5 | 9,584 | 32 min |
-| wlpt | whole macro, one screening pass with planted opens | 1 | 6,440 | 20 min |
-| sense | one column read at the control block's timing, and the sense amplifier's offset | 40 | 490 read, 2,168 search | 38 s |
-| snm | read butterfly of the bitcell | 200 | 1,441 (DC) | 1 s |
-| steps | two columns (both reference polarities), 63 pulses, then one 10 MHz cycle, and a second timer for the replica's flip level | 5 | 12,316 | not yet run in CI |
-| screen | one column, healthy cell, both backgrounds | 400 | 3,435 | 26 s |
-| defect | four columns with 500 k and 200 k opens on each side | 10 | 3,575 | 104 s |
+BENCH_ROWS
 
-Wall times were read from one CI run on 8 cores with every bench running at once, so they
-include sharing the cores. The whole of `make check` took 56 minutes on 8 cores, over the
-30-minute aim; the macro runs are the long pole. Reading and expanding the macro's 3,400 kit
-devices takes about 13 s of a run and the operating point about 5 s; the rest is the
-transient, at about 110 ms a time point (5 to 6 Newton iterations). Since the macro deck sets
-trtol=1, which its access figure needs, a run takes 12,761 time points and 23 minutes of one
-core at ss, and 14,451 and 26 minutes at tt (schematic). On a machine with two cores `make
-check` would pass the 120-minute limit of CI, so cutting the macro's run time is an open item.
+BENCH_SUMMARY
+
+The macro and wlpt decks size their steps by the error (trtol=1 and 0.6) rather than by a short
+maximum step. At the default trtol the solver flipped a resolving sense latch at ss and stepped
+over the pulse timer's replica flip (doc/notes/ss-first-read-trapezoidal.md,
+doc/notes/stress-width-solver.md). Reading and expanding the macro's 3,400 kit devices takes
+about 13 s of a run and the operating point about 5 s; the rest is the transient.
+
+## Longer sweeps
+
+These are make targets outside CI. Their results are recorded where named.
+
+| Target | What it runs | Recorded in |
+|---|---|---|
+| `make windows` | the healthy cell's flip level in a stress cycle over 40 samples, the 500 kohm opens' flip level, and the steps bench, at every corner and screening supply at 25 C (sweeps/window.toml, about 630 runs) | `spice/wlpt_codes.spice`, through `make codes` |
+| `make codes` | writes the code table from the runs of `make windows` | `spice/wlpt_codes.spice` |
+| `make crossings` | the shortest bench of each block at the crossings of the specification's ranges (sweeps/crossings.toml) | `doc/crossings.md` |
+
+The flips bench (a quasi-static bitline ramp on a healthy cell, a 500 kohm open and an open
+pull-up) is in the configuration without a row, for the bitcell's sizing
+(doc/notes/bitcell-window.md).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics and symbols: bitcell, refcell, precharge, write_driver, sense_amp, dout, wl_driver, rwl_driver, pulse_timer, delay_cell |
-| `spice/` | hand-written SPICE above the leaves: control, column, array, macro, and the WLPT code table |
+| `xschem/` | leaf schematics and symbols: bitcell, refcell, precharge, write_driver, sense_amp, dout, wl_driver, rwl_driver, pulse_timer, stress_timer, delay_cell |
+| `spice/` | hand-written SPICE above the leaves: control, stress path, column, array, macro, and the WLPT code table |
 | `benches/` | testbenches, their measurements and shared fixtures |
-| `scripts/` | Tcl: cycle lists and stimulus of the macro benches, defect cells and the planted-defect macro |
+| `scripts/` | Tcl: cycle lists and stimulus of the macro benches, defect cells, the planted-defect macro and the code table |
 | `signoff/` | the configuration, the locked limits and the pending list |
+| `sweeps/` | configurations of the longer sweeps, run by make targets and never by CI |
 | `tests/` | unit tests of the measurements; `tests/cases/` holds their inputs |
-| `doc/` | the design review table and notes on design failures |
+| `doc/` | the design review table, the crossings and notes on design failures |
