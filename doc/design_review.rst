@@ -25,13 +25,13 @@ Findings of the first review
      - serious
      - Bitcell pull-ups at L 0.25 um; every PMOS off in standby at L >= 0.25 um or hvt.
      - ``standby`` row at ff, with the standby current by block printed beside it (macro bench).
-     - shown: 0.41 uA at ff (schematic)
+     - shown: 0.35 uA at ff (array 0.15, periphery 0.08, control 0.13; CI run, schematic)
    * - R2
      - Off PMOS on a floating test bitline leak it upward between pulses at ff, 125 C, so steps vanish.
      - serious
      - Precharge, equaliser, write-driver and isolation PMOS at L >= 0.25 um; write driver behind enables.
      - ``step_monotonic``, ``step_bottom`` at ff (steps bench).
-     - shown: smallest step 2.60 % at ff, bottom -1.1 %
+     - shown: smallest step 3.00 % at ff, bitline after 63 pulses 3.6 % of VDD at ff (CI run)
    * - R3
      - The reference row cannot be written through its long read devices within one word line.
      - serious
@@ -47,15 +47,15 @@ Findings of the first review
    * - R5
      - The pulse end and the long channel fall outside the step ratio (65 % larger steps at ss).
      - serious
-     - L 4 um read devices, tpw about 2 ns, CT 350 fF, replica that keeps discharging CR.
-     - step rows at every corner; screen rows at every process corner with one code a supply. The loop delay is 20 % of tpw at ss, against the 15 % aim.
+     - Read stacks of two L 4 um units, tpw 5.0 to 8.0 ns, CT 350 fF, a replica cell that keeps discharging CR.
+     - step rows at every corner; screen rows at every process corner with one code a supply. The loop delay is 5.4 % of tpw at ss (steps bench).
      - step rows and screen rows shown at every corner (CI run); the loop delay is covered by D4
    * - R6
      - WEN as a registered level overlaps precharge, draws about 1.7 mA and corrupts the next read.
      - serious
      - WEN is a pulse from the self-timed chain that ends with WL; precharge starts after WL and WEN fall.
-     - macro march (read right after the write of the inverse of its neighbour) and ``supply_current``.
-     - shown: 0 errors at tt, 127.6 uA
+     - macro march (the second phase reads the even words, then the odd ones, each after a write of the opposite data but for the first odd word) and ``supply_current``.
+     - shown: 0 errors at every corner, every read of the second phase but the first odd word's following a write of the opposite data; 118.7 uA at tt (CI run)
    * - R7
      - WLPT never runs through the real control path.
      - serious
@@ -79,13 +79,13 @@ Findings of the first review
      - serious
      - Decks budgeted in time points; screen deck holds only the healthy column.
      - time points and CPU per bench in the README; .ci/run time on a clean clone.
-     - tabled; the CI run took 56 minutes on 8 cores, over the 30-minute aim
+     - failing: the CI run took 47 minutes on 8 cores and 351 core-minutes, over the 30-minute and 120-core-minute aims (README)
    * - R11
      - fs and sf were placed at the wrong temperatures, missing the hardest write and read disturb.
      - serious
      - fs at -40 C, sf at 125 C, both at 1.62 V.
      - ``pattern`` at fs; ``read_snm`` at sf.
-     - shown: pattern met at fs, read SNM 199 mV at sf
+     - shown: pattern met at fs, read SNM 296 mV at sf (CI run)
    * - M1
      - Writes and test cycles reach the output latch through always-on isolation.
      - minor
@@ -97,7 +97,7 @@ Findings of the first review
      - minor
      - Budget rewritten with the new sizes.
      - steps bench, first step 3.8 % of VDD at tt (schematic).
-     - shown: 3.8 % at tt
+     - shown: first step 5.1 % at tt, 6.15 % at most (fs), against 6.5 % (CI run)
    * - M3
      - The timer inverter's trip moves with skew, about 6 % of the timed swing.
      - minor
@@ -109,13 +109,13 @@ Findings of the first review
      - minor
      - 0.9 ns for clock and registers, 3.3 ns in total.
      - ``access`` row at every corner.
-     - shown: 3.37 ns at ss, the worst corner
+     - shown: 2.89 ns at ss, the worst corner (CI run)
    * - M5
      - Stale MIM charge shares onto the bitlines when a pulse cycle comes first after TM rises.
      - minor
      - Each MIM load is held at VDD by a small PMOS whenever its switch is open.
      - steps deck ``start_pct`` (first cycle after the reference-row write).
-     - shown: start at 99.85 % of VDD or more
+     - shown: start at 99.86 % of VDD or more (CI run)
 
 Findings of the second review
 -----------------------------

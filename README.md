@@ -32,10 +32,10 @@ signoff/fenmark.toml`); "window sweep" is `make windows`, which is not part of C
 |---|---|---|---|
 | function_tt: checkerboard and inverse, whole macro (0 bits) | 0 bits | tt | CI run, macro bench |
 | pattern: the same at every corner (0 bits) | 0 bits at every corner | all five | CI run, macro bench |
-| access: CLK to DOUT within 10 % (4.0 ns) | ACCESS_FIGURES | all five | CI run, macro bench |
-| access_stretch (2.5 ns, stretch) | STRETCH_FIGURE | all five | CI run, macro bench |
-| supply_current, 50 MHz read/write (200 uA) | IDD_FIGURE | tt | CI run, macro bench |
-| standby, clock stopped (10 uA) | STANDBY_FIGURE | ff, 1.98 V, 125 C | CI run, macro bench |
+| access: CLK to DOUT within 10 % (4.0 ns) | 2.23 ns tt, 2.89 ns ss, 1.76 ns ff, 2.85 ns sf, 2.65 ns fs | all five | CI run, macro bench |
+| access_stretch (2.5 ns, stretch) | met at tt and ff; 2.65 to 2.89 ns at ss, sf, fs | all five | CI run, macro bench |
+| supply_current, 50 MHz read/write (200 uA) | 118.7 uA | tt | CI run, macro bench |
+| standby, clock stopped (10 uA) | 0.35 uA (array 0.15, periphery 0.08, control 0.13) | ff, 1.98 V, 125 C | CI run, macro bench |
 | screen_tt_healthy, whole macro (0 cells) | 0 cells | tt, code 11 | CI run, wlpt bench |
 | screen_tt_defect, whole macro (at least 1) | 1 (Q side 1, QB side 1) | tt, code 11 | CI run, wlpt bench |
 | sense_margin_read0 / read1, mean - 3 sigma (20 mV) | 1567 mV / 1557 mV | ss, 40 samples | CI run, sense bench |
@@ -45,7 +45,7 @@ signoff/fenmark.toml`); "window sweep" is `make windows`, which is not part of C
 | step_top (at least 90 %) | 99.86 % at ss | all five | CI run, steps bench |
 | step_bottom (at most 30 %) | 3.64 % at ff (about -10 mV at ss and fs) | all five | CI run, steps bench |
 | one_pulse_slow_clock (exactly 1, project row) | 1 pulse | all five | CI run, steps bench |
-| screen_healthy, 40 samples (0 cells) | SCREEN_FIGURE | 25 C, 1.62 and 1.98 V | CI run, screen bench |
+| screen_healthy, 40 samples (0 cells) | 0 of 400 samples flip; the stepped bitline sits 50 mV or more above every corner's highest healthy flip level in the window sweep | 25 C, 1.62 and 1.98 V | CI run, screen bench |
 | screen_defect, 500 kohm open (at least 1) | flips at every corner and both supplies | 25 C, 1.62 and 1.98 V | CI run, defect bench |
 | screen_defect_q_side, screen_defect_qb_side (at least 1, project rows) | both sides flip at every corner and both supplies | 25 C, 1.62 and 1.98 V | CI run, defect bench |
 | screen_defect_200k (stretch) | flips at every corner and both supplies | 25 C, 1.62 and 1.98 V | CI run, defect bench |
@@ -116,9 +116,21 @@ run below, where all benches shared the 8 cores.
 
 | Bench | What it holds | Runs in CI | Time points at tt | CPU of one run |
 |---|---|---|---|---|
-BENCH_ROWS
+| macro | whole macro, march at 50 MHz (second phase even words, then odd), then a stopped clock | 5 | 12,628 | 24 min (19 to 27) |
+| wlpt | whole macro, one screening pass with planted opens | 1 | 8,018 | 15 min |
+| sense | one column read at the control block's timing, and the sense amplifier's offset | 40 | 490 read, 2,168 search | 16 s |
+| snm | read butterfly of the bitcell | 200 | 1,441 (DC) | 1 s |
+| steps | two columns (both reference polarities), 63 pulses, then one 10 MHz cycle, and a second timer for the replica's flip level | 5 | 12,520 | 92 s |
+| screen | one column, healthy cell, both backgrounds, stress from the stress path | 400 | 5,274 (1.62 V) | 29 s |
+| defect | four columns with 500 k and 200 k opens on each side | 10 | 5,308 (1.62 V) | 48 s |
 
-BENCH_SUMMARY
+The times are wall times of single runs in the CI run below, on 8 cores that the CI run shared
+with other simulations, so they are an upper bound on the CPU of a run. Summed, the runs took
+about 360 core-minutes: screen 195, macro 121, wlpt 15, sense 11, defect 8, steps 8 and snm 2.
+That is far over the 120-minute aim for CI on two cores; the screen's 400 runs and the five
+macro runs are the long poles, and the item stays open in `signoff/pending`. The whole of
+`make check` took 47 minutes on 8 cores on a clean clone with an empty HOME (351 core-minutes of user
+time), over the 30-minute aim.
 
 The macro and wlpt decks size their steps by the error (trtol=1 and 0.6) rather than by a short
 maximum step. At the default trtol the solver flipped a resolving sense latch at ss and stepped
