@@ -47,7 +47,9 @@ the step limits.
 - **The trip is soft at the cold corners.** Q follows CR only through the access device, whose
   threshold rises with CR as its source. QB then takes 0.6 ns to go from 30 to 50 % of VDD at ss,
   against 0.2 ns at tt, and the time from the flip to the end of the pulse is 6 % of the pulse at
-  ss against 3 % or less at tt. This is open.
+  ss against 3 % or less at tt. Doubling the RWL driver's pull-down (W 28 um, for its own edge
+  budget) took it to 5.4 % at ss. It is still over the 5 % aim and not equal across corners,
+  and is open.
 - **The released channel charge looks like charge after the flip.** Below about 0.5 VDD the read
   units are in their linear region, and as RWL falls their channel charge returns to the
   bitline. That charge was drawn at turn-on, so it does not add to the step, but it shows as up
@@ -63,29 +65,31 @@ the step limits.
 
 ## Measured
 
-Figures from `signoff sim signoff/fenmark.toml steps --corner C --samples 0`, schematic. Iref
-and IR are operating points of the read paths with the bitline and CR at VDD (plain ngspice with
-the kit's models), not figures of the bench.
+Figures from the steps bench in the CI run recorded in the README, each corner at its own
+supply and temperature, schematic, with the final bitcell (pull-ups W 1.26 um) and the RWL
+driver's doubled pull-down. Iref and IR are operating points of the read paths with the
+bitline and CR at VDD (plain ngspice with the kit's models), not figures of the bench; the
+pull-ups are not in those paths.
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | Iref, reference read pair (uA) | 6.97 | 5.61 | 7.41 | 4.34 | 6.05 |
 | IR, six read paths (uA) | 41.8 | 33.6 | 44.4 | 26.1 | 36.3 |
-| tpw_ns, shortest pulse | 5.62 | 8.04 | 4.98 | 7.64 | 6.73 |
-| first_step_pct | 5.08 | 6.15 | 4.41 | 4.51 | 6.15 |
-| max_step_pct | 5.30 | 6.28 | 4.71 | 4.73 | 6.35 |
-| min_step_pct | 4.06 | 5.10 | 3.01 | 3.35 | 5.18 |
+| tpw_ns, shortest pulse | 5.66 | 8.00 | 5.02 | 7.70 | 6.73 |
+| first_step_pct | 5.11 | 6.11 | 4.43 | 4.55 | 6.15 |
+| max_step_pct | 5.33 | 6.24 | 4.73 | 4.76 | 6.35 |
+| min_step_pct | 4.06 | 5.11 | 3.00 | 3.34 | 5.18 |
 | start_pct | 100.00 | 99.86 | 100.00 | 99.97 | 100.00 |
-| end_pct | 0.88 | -0.57 | 3.66 | 2.90 | -0.68 |
+| end_pct | 0.87 | -0.58 | 3.64 | 2.86 | -0.70 |
 | code_to_30pct | 14 | 12 | 17 | 16 | 12 |
-| loop_pct | 2.71 | 5.94 | 2.06 | 2.34 | 4.45 |
-| after_flip_pct | 15.2 | 15.0 | 25.5 | 22.8 | 13.9 |
-| cr_at_flip_v | 0.790 | 0.565 | 0.963 | 0.766 | 0.572 |
-| cr_at_fall_v | 0.548 | 0.349 | 0.694 | 0.548 | 0.326 |
-| vflip_v | 1.020 | 0.785 | 1.110 | 0.966 | 0.753 |
+| loop_pct | 2.60 | 5.40 | 2.03 | 2.27 | 4.04 |
+| after_flip_pct | 15.3 | 14.2 | 25.3 | 22.9 | 13.4 |
+| cr_at_flip_v | 0.794 | 0.573 | 0.974 | 0.767 | 0.575 |
+| cr_at_fall_v | 0.543 | 0.336 | 0.704 | 0.544 | 0.323 |
+| vflip_v | 1.019 | 0.783 | 1.119 | 0.967 | 0.751 |
 
 The shortest pulse is at least four transit times at every corner (ff has the least margin,
-4.98 against 4.3 ns). CR at the flip sits 0.15 to 0.23 V below the replica's quasi-static flip
+5.02 against 4.3 ns). CR at the flip sits 0.15 to 0.23 V below the replica's quasi-static flip
 level, which is the lag of Q behind CR. It follows vflip_v over the corners, but not exactly.
 Once flipped, the replica pulls CR down through its access devices, so CR is lower again when
 RWL_FAR starts to fall (cr_at_fall_v). At ff the far end of RWL starts to fall before QB

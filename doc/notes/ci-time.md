@@ -1,0 +1,29 @@
+# CI time over its aim
+
+CI must finish within 30 minutes on 8 cores and 120 core-minutes in all, so that a machine with
+two cores still lands. The CI run recorded in the README took 47 minutes on 8 cores and 351
+core-minutes of user time. Summed wall times of the runs were screen 195 minutes (400 runs),
+macro 121 (5 runs), wlpt 15, sense 11, defect 8, steps 8 and snm 2.
+
+Both long poles come from decks that had to be made more accurate, not larger:
+- The macro deck now sets trtol=1 at a 2 ns maximum step. At the default trtol the
+  trapezoidal rule flipped a resolving sense latch at ss and moved the access time by 0.2 ns
+  (doc/notes/ss-first-read-trapezoidal.md). A run now takes 11,500 to 13,100 time points and
+  19 to 27 minutes of one core, against 9,600 points and 13 minutes before.
+- The screen deck now runs at the steps deck's trtol=0.6, which the replica cell of the pulse
+  timer needs. At trtol=2 the bitline after 15 pulses read 55 mV high at tt. A run takes about
+  5,300 time points, 20 to 30 s.
+
+Attempts so far:
+1. Solver options on a 230 ns window of the macro at tt (1,524 points and 128 s as the
+   baseline): Gear at 2 ns (160 s), Gear at 0.2 ns (167 s), KLU (did not finish in 8 minutes),
+   bypass=1 and itl4=30 (no change), chgtol 1e-13 (82 s, but SAE came 0.66 ns early at ss) and
+   chgtol 1e-12 (56 s, the latch never resolved). None kept accuracy at a lower cost. The
+   subcircuit expansion that was thought to take four minutes takes about 13 s of a run.
+2. Solver options on the screen deck at tt: trtol=2 with a 0.5 ns step (4,504 points, wrong
+   level), trtol=0.6 with 0.5 ns (7,448 points), trtol=0.6 with 2 ns (6,911 points, kept), Gear
+   at trtol=2 (6,781 points, level 4 mV off) and trtol=0.3 (9,297 points, the reference).
+
+Not tried yet: a lighter RWL load in the screen deck (its 15 load reference cells are 150 of
+its 431 devices) and a shorter cycle list in the macro deck's write phases. The item stays in
+signoff/pending as ci_two_cores.
