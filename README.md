@@ -45,7 +45,7 @@ signoff/fenmark.toml`); "window sweep" is `make windows`, which is not part of C
 | step_top (at least 90 %) | 99.86 % at ss | all five | CI run, steps bench |
 | step_bottom (at most 30 %) | 3.64 % at ff (about -10 mV at ss and fs) | all five | CI run, steps bench |
 | one_pulse_slow_clock (exactly 1, project row) | 1 pulse | all five | CI run, steps bench |
-| screen_healthy, 40 samples (0 cells) | 0 of 400 samples flip; the stepped bitline sits 50 mV or more above every corner's highest healthy flip level in the window sweep | 25 C, 1.62 and 1.98 V | CI run, screen bench |
+| screen_healthy, 40 samples (0 cells) | 0 of 400 samples flip; at the code, the nominal stepped bitline sits 50 mV or more above every corner's highest healthy flip level (window sweep) | 25 C, 1.62 and 1.98 V | CI run, screen bench |
 | screen_defect, 500 kohm open (at least 1) | flips at every corner and both supplies | 25 C, 1.62 and 1.98 V | CI run, defect bench |
 | screen_defect_q_side, screen_defect_qb_side (at least 1, project rows) | both sides flip at every corner and both supplies | 25 C, 1.62 and 1.98 V | CI run, defect bench |
 | screen_defect_200k (stretch) | flips at every corner and both supplies | 25 C, 1.62 and 1.98 V | CI run, defect bench |
@@ -111,10 +111,9 @@ The tests (netlists from source, unit tests of the project's measurements, then
 ## Benches
 
 Each bench is a plain ngspice deck in `benches/`, run by signoff at the corners and samples
-of its rows. Time points are for one run at tt. CPU is one ngspice thread, read from the CI
-run below, where all benches shared the 8 cores.
+of its rows, one ngspice thread a run. Time points are for one run at tt.
 
-| Bench | What it holds | Runs in CI | Time points at tt | CPU of one run |
+| Bench | What it holds | Runs in CI | Time points at tt | Wall time of one run in CI |
 |---|---|---|---|---|
 | macro | whole macro, march at 50 MHz (second phase even words, then odd), then a stopped clock | 5 | 12,628 | 24 min (19 to 27) |
 | wlpt | whole macro, one screening pass with planted opens | 1 | 8,018 | 15 min |
@@ -124,13 +123,13 @@ run below, where all benches shared the 8 cores.
 | screen | one column, healthy cell, both backgrounds, stress from the stress path | 400 | 5,274 (1.62 V) | 29 s |
 | defect | four columns with 500 k and 200 k opens on each side | 10 | 5,308 (1.62 V) | 48 s |
 
-The times are wall times of single runs in the CI run below, on 8 cores that the CI run shared
-with other simulations, so they are an upper bound on the CPU of a run. Summed, the runs took
+The times are from the CI run, on 8 cores that it shared with other simulations, so they are
+an upper bound on the CPU of a run. Summed, the runs took
 about 360 core-minutes: screen 195, macro 121, wlpt 15, sense 11, defect 8, steps 8 and snm 2.
 That is far over the 120-minute aim for CI on two cores; the screen's 400 runs and the five
 macro runs are the long poles, and the item stays open in `signoff/pending`. The whole of
-`make check` took 47 minutes on 8 cores on a clean clone with an empty HOME (351 core-minutes of user
-time), over the 30-minute aim.
+`make check` took 47 minutes on 8 cores on a clean clone with an empty HOME (351 core-minutes
+of user time), over the 30-minute aim (doc/notes/ci-time.md).
 
 The macro and wlpt decks size their steps by the error (trtol=1 and 0.6) rather than by a short
 maximum step. At the default trtol the solver flipped a resolving sense latch at ss and stepped
