@@ -23,7 +23,7 @@ T {long channel, about 13 uA at tt; with CS sets the stress width} 370 40 0 0 0.
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 0 0 0 {name=CS model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 640 -30 0 1 {name=l_CS_a lab=CS}
 C {lab_pin.sym} 640 30 0 1 {name=l_CS_b lab=VSS}
-T {about 110 fF: word line open about 8 ns at tt} 670 40 0 0 0.2 0.2 {}
+T {about 110 fF: word line open about 9 ns at tt, 6 to 15 ns over the corners at 25 C} 670 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 200 0 0 {name=MP1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l_MP1_d lab=TRIP}
 C {lab_pin.sym} -20 200 0 0 {name=l_MP1_g lab=CS}
