@@ -49,4 +49,25 @@ Every row of these benches is met at every crossing. Note the following:
 
 ## Macro
 
-MACRO_CROSSINGS
+Run by `signoff sim sweeps/crossings.toml macro` on the same 7 crossings (the march at 50 MHz,
+then a stopped clock).
+
+| Crossing | Errors | Access (ns) | Supply current (uA) | Standby (uA): array, periphery, control |
+|---|---|---|---|---|
+| ss_hot | 0 | 2.91 | 112.8 | 2.65: 0.05, 0.004, 2.60 |
+| ff_cold | 0 | 1.54 | 130.4 | 0.016 |
+| ff_low_hot | 0 | 2.38 | 113.8 | 0.26: 0.13, 0.05, 0.08 |
+| tt_low | 0 | 2.83 | 104.3 | 0.020 |
+| tt_high | 0 | 1.87 | 133.5 | 0.021 |
+| ss_rc_low | 0 | 2.89 | 101.6 | 0.091 |
+| ff_rc_high | 0 | 1.76 | 146.6 | 0.35: 0.15, 0.08, 0.13 |
+
+The march passes at every crossing, and access stays within 4.0 ns (2.91 ns at ss and 125 C is
+the slowest). The access stretch of 2.5 ns is missed at ss_hot, tt_low and ss_rc_low, as at
+the slow corners.
+
+One figure is not understood yet. The control block draws 2.60 uA with the clock stopped at
+ss, 1.62 V and 125 C, against 0.08 uA at ff at the same supply and temperature, and it already
+draws 0.075 uA at ss and -40 C against 0.003 uA at tt (CI run). A node of the control that is
+left part way between the rails at the slow pfet would do this, but it was not traced. The
+standby row, held at ff, 1.98 V and 125 C, is met (0.35 uA), and so is 10 uA at every crossing.
