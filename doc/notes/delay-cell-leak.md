@@ -1,0 +1,15 @@
+# Delay cell leaked at the slow pfet and 125 C
+
+At the crossing ss_hot (ss, 1.62 V, 125 C) the macro drew 2.65 uA with the clock stopped, of
+which 2.60 uA in the control, against 0.08 uA at ff at the same supply and temperature. With
+the control alone and an ammeter in the supply of each instance, each of the four delay cells
+drew 0.65 uA, all of it through its off pfet_01v8_hvt of W 0.42 um, L 0.5 um.
+
+Operating points of single devices, gate at VDD, at ss, 1.62 V and 125 C (the kit's models as
+signoff includes them): W 0.42 um draws 0.66 uA at L 0.5 um and 5.7 uA at L 0.45 um, but 2.7 pA
+at L 0.35 um, 1.8 pA at L 0.55 um and 1.9 pA at W 0.45 um, L 0.5 um. At tt and ff the same
+W 0.42 um, L 0.5 um device draws 10 pA. This is a fault of the ss model in that corner of width
+and length, not of the circuit, but the simulated standby would carry it.
+
+The delay cell's three long-channel pfets are now W 0.45 um. No other leaf uses pfet_01v8_hvt
+at W 0.42 um with L between 0.4 and 0.5 um.
