@@ -66,8 +66,10 @@ The march passes at every crossing, and access stays within 4.0 ns (2.91 ns at s
 the slowest). The access stretch of 2.5 ns is missed at ss_hot, tt_low and ss_rc_low, as at
 the slow corners.
 
-One figure is not understood yet. The control block draws 2.60 uA with the clock stopped at
-ss, 1.62 V and 125 C, against 0.08 uA at ff at the same supply and temperature, and it already
-draws 0.075 uA at ss and -40 C against 0.003 uA at tt (CI run). A node of the control that is
-left part way between the rails at the slow pfet would do this, but it was not traced. The
-standby row, held at ff, 1.98 V and 125 C, is met (0.35 uA), and so is 10 uA at every crossing.
+The control block drew 2.60 uA with the clock stopped at ss, 1.62 V and 125 C, against 0.08 uA
+at ff at the same supply and temperature. Its four delay cells drew it through off pfets in a
+leaky corner of the kit's ss model (doc/notes/delay-cell-leak.md). With the delay cells' pfets
+at W 0.45 um the control alone draws 0.004 uA there, in a deck of the control with its inputs
+low after one clock edge; the macro was not rerun at ss_hot after the change, so the table
+above still shows the old figure. The standby row, held at ff, 1.98 V and 125 C, was met in
+both cases, and so was 10 uA at every crossing.

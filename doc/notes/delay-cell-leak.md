@@ -13,3 +13,6 @@ and length, not of the circuit, but the simulated standby would carry it.
 
 The delay cell's three long-channel pfets are now W 0.45 um. No other leaf uses pfet_01v8_hvt
 at W 0.42 um with L between 0.4 and 0.5 um.
+
+In a deck of the control alone at ss, 1.62 V and 125 C, with its inputs low after one clock
+edge, the standby current fell from 2.59 uA to 0.004 uA.
