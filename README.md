@@ -50,6 +50,11 @@ signoff/fenmark.toml`); "window sweep" is `make windows`, which is not part of C
 | screen_defect_q_side, screen_defect_qb_side (at least 1, project rows) | both sides flip at every corner and both supplies | 25 C, 1.62 and 1.98 V | CI run, defect bench |
 | screen_defect_200k (stretch) | flips at every corner and both supplies | 25 C, 1.62 and 1.98 V | CI run, defect bench |
 
+Each block's shortest bench was also run once at seven crossings of the specification's ranges
+(slow and hot, fast and cold, fast at low supply and hot, typical at both supply ends, and the
+passives against the transistors), outside CI. Every row was met there; the runs and one mend
+that they led to are in doc/crossings.md.
+
 The planted fault `pulldown_at_access_width` (both pull-downs drawn at the access device's
 width) is not caught by read_snm: read SNM, mean - 3 sigma, stays at 155 mV at sf with it
 (snm bench, 40 samples, schematic). It is kept and listed as a miss in `signoff/pending`.
