@@ -8,5 +8,6 @@ The steps deck sets `trtol=1` and the screen and defect decks `trtol=2`, with a 
 step. Repeated runs now agree within 0.1 % of VDD.
 
 The timer now ends each pulse at the flip of a replica cell, and the steps deck runs at
-`trtol=0.6` for the same kind of fault (see the pulse timer note). The screen and defect decks
-have not been checked against it yet.
+`trtol=0.6` for the same kind of fault (see the pulse timer note). The screen, defect and wlpt
+decks now run at `trtol=0.6` too: at `trtol=2` the screen deck's bitline after 15 pulses read
+0.521 V at tt, against 0.466 V at 0.6 and 0.3 (doc/notes/stress-width-solver.md).
