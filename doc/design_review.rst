@@ -109,7 +109,7 @@ Findings of the first review
      - minor
      - 0.9 ns for clock and registers, 3.3 ns in total.
      - ``access`` row at every corner.
-     - shown: 2.89 ns at ss, the worst corner (CI run)
+     - shown: 3.64 ns at ss, the worst corner (CI run after the delay cell's change)
    * - M5
      - Stale MIM charge shares onto the bitlines when a pulse cycle comes first after TM rises.
      - minor

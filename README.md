@@ -26,14 +26,16 @@ rising CLK edge, and the rest of the cycle is self-timed.
 Every figure below comes from the schematic (xschem leaves with estimated wire loads, SPICE
 above them), simulated in ngspice. No layout exists yet, so nothing here is extracted. "CI run"
 is one `.ci/run` on a clean clone of the commit that holds the present circuits (`signoff run
-signoff/fenmark.toml`); "window sweep" is `make windows`, which is not part of CI.
+signoff/fenmark.toml`); the macro rows are from the second such run, after the delay cell's
+change (doc/notes/delay-cell-leak.md), and the other rows from the first, with the same figures
+to the digits shown in the second where checked; "window sweep" is `make windows`, which is not part of CI.
 
 | Row (limit) | Figure | Corner | Run |
 |---|---|---|---|
 | function_tt: checkerboard and inverse, whole macro (0 bits) | 0 bits | tt | CI run, macro bench |
 | pattern: the same at every corner (0 bits) | 0 bits at every corner | all five | CI run, macro bench |
-| access: CLK to DOUT within 10 % (4.0 ns) | 2.23 ns tt, 2.89 ns ss, 1.76 ns ff, 2.85 ns sf, 2.65 ns fs | all five | CI run, macro bench |
-| access_stretch (2.5 ns, stretch) | met at tt and ff; 2.65 to 2.89 ns at ss, sf, fs | all five | CI run, macro bench |
+| access: CLK to DOUT within 10 % (4.0 ns) | 2.24 ns tt, 3.64 ns ss, 1.77 ns ff, 2.86 ns sf, 2.67 ns fs | all five | CI run, macro bench |
+| access_stretch (2.5 ns, stretch) | met at tt and ff; 2.67 to 3.64 ns at ss, sf, fs | all five | CI run, macro bench |
 | supply_current, 50 MHz read/write (200 uA) | 118.7 uA | tt | CI run, macro bench |
 | standby, clock stopped (10 uA) | 0.35 uA (array 0.15, periphery 0.08, control 0.13) | ff, 1.98 V, 125 C | CI run, macro bench |
 | screen_tt_healthy, whole macro (0 cells) | 0 cells | tt, code 11 | CI run, wlpt bench |
@@ -134,7 +136,8 @@ about 360 core-minutes: screen 195, macro 121, wlpt 15, sense 11, defect 8, step
 That is far over the 120-minute aim for CI on two cores; the screen's 400 runs and the five
 macro runs are the long poles, and the item stays open in `signoff/pending`. The whole of
 `make check` took 47 minutes on 8 cores on a clean clone with an empty HOME (351 core-minutes
-of user time), over the 30-minute aim (doc/notes/ci-time.md).
+of user time), and 40 minutes (310 core-minutes) in a second run with the machine to itself,
+over the 30-minute aim (doc/notes/ci-time.md).
 
 The macro and wlpt decks size their steps by the error (trtol=1 and 0.6) rather than by a short
 maximum step. At the default trtol the solver flipped a resolving sense latch at ss and stepped

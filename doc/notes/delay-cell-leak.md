@@ -16,3 +16,8 @@ at W 0.42 um with L between 0.4 and 0.5 um.
 
 In a deck of the control alone at ss, 1.62 V and 125 C, with its inputs low after one clock
 edge, the standby current fell from 2.59 uA to 0.004 uA.
+
+The same bin also made the delay cells fast at ss and -40 C. In the CI run after the change the
+access time at ss rose from 2.89 to 3.64 ns (macro bench, schematic), still within 4.0 ns; the
+other corners moved by under 15 ps, and the control's standby current at ss and -40 C fell from
+0.075 to 0.003 uA.
