@@ -26,9 +26,9 @@ rising CLK edge, and the rest of the cycle is self-timed.
 Every figure below comes from the schematic (xschem leaves with estimated wire loads, SPICE
 above them), simulated in ngspice. No layout exists yet, so nothing here is extracted. "CI run"
 is one `.ci/run` on a clean clone of the commit that holds the present circuits (`signoff run
-signoff/fenmark.toml`); the macro rows are from the second such run, after the delay cell's
-change (doc/notes/delay-cell-leak.md), and the other rows from the first, with the same figures
-to the digits shown in the second where checked; "window sweep" is `make windows`, which is not part of CI.
+signoff/fenmark.toml`); the macro and sense rows are from the second such run, after the delay cell's
+change (doc/notes/delay-cell-leak.md); the other rows are from the first, and the steps, snm,
+screen and wlpt figures were compared in the second and agree to the digits shown; "window sweep" is `make windows`, which is not part of CI.
 
 | Row (limit) | Figure | Corner | Run |
 |---|---|---|---|
@@ -40,7 +40,7 @@ to the digits shown in the second where checked; "window sweep" is `make windows
 | standby, clock stopped (10 uA) | 0.35 uA (array 0.15, periphery 0.08, control 0.13) | ff, 1.98 V, 125 C | CI run, macro bench |
 | screen_tt_healthy, whole macro (0 cells) | 0 cells | tt, code 11 | CI run, wlpt bench |
 | screen_tt_defect, whole macro (at least 1) | 1 (Q side 1, QB side 1) | tt, code 11 | CI run, wlpt bench |
-| sense_margin_read0 / read1, mean - 3 sigma (20 mV) | 1567 mV / 1557 mV | ss, 40 samples | CI run, sense bench |
+| sense_margin_read0 / read1, mean - 3 sigma (20 mV) | 1598 mV / 1603 mV (second CI run; 1567 / 1557 before the delay cell's change) | ss, 40 samples | CI run, sense bench |
 | read_snm, mean - 3 sigma (80 mV) | 296 mV at sf (worst), 326 ff, 337 tt, 348 ss, 372 fs | 1.62 V, 125 C, 40 samples each | CI run, snm bench |
 | step_size (8 % of VDD) | 6.35 % at fs; first step 6.15 % at fs and 6.11 % at ss | all five | CI run, steps bench |
 | step_monotonic (at least 0) | 3.00 % at ff | all five | CI run, steps bench |
