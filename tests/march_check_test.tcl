@@ -119,8 +119,11 @@ proc expected_reads {schedule} {
     return $reads
 }
 set later_read {}
-foreach {before after} [concat {*}[lmap a [lrange [expected_reads $march] 0 end-1] b [lrange [expected_reads $march] 1 end] {list $a $b}]] {
-    if {[lindex $after 1] == ([lindex $before 1] ^ 0xffff)} {set later_read [lindex $after 0]; break}
+set reads [expected_reads $march]
+for {set i 1} {$i < [llength $reads]} {incr i} {
+    lassign [lindex $reads [expr {$i - 1}]] -> before
+    lassign [lindex $reads $i] index after
+    if {$after == ($before ^ 0xffff)} {set later_read $index; break}
 }
 set write_cycle [expr {$first_read + 3}]
 
