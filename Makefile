@@ -5,7 +5,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 .PHONY: netlists stimulus clean
 
 netlists: $(LEAVES:%=$(NETDIR)/%.spice) $(NETDIR)/bitcell_open_q.spice $(NETDIR)/bitcell_open_qb.spice \
-	$(NETDIR)/bitcell_snm.spice $(NETDIR)/macro_screen.spice
+	$(NETDIR)/bitcell_snm.spice $(NETDIR)/macro_screen.spice $(NETDIR)/refcell_row_load.spice
 
 $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(NETDIR) $(HOME)/.xschem
@@ -20,6 +20,12 @@ $(NETDIR)/bitcell_open_q.spice: $(NETDIR)/bitcell.spice scripts/open_pullup.tcl
 
 $(NETDIR)/bitcell_open_qb.spice: $(NETDIR)/bitcell.spice scripts/open_pullup.tcl
 	tclsh scripts/open_pullup.tcl $< $@ bitcell_open_qb MPQB
+
+# RWL LOAD
+# The column benches load RWL with the other columns' reference cells, all at one bias, as one
+# copy of the reference cell netlist with its devices multiplied.
+$(NETDIR)/refcell_row_load.spice: $(NETDIR)/refcell.spice scripts/row_load.tcl
+	tclsh scripts/row_load.tcl $< $@
 
 # SNM FIXTURE
 # The read SNM bench needs the bitcell with its loop opened, cut from the same netlist.

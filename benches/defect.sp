@@ -1,6 +1,7 @@
 Fenmark WLPT screen of pull-up opens on both sides, both backgrounds, at the code of the supply
 
 .include spice/column.spice
+.include build/netlist/refcell_row_load.spice
 .include spice/stress.spice
 .include spice/wlpt_codes.spice
 .include build/netlist/bitcell_open_q.spice
@@ -23,18 +24,8 @@ xqb200 BLQB2 BLBQB2 WL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RWL_FAR RWWL PCH_B TLOAD W
 
 * RWL LOAD
 * The other 12 columns' reference cells load RWL and RWWL. Their bitlines sit at VDD.
-xload1 VDD VDD RWL RWWL VDD 0 refcell
-xload2 VDD VDD RWL RWWL VDD 0 refcell
-xload3 VDD VDD RWL RWWL VDD 0 refcell
-xload4 VDD VDD RWL RWWL VDD 0 refcell
-xload5 VDD VDD RWL RWWL VDD 0 refcell
-xload6 VDD VDD RWL RWWL VDD 0 refcell
-xload7 VDD VDD RWL RWWL VDD 0 refcell
-xload8 VDD VDD RWL RWWL VDD 0 refcell
-xload9 VDD VDD RWL RWWL VDD 0 refcell
-xload10 VDD VDD RWL RWWL VDD 0 refcell
-xload11 VDD VDD RWL RWWL VDD 0 refcell
-xload12 VDD VDD RWL RWWL VDD 0 refcell
+* They share one bias, so one copy with every device at m = 12 stands for them.
+xload VDD VDD RWL RWWL VDD 0 refcell_row_load copies=12
 
 .csparam vddval = {vdd}
 .csparam code = {k}

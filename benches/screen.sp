@@ -1,6 +1,7 @@
 Fenmark WLPT screen of a healthy cell, both backgrounds, at the code of the supply
 
 .include spice/column.spice
+.include build/netlist/refcell_row_load.spice
 .include spice/stress.spice
 .include spice/wlpt_codes.spice
 .include benches/wlpt_common.sp
@@ -12,21 +13,8 @@ xcol BL BLB WL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RWL_FAR RWWL PCH_B TLOAD WEN WEN_B
 
 * RWL LOAD
 * The other 15 columns' reference cells load RWL and RWWL. Their bitlines sit at VDD.
-xload1 VDD VDD RWL RWWL VDD 0 refcell
-xload2 VDD VDD RWL RWWL VDD 0 refcell
-xload3 VDD VDD RWL RWWL VDD 0 refcell
-xload4 VDD VDD RWL RWWL VDD 0 refcell
-xload5 VDD VDD RWL RWWL VDD 0 refcell
-xload6 VDD VDD RWL RWWL VDD 0 refcell
-xload7 VDD VDD RWL RWWL VDD 0 refcell
-xload8 VDD VDD RWL RWWL VDD 0 refcell
-xload9 VDD VDD RWL RWWL VDD 0 refcell
-xload10 VDD VDD RWL RWWL VDD 0 refcell
-xload11 VDD VDD RWL RWWL VDD 0 refcell
-xload12 VDD VDD RWL RWWL VDD 0 refcell
-xload13 VDD VDD RWL RWWL VDD 0 refcell
-xload14 VDD VDD RWL RWWL VDD 0 refcell
-xload15 VDD VDD RWL RWWL VDD 0 refcell
+* They share one bias, so one copy with every device at m = 15 stands for them.
+xload VDD VDD RWL RWWL VDD 0 refcell_row_load copies=15
 
 .csparam vddval = {vdd}
 .csparam code = {k}

@@ -1,6 +1,7 @@
 Fenmark WLPT bitline steps, both reference polarities
 
 .include spice/column.spice
+.include build/netlist/refcell_row_load.spice
 .include benches/wlpt_common.sp
 
 .param npulse=63
@@ -51,21 +52,9 @@ xb BLB BLBB 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RWL_FAR RWWL PCH_B TLOAD WEN WEN_B D
 
 * PULSE PATH AND RWL LOAD
 * The other 14 columns' reference cells load RWL and RWWL. Their bitlines sit at VDD.
+* They share one bias, so one copy with every device at m = 14 stands for them.
 xpulse CLK DPULSE RWWL_IN RWL RWL_FAR RWWL VDD 0 wlpt_pulse_path
-xload1 VDD VDD RWL RWWL VDD 0 refcell
-xload2 VDD VDD RWL RWWL VDD 0 refcell
-xload3 VDD VDD RWL RWWL VDD 0 refcell
-xload4 VDD VDD RWL RWWL VDD 0 refcell
-xload5 VDD VDD RWL RWWL VDD 0 refcell
-xload6 VDD VDD RWL RWWL VDD 0 refcell
-xload7 VDD VDD RWL RWWL VDD 0 refcell
-xload8 VDD VDD RWL RWWL VDD 0 refcell
-xload9 VDD VDD RWL RWWL VDD 0 refcell
-xload10 VDD VDD RWL RWWL VDD 0 refcell
-xload11 VDD VDD RWL RWWL VDD 0 refcell
-xload12 VDD VDD RWL RWWL VDD 0 refcell
-xload13 VDD VDD RWL RWWL VDD 0 refcell
-xload14 VDD VDD RWL RWWL VDD 0 refcell
+xload VDD VDD RWL RWWL VDD 0 refcell_row_load copies=14
 
 * REPLICA FLIP LEVEL
 * A second timer holds RWL high while its CR is ramped down at 2 mV/ns, slow against the cell's

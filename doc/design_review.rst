@@ -42,7 +42,7 @@ Findings of the first review
      - A row-sized driver brings RWL (about 0.5 pF) to only 0.6 V within a pulse at ss.
      - serious
      - Tapered rwl_driver; the timer replica gated from the far end of RWL.
-     - steps deck with rwl_driver, RWL wire and 15 more reference cells (RWL edges 0.14/0.08 ns at ss, schematic).
+     - steps deck with rwl_driver, RWL wire and 14 more reference cells (RWL edges 0.14/0.08 ns at ss, schematic).
      - shown at all five corners
    * - R5
      - The pulse end and the long channel fall outside the step ratio (65 % larger steps at ss).

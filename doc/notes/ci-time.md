@@ -24,6 +24,17 @@ Attempts so far:
    level), trtol=0.6 with 0.5 ns (7,448 points), trtol=0.6 with 2 ns (6,911 points, kept), Gear
    at trtol=2 (6,781 points, level 4 mV off) and trtol=0.3 (9,297 points, the reference).
 
-Not tried yet: a lighter RWL load in the screen deck (its 15 load reference cells are 150 of
-its 431 devices) and a shorter cycle list in the macro deck's write phases. The item stays in
-signoff/pending as ci_two_cores.
+3. The RWL load of the column benches. The screen, defect and steps decks carried the other
+   columns' reference cells as 12 to 15 separate instances, 150 of the screen deck's 431
+   devices. They sit at one bias, so scripts/row_load.tcl now writes one copy of the reference
+   cell netlist with every device at m = copies (and the kit's mult = copies, so its mismatch is
+   that of the sum). One screen run at tt, 1.80 V, no mismatch, plain ngspice on one thread:
+   24.4 s and 5,389 points before, 16.7 s and 5,379 points after, bitline at stress 0.768984 V
+   against 0.769001 V. The steps bench at tt (signoff sim) gave the same step figures within
+   0.003 % of VDD, and the defect bench at tt still flips all four opens.
+
+The screen's share falls by about a third, which leaves the whole run near 250 core-minutes by
+estimate from these single runs. The five macro runs alone take about 110 core-minutes, and the
+march, its corners and the macro's 3,400 devices are what the rows ask for, so the aim of 120
+core-minutes is out of reach without dropping a row or a corner. The item stays in
+signoff/pending as ci_two_cores with its best figure.
