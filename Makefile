@@ -5,7 +5,8 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 .PHONY: netlists stimulus clean
 
 netlists: $(LEAVES:%=$(NETDIR)/%.spice) $(NETDIR)/bitcell_open_q.spice $(NETDIR)/bitcell_open_qb.spice \
-	$(NETDIR)/bitcell_snm.spice $(NETDIR)/macro_screen.spice $(NETDIR)/refcell_row_load.spice
+	$(NETDIR)/bitcell_snm.spice $(NETDIR)/macro_screen.spice $(NETDIR)/refcell_row_load.spice \
+	$(NETDIR)/column_lvs.spice
 
 $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(NETDIR) $(HOME)/.xschem
@@ -26,6 +27,12 @@ $(NETDIR)/bitcell_open_qb.spice: $(NETDIR)/bitcell.spice scripts/open_pullup.tcl
 # copy of the reference cell netlist with its devices multiplied.
 $(NETDIR)/refcell_row_load.spice: $(NETDIR)/refcell.spice scripts/row_load.tcl
 	tclsh scripts/row_load.tcl $< $@
+
+# COLUMN FOR LVS
+# The drawn slice is matched against the column with its leaves in one file.
+COLUMN_LEAVES := bitcell refcell precharge write_driver sense_amp
+$(NETDIR)/column_lvs.spice: $(COLUMN_LEAVES:%=$(NETDIR)/%.spice) spice/column.spice
+	cat $^ > $@
 
 # SNM FIXTURE
 # The read SNM bench needs the bitcell with its loop opened, cut from the same netlist.
@@ -67,6 +74,7 @@ unit-tests: netlists
 	tclsh tests/sense_search_test.tcl
 	tclsh tests/code_table_test.tcl
 	tclsh tests/flip_level_test.tcl
+	tclsh tests/column_read_test.tcl
 
 check: netlists stimulus unit-tests
 	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \

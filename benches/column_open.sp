@@ -1,3 +1,18 @@
+* PERIPHERY OF THE DEFECT COLUMNS
+* These columns stay schematic, since the opens are bench resistors inside a cell, so they carry
+* the estimated bitline wire: metal 2 over 16 cells, the reference cell and the periphery of the
+* drawn slice, about 90 um at 0.15 fF/um.
+.param cwire_bl = 14f
+
+.subckt column_periph BL BLB RWL RWWL PCH_B TLOAD WEN WEN_B D SAE ISO_B SAT SAC VDD VSS
+xref BL BLB RWL RWWL VDD VSS refcell
+xpre BL BLB PCH_B TLOAD VDD VSS precharge
+xwd BL BLB D WEN WEN_B VDD VSS write_driver
+xsa BL BLB SAE ISO_B PCH_B SAT SAC VDD VSS sense_amp
+cbl BL VSS {cwire_bl}
+cblb BLB VSS {cwire_bl}
+.ends
+
 * DEFECT COLUMNS
 * The column with word 0 replaced by a cell whose Q-side or QB-side pull-up is fed through ropen.
 

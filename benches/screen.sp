@@ -1,6 +1,5 @@
 Fenmark WLPT screen of a healthy cell, both backgrounds, at the code of the supply
 
-.include spice/column.spice
 .include build/netlist/refcell_row_load.spice
 .include spice/stress.spice
 .include spice/wlpt_codes.spice

@@ -1,5 +1,4 @@
 Fenmark read path of one column: bitline split at SAE and sense amplifier offset
-.include spice/column.spice
 
 .include spice/control.spice
 

@@ -1,6 +1,5 @@
 Fenmark WLPT bitline steps, both reference polarities
 
-.include spice/column.spice
 .include build/netlist/refcell_row_load.spice
 .include benches/wlpt_common.sp
 

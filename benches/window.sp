@@ -1,6 +1,5 @@
 Fenmark screen window: stepped-bitline level below which a healthy cell flips in a stress cycle
 
-.include spice/column.spice
 .include spice/stress.spice
 .include benches/window_stimulus.sp
 .param data=1 vtrial=0

@@ -1,6 +1,5 @@
 Fenmark screen window: stepped-bitline level below which a 500 kohm pull-up open flips in a stress cycle
 
-.include spice/column.spice
 .include spice/stress.spice
 .include build/netlist/bitcell_open_q.spice
 .include build/netlist/bitcell_open_qb.spice

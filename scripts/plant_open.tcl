@@ -34,7 +34,12 @@ set planted_array [regsub {^\.subckt array } $array {.subckt array_screen }]
 foreach defect [cycles::defects] {
     lassign $defect word bit side
     set name column_open_${side}_$word
-    lappend out [retarget $column column $name xcell$word bitcell_open_$side]
+    set planted [retarget $column column $name xcell$word bitcell_open_$side]
+
+    # The planted column stays schematic, so it gets the estimated bitline wire of the drawn
+    # slice (about 90 um of metal 2 at 0.15 fF/um) that the extraction gives the others.
+    set planted [regsub {\n\.ends} $planted "\ncbl BL VSS 14f\ncblb BLB VSS 14f\n.ends"]
+    lappend out $planted
     set pattern "(?w)^(xcol$bit \[^\\n\]*\\n\\+\[^\\n\]*) column$"
     if {[regsub -- $pattern $planted_array "\\1 $name" planted_array] != 1} {
         error "no column $bit in the array"

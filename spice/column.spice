@@ -1,23 +1,12 @@
 * Fenmark column slice: 16 bitcells, the reference cell and the periphery of one data bit
+* The drawn slice (layout/column.tcl) is extracted in its place, so no wire loads are added here.
 
-* WIRE LOADS
-* Estimated at 0.15 fF/um for metal 2 over the array. The bitline runs 16 cells of 2.5 um,
-* the reference cell and the periphery, about 60 um. Once the slice is drawn its
-* extraction replaces these.
-.param cwire_bl = 9f
-
-.subckt column_periph BL BLB RWL RWWL PCH_B TLOAD WEN WEN_B D SAE ISO_B SAT SAC VDD VSS
+.subckt column BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ RWL RWWL PCH_B TLOAD WEN WEN_B D SAE ISO_B SAT SAC VDD VSS
 xref BL BLB RWL RWWL VDD VSS refcell
 xpre BL BLB PCH_B TLOAD VDD VSS precharge
 xwd BL BLB D WEN WEN_B VDD VSS write_driver
 xsa BL BLB SAE ISO_B PCH_B SAT SAC VDD VSS sense_amp
-cbl BL VSS {cwire_bl}
-cblb BLB VSS {cwire_bl}
-.ends
-
-.subckt column BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ RWL RWWL PCH_B TLOAD WEN WEN_B D SAE ISO_B SAT SAC VDD VSS
-xperiph BL BLB RWL RWWL PCH_B TLOAD WEN WEN_B D SAE ISO_B SAT SAC VDD VSS column_periph
 xcell0 BL BLB WL0 VDD VSS bitcell
 xcell1 BL BLB WL1 VDD VSS bitcell
 xcell2 BL BLB WL2 VDD VSS bitcell

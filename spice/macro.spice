@@ -2,7 +2,6 @@
 
 .include spice/control.spice
 .include spice/stress.spice
-.include spice/column.spice
 .include spice/array.spice
 
 * The three supply ports exist so that testbenches can split the supply current by block.

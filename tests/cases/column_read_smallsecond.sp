@@ -1,0 +1,14 @@
+Column read check: splits of 300 mV, then 150 mV
+
+vdout dout 0 pwl(0 0 8n 0 8.1n 1.8 18n 1.8 18.1n 0)
+vbl bl 0 pwl(0 1.8 4n 1.8 5n 1.8 14n 1.8 15n 1.65)
+vblb blb 0 pwl(0 1.8 4n 1.8 5n 1.5 14n 1.8 15n 1.8)
+rdout dout 0 1k
+rbl bl 0 1k
+rblb blb 0 1k
+
+.control
+let read_second = 20n
+.include tests/cases/column_read_pair.inc
+.endc
+.end
