@@ -1,6 +1,6 @@
 # CONSTANTS
 set array_width 8.00
-set array_height 1.42          ;# bitcell pitch, BL row at y 0 and supply row at the top
+set array_height 1.14          ;# bitcell pitch, BL row at y 0 and supply row at the top
 set array_words 16
 set array_track_bl  {0.80 1.10}
 set array_track_vss {2.20 2.50}
@@ -64,19 +64,14 @@ proc array_storage {y0 access_width access_length nwell_bottom} {
     set ndc_left [expr {max(0.88, 1.37 - $access_width + 0.04)}]
 
     # wells and diffusion
-    # The taps fill the gap between this cell's source rows and the mirrored
-    # neighbour's, butted to both and 0.30 um clear of the gates.  A strip of
-    # the neighbour's source is drawn here too, so that each cell's implants
-    # stop at the same edges whether it stands alone or in the column.
-    set band [expr {2 * $top - $y0 - 1.22}]
-    array_rect nwell 2.17 [expr {$y0 + $nwell_bottom}] 5.83 [expr {$band + 0.44}]
+    array_rect nwell 2.18 [expr {$y0 + $nwell_bottom}] 5.82 [expr {$top + 0.385}]
     array_pair ndiff [expr {1.37 - $access_width}] [expr {$y0 - 0.145}] 1.37 [expr {$y0 + 0.60}]
-    array_pair ndiff 0.43 [expr {$y0 + 0.52}] 1.69 [expr {$y0 + 1.22}]
-    array_pair psd 0.43 [expr {$y0 + 1.22}] 1.69 $band
-    array_pair ndiff 0.43 $band 1.69 [expr {$band + 0.26}]
-    array_pair pdiff 2.35 [expr {$y0 + 0.315}] 3.61 [expr {$y0 + 1.22}]
-    array_pair nsd 2.35 [expr {$y0 + 1.22}] 3.61 $band
-    array_pair pdiff 2.35 $band 3.61 [expr {$band + 0.26}]
+    array_pair ndiff 0.43 [expr {$y0 + 0.52}] 1.69 [expr {$top + 0.145}]
+    array_pair pdiff 2.36 [expr {$y0 + 0.315}] 3.62 [expr {$top + 0.145}]
+
+    # taps, kept 0.27 um from every gate and diffusion
+    array_pair psd 1.64 [expr {$y0 - 0.09}] 2.05 [expr {$y0 + 0.09}]
+    array_rect nsd 3.89 [expr {$top - 0.205}] 4.10 [expr {$top + 0.205}]
 
     # access gates and their contacts
     array_pair poly 0.30 [expr {$y0 + 0.14}] 1.50 [expr {$y0 + 0.14 + $access_length}]
@@ -84,56 +79,61 @@ proc array_storage {y0 access_width access_length nwell_bottom} {
     array_pair pc 0.38 [expr {$y0 + 0.155}] 0.55 [expr {$y0 + 0.325}]
 
     # inverter gates
-    array_pair poly 0.30 [expr {$y0 + 0.77}] 2.07 [expr {$y0 + 0.92}]
-    array_pair poly 2.05 [expr {$y0 + 0.67}] 3.74 [expr {$y0 + 0.92}]
+    array_pair poly 0.30 [expr {$y0 + 0.77}] 2.05 [expr {$y0 + 0.92}]
+    array_pair poly 2.05 [expr {$y0 + 0.67}] 3.75 [expr {$y0 + 0.92}]
 
     # left gate (QB) down to its contact
-    array_rect poly 1.88 [expr {$y0 + 0.105}] 2.05 [expr {$y0 + 0.92}]
-    array_rect poly 1.80 [expr {$y0 + 0.105}] 2.13 [expr {$y0 + 0.375}]
-    array_rect pc 1.88 [expr {$y0 + 0.155}] 2.05 [expr {$y0 + 0.325}]
+    array_rect poly 1.80 [expr {$y0 + 0.275}] 2.13 [expr {$y0 + 0.92}]
+    array_rect pc 1.88 [expr {$y0 + 0.325}] 2.05 [expr {$y0 + 0.495}]
 
     # right gate (Q) tab into the centre
-    array_rect poly 4.00 [expr {$y0 + 0.375}] 4.315 [expr {$y0 + 0.92}]
-    array_rect poly 3.835 [expr {$y0 + 0.105}] 4.165 [expr {$y0 + 0.375}]
+    array_rect poly 4.155 [expr {$y0 + 0.30}] 4.305 [expr {$y0 + 0.92}]
+    array_rect poly 3.835 [expr {$y0 + 0.105}] 4.305 [expr {$y0 + 0.375}]
     array_rect pc 3.915 [expr {$y0 + 0.155}] 4.085 [expr {$y0 + 0.325}]
 
     # local interconnect
-    array_pair locali 0.30 [expr {$y0 + 0.155}] 0.63 [expr {$y0 + 0.695}]
+    array_pair locali 0.30 [expr {$y0 + 0.155}] 0.63 [expr {$y0 + 0.84}]
     array_pair locali 0.80 [expr {$y0 - 0.085}] 1.37 [expr {$y0 + 0.085}]
+    array_pair locali 1.68 [expr {$y0 - 0.085}] 2.01 [expr {$y0 + 0.085}]
     array_pair locali 0.80 [expr {$y0 + 0.375}] 1.37 [expr {$y0 + 0.545}]
-    array_pair locali 1.20 [expr {$y0 + 0.495}] 2.50 [expr {$y0 + 0.665}]
-    array_pair locali 2.31 [expr {$y0 + 0.375}] 3.65 [expr {$y0 + 0.545}]
-    array_pair locali 0.41 [expr {$y0 + 0.975}] 2.00 [expr {$top + 0.085}]
-    array_rect locali 2.33 [expr {$y0 + 0.975}] 5.67 [expr {$top + 0.085}]
-    array_rect locali 1.80 [expr {$y0 + 0.155}] 2.13 [expr {$y0 + 0.325}]
-    array_rect locali 3.65 [expr {$y0 + 0.375}] 4.165 [expr {$y0 + 0.545}]
+    array_pair locali 1.20 [expr {$y0 + 0.375}] 1.37 [expr {$y0 + 0.835}]
+    array_pair locali 1.20 [expr {$y0 + 0.665}] 2.51 [expr {$y0 + 0.835}]
+    array_pair locali 2.32 [expr {$y0 + 0.375}] 3.66 [expr {$y0 + 0.545}]
+    array_pair locali 2.32 [expr {$y0 + 0.375}] 2.51 [expr {$y0 + 0.835}]
+    array_pair locali 0.39 [expr {$top - 0.085}] 2.00 [expr {$top + 0.085}]
+    array_rect locali 2.32 [expr {$top - 0.085}] 5.68 [expr {$top + 0.085}]
+    array_rect locali 1.80 [expr {$y0 + 0.30}] 2.13 [expr {$y0 + 0.495}]
+    array_rect locali 3.66 [expr {$y0 + 0.375}] 4.165 [expr {$y0 + 0.545}]
     array_rect locali 3.835 [expr {$y0 + 0.155}] 4.165 [expr {$y0 + 0.545}]
-    array_rect locali 4.35 [expr {$y0 + 0.155}] 4.60 [expr {$y0 + 0.545}]
+    array_rect locali 4.34 [expr {$y0 + 0.30}] 4.59 [expr {$y0 + 0.545}]
 
-    # diffusion contacts
+    # diffusion and tap contacts
     array_pair ndc $ndc_left [expr {$y0 - 0.085}] 1.29 [expr {$y0 + 0.085}]
     array_pair ndc $ndc_left [expr {$y0 + 0.375}] 1.29 [expr {$y0 + 0.545}]
-    array_pair ndc 0.49 [expr {$y0 + 0.975}] 1.00 [expr {$y0 + 1.145}]
-    array_pair psc 1.17 [expr {$top - 0.085}] 1.34 [expr {$top + 0.085}]
-    array_pair pdc 2.39 [expr {$y0 + 0.375}] 3.57 [expr {$y0 + 0.545}]
-    array_pair pdc 2.41 [expr {$y0 + 0.975}] 2.94 [expr {$y0 + 1.145}]
-    array_pair nsc 3.11 [expr {$top - 0.085}] 3.28 [expr {$top + 0.085}]
+    array_pair ndc 0.47 [expr {$top - 0.085}] 1.65 [expr {$top + 0.085}]
+    array_pair pdc 2.40 [expr {$y0 + 0.375}] 3.58 [expr {$y0 + 0.545}]
+    array_pair pdc 2.40 [expr {$top - 0.085}] 3.58 [expr {$top + 0.085}]
+    array_pair psc 1.76 [expr {$y0 - 0.085}] 1.93 [expr {$y0 + 0.085}]
+    array_rect nsc 3.915 [expr {$top - 0.085}] 4.085 [expr {$top + 0.085}]
 
-    # metal1: word line, QB jumper, bitline and supply pads
-    array_rect metal1 0.00 [expr {$y0 + 0.495}] $::array_width [expr {$top - 0.27}]
-    array_rect metal1 1.82 [expr {$y0 + 0.125}] 4.63 [expr {$y0 + 0.355}]
+    # metal1: bitline and supply pads, QB jumper, word line
     array_pair metal1 0.79 [expr {$y0 - 0.13}] 1.30 [expr {$y0 + 0.13}]
+    array_pair metal1 1.70 [expr {$y0 - 0.13}] 2.51 [expr {$y0 + 0.13}]
+    array_rect metal1 1.82 [expr {$y0 + 0.27}] 4.61 [expr {$y0 + 0.50}]
+    array_rect metal1 0.00 [expr {$y0 + 0.64}] $::array_width [expr {$top - 0.27}]
     array_pair metal1 1.69 [expr {$top - 0.13}] 2.51 [expr {$top + 0.13}]
     array_rect metal1 3.70 [expr {$top - 0.13}] 4.30 [expr {$top + 0.13}]
-    array_pair mcon 0.38 [expr {$y0 + 0.525}] 0.55 [expr {$y0 + 0.695}]
     array_pair mcon 1.05 [expr {$y0 - 0.085}] 1.22 [expr {$y0 + 0.085}]
+    array_pair mcon 1.76 [expr {$y0 - 0.085}] 1.93 [expr {$y0 + 0.085}]
+    array_rect mcon 1.88 [expr {$y0 + 0.30}] 2.05 [expr {$y0 + 0.47}]
+    array_rect mcon 4.38 [expr {$y0 + 0.30}] 4.55 [expr {$y0 + 0.47}]
+    array_pair mcon 0.38 [expr {$y0 + 0.67}] 0.55 [expr {$y0 + 0.84}]
     array_pair mcon 1.75 [expr {$top - 0.085}] 1.92 [expr {$top + 0.085}]
     array_rect mcon 3.915 [expr {$top - 0.085}] 4.085 [expr {$top + 0.085}]
-    array_rect mcon 1.88 [expr {$y0 + 0.155}] 2.05 [expr {$y0 + 0.325}]
-    array_rect mcon 4.40 [expr {$y0 + 0.155}] 4.57 [expr {$y0 + 0.325}]
 
     # vias to the tracks
     array_pair via1 0.82 [expr {$y0 - 0.13}] 1.08 [expr {$y0 + 0.13}]
+    array_pair via1 2.22 [expr {$y0 - 0.13}] 2.48 [expr {$y0 + 0.13}]
     array_pair via1 2.22 [expr {$top - 0.13}] 2.48 [expr {$top + 0.13}]
     array_rect via1 3.87 [expr {$top - 0.13}] 4.13 [expr {$top + 0.13}]
 }
@@ -150,7 +150,7 @@ proc array_bitcell {} {
     array_label VDD metal2 4.00 [expr {$h / 2}]
     array_label VSS metal2 2.35 [expr {$h / 2}]
     array_label VSS metal2 5.65 [expr {$h / 2}]
-    array_label WL metal1 0.15 0.61
+    array_label WL metal1 0.15 [expr {(0.64 + $h - 0.27) / 2}]
     array_fix_bbox 0 0 $::array_width $h
     save bitcell
 }
@@ -160,7 +160,7 @@ proc array_bitcell {} {
 # column starts and ends on a supply row.
 proc array_word_line_y {word} {
     set h $::array_height
-    set centre [expr {(0.495 + $h - 0.27) / 2}]
+    set centre [expr {(0.64 + $h - 0.27) / 2}]
     if {$word % 2} {
         return [expr {$word * $h + $centre}]
     }
@@ -245,12 +245,12 @@ proc array_refcell {} {
     array_rect metal1 0.00 [expr {$row1 - 0.60}] $::array_width [expr {$row1 - 0.37}]
 
     # Q down the left edge to the second row, QB across to the fourth row
-    array_rect locali 2.31 [expr {$storage - 0.425}] 2.48 [expr {$storage + 0.545}]
-    array_rect locali 0.30 [expr {$storage - 0.425}] 2.48 [expr {$storage - 0.255}]
+    array_rect locali 2.32 [expr {$storage - 0.425}] 2.49 [expr {$storage + 0.545}]
+    array_rect locali 0.30 [expr {$storage - 0.425}] 2.49 [expr {$storage - 0.255}]
     array_rect locali 0.30 [expr {$row2 - 0.085}] 0.47 [expr {$storage - 0.255}]
     array_rect locali 0.30 [expr {$row2 - 0.085}] [expr {$left + 0.31}] [expr {$row2 + 0.085}]
-    array_rect locali 4.35 [expr {$row4 - 0.085}] 4.60 [expr {$storage + 0.545}]
-    array_rect locali [expr {$left - 0.02}] [expr {$row4 - 0.085}] 4.60 [expr {$row4 + 0.085}]
+    array_rect locali 4.34 [expr {$row4 - 0.085}] 4.59 [expr {$storage + 0.545}]
+    array_rect locali [expr {$left - 0.02}] [expr {$row4 - 0.085}] 4.59 [expr {$row4 + 0.085}]
 
     # first row to BL, third row to BLB
     array_rect mcon [expr {$left + 0.06}] [expr {$row1 - 0.085}] [expr {$left + 0.23}] [expr {$row1 + 0.085}]
@@ -268,7 +268,7 @@ proc array_refcell {} {
     array_label VSS metal2 2.35 $y
     array_label VSS metal2 5.65 $y
     array_label RWL metal1 0.15 [expr {$row1 - 0.485}]
-    array_label RWWL metal1 0.15 [expr {$storage + (0.495 + $h - 0.27) / 2}]
+    array_label RWWL metal1 0.15 [expr {$storage + (0.64 + $h - 0.27) / 2}]
     array_fix_bbox 0 0 $::array_width $top
     save refcell
 }
