@@ -1,6 +1,6 @@
 # CONSTANTS
 set array_width 8.00
-set array_height 1.14          ;# bitcell pitch, BL row at y 0 and supply row at the top
+set array_height 1.06          ;# bitcell pitch, BL row at y 0 and supply row at the top
 set array_words 16
 set array_track_bl  {0.80 1.10}
 set array_track_vss {2.20 2.50}
@@ -92,7 +92,7 @@ proc array_storage {y0 access_width access_length nwell_bottom} {
     array_rect pc 3.915 [expr {$y0 + 0.155}] 4.085 [expr {$y0 + 0.325}]
 
     # local interconnect
-    array_pair locali 0.30 [expr {$y0 + 0.155}] 0.63 [expr {$y0 + 0.84}]
+    array_pair locali 0.30 [expr {$y0 + 0.155}] 0.63 [expr {$y0 + 0.33}]
     array_pair locali 0.80 [expr {$y0 - 0.085}] 1.37 [expr {$y0 + 0.085}]
     array_pair locali 1.68 [expr {$y0 - 0.085}] 2.01 [expr {$y0 + 0.085}]
     array_pair locali 0.80 [expr {$y0 + 0.375}] 1.37 [expr {$y0 + 0.545}]
@@ -100,8 +100,8 @@ proc array_storage {y0 access_width access_length nwell_bottom} {
     array_pair locali 1.20 [expr {$y0 + 0.665}] 2.51 [expr {$y0 + 0.835}]
     array_pair locali 2.32 [expr {$y0 + 0.375}] 3.66 [expr {$y0 + 0.545}]
     array_pair locali 2.32 [expr {$y0 + 0.375}] 2.51 [expr {$y0 + 0.835}]
-    array_pair locali 0.39 [expr {$top - 0.085}] 2.00 [expr {$top + 0.085}]
-    array_rect locali 2.32 [expr {$top - 0.085}] 5.68 [expr {$top + 0.085}]
+    array_pair locali 0.39 [expr {$top - 0.085}] 1.03 [expr {$top + 0.085}]
+    array_rect locali 2.68 [expr {$top - 0.085}] 5.32 [expr {$top + 0.085}]
     array_rect locali 1.80 [expr {$y0 + 0.30}] 2.13 [expr {$y0 + 0.495}]
     array_rect locali 3.66 [expr {$y0 + 0.375}] 4.165 [expr {$y0 + 0.545}]
     array_rect locali 3.835 [expr {$y0 + 0.155}] 4.165 [expr {$y0 + 0.545}]
@@ -110,25 +110,26 @@ proc array_storage {y0 access_width access_length nwell_bottom} {
     # diffusion and tap contacts
     array_pair ndc $ndc_left [expr {$y0 - 0.085}] 1.29 [expr {$y0 + 0.085}]
     array_pair ndc $ndc_left [expr {$y0 + 0.375}] 1.29 [expr {$y0 + 0.545}]
-    array_pair ndc 0.47 [expr {$top - 0.085}] 1.65 [expr {$top + 0.085}]
+    array_pair ndc 0.47 [expr {$top - 0.085}] 0.95 [expr {$top + 0.085}]
     array_pair pdc 2.40 [expr {$y0 + 0.375}] 3.58 [expr {$y0 + 0.545}]
-    array_pair pdc 2.40 [expr {$top - 0.085}] 3.58 [expr {$top + 0.085}]
+    array_pair pdc 2.76 [expr {$top - 0.085}] 3.58 [expr {$top + 0.085}]
     array_pair psc 1.76 [expr {$y0 - 0.085}] 1.93 [expr {$y0 + 0.085}]
     array_rect nsc 3.915 [expr {$top - 0.085}] 4.085 [expr {$top + 0.085}]
 
-    # metal1: bitline and supply pads, QB jumper, word line
+    # metal1: bitline and supply pads, QB jumper, word line and its drops
     array_pair metal1 0.79 [expr {$y0 - 0.13}] 1.30 [expr {$y0 + 0.13}]
     array_pair metal1 1.70 [expr {$y0 - 0.13}] 2.51 [expr {$y0 + 0.13}]
     array_rect metal1 1.82 [expr {$y0 + 0.27}] 4.61 [expr {$y0 + 0.50}]
     array_rect metal1 0.00 [expr {$y0 + 0.64}] $::array_width [expr {$top - 0.27}]
-    array_pair metal1 1.69 [expr {$top - 0.13}] 2.51 [expr {$top + 0.13}]
+    array_pair metal1 0.32 [expr {$y0 + 0.125}] 0.61 [expr {$top - 0.27}]
+    array_pair metal1 0.54 [expr {$top - 0.13}] 2.51 [expr {$top + 0.13}]
     array_rect metal1 3.70 [expr {$top - 0.13}] 4.30 [expr {$top + 0.13}]
     array_pair mcon 1.05 [expr {$y0 - 0.085}] 1.22 [expr {$y0 + 0.085}]
     array_pair mcon 1.76 [expr {$y0 - 0.085}] 1.93 [expr {$y0 + 0.085}]
     array_rect mcon 1.88 [expr {$y0 + 0.30}] 2.05 [expr {$y0 + 0.47}]
     array_rect mcon 4.38 [expr {$y0 + 0.30}] 4.55 [expr {$y0 + 0.47}]
-    array_pair mcon 0.38 [expr {$y0 + 0.67}] 0.55 [expr {$y0 + 0.84}]
-    array_pair mcon 1.75 [expr {$top - 0.085}] 1.92 [expr {$top + 0.085}]
+    array_pair mcon 0.38 [expr {$y0 + 0.155}] 0.55 [expr {$y0 + 0.325}]
+    array_pair mcon 0.60 [expr {$top - 0.085}] 0.77 [expr {$top + 0.085}]
     array_rect mcon 3.915 [expr {$top - 0.085}] 4.085 [expr {$top + 0.085}]
 
     # vias to the tracks
