@@ -5,6 +5,9 @@ set array_words 16
 set array_track_bl  {0.80 1.10}
 set array_track_vss {2.20 2.50}
 set array_track_vdd {3.70 4.30}
+set array_ref_row_pitch 0.69     ;# refcell read rows
+set array_ref_row_bottom 0.82    ;# centre of the lowest read row
+set array_ref_read_left 0.74     ;# left end of every read row
 
 # DRAWING HELPERS
 proc array_um {value} {
@@ -31,7 +34,7 @@ proc array_label {name layer x y} {
 
 proc array_tracks {y1 y2} {
     global array_track_bl array_track_vss array_track_vdd
-    array_pair metal2 {*}[lindex $array_track_bl 0] $y1 [lindex $array_track_bl 1] $y2
+    array_pair metal2 [lindex $array_track_bl 0] $y1 [lindex $array_track_bl 1] $y2
     array_pair metal2 [lindex $array_track_vss 0] $y1 [lindex $array_track_vss 1] $y2
     array_rect metal2 [lindex $array_track_vdd 0] $y1 [lindex $array_track_vdd 1] $y2
 }
@@ -119,7 +122,9 @@ proc array_storage {y0 access_width access_length nwell_bottom} {
     # metal1: bitline and supply pads, QB jumper, word line and its drops
     array_pair metal1 0.79 [expr {$y0 - 0.13}] 1.30 [expr {$y0 + 0.13}]
     array_pair metal1 1.70 [expr {$y0 - 0.13}] 2.51 [expr {$y0 + 0.13}]
-    array_rect metal1 1.82 [expr {$y0 + 0.27}] 4.61 [expr {$y0 + 0.50}]
+    array_rect metal1 1.82 [expr {$y0 + 0.27}] 2.11 [expr {$y0 + 0.50}]
+    array_rect metal1 1.82 [expr {$y0 + 0.27}] 4.61 [expr {$y0 + 0.41}]
+    array_rect metal1 4.32 [expr {$y0 + 0.27}] 4.61 [expr {$y0 + 0.50}]
     array_rect metal1 0.00 [expr {$y0 + 0.64}] $::array_width [expr {$top - 0.27}]
     array_pair metal1 0.32 [expr {$y0 + 0.125}] 0.61 [expr {$top - 0.27}]
     array_pair metal1 0.54 [expr {$top - 0.13}] 2.51 [expr {$top + 0.13}]
@@ -139,7 +144,14 @@ proc array_storage {y0 access_width access_length nwell_bottom} {
     array_rect via1 3.87 [expr {$top - 0.13}] 4.13 [expr {$top + 0.13}]
 }
 
+# Centre of the word-line metal1 above the bitline row.
+proc array_word_line_centre {} {
+    return [expr {(0.64 + $::array_height - 0.27) / 2}]
+}
+
 # BITCELL
+# The tracks overhang the cell by 0.16 um so that the vias on the shared rows
+# keep their metal2 enclosure when the cell stands alone.
 proc array_bitcell {} {
     set h $::array_height
     array_new_cell bitcell
@@ -151,7 +163,7 @@ proc array_bitcell {} {
     array_label VDD metal2 4.00 [expr {$h / 2}]
     array_label VSS metal2 2.35 [expr {$h / 2}]
     array_label VSS metal2 5.65 [expr {$h / 2}]
-    array_label WL metal1 0.15 [expr {(0.64 + $h - 0.27) / 2}]
+    array_label WL metal1 0.15 [array_word_line_centre]
     array_fix_bbox 0 0 $::array_width $h
     save bitcell
 }
@@ -161,7 +173,7 @@ proc array_bitcell {} {
 # column starts and ends on a supply row.
 proc array_word_line_y {word} {
     set h $::array_height
-    set centre [expr {(0.64 + $h - 0.27) / 2}]
+    set centre [array_word_line_centre]
     if {$word % 2} {
         return [expr {$word * $h + $centre}]
     }
@@ -188,7 +200,7 @@ proc array_column {} {
         array_label WL$word metal1 0.15 $y
     }
     set y [expr {$::array_words * $h / 2}]
-    foreach {name x1 x2} {BL 0.80 1.10 VSS 2.20 2.50 VDD 3.70 4.30 BLB 6.90 7.20} {
+    foreach {name x1 x2} {BL 0.80 1.10 VSS 2.20 2.50 VDD 3.70 4.30 VSS 5.50 5.80 BLB 6.90 7.20} {
         array_rect metal2 $x1 [expr {$y - 0.20}] $x2 [expr {$y + 0.20}]
         array_label $name metal2 [expr {($x1 + $x2) / 2}] $y
     }
@@ -201,9 +213,6 @@ proc array_column {} {
 # it the two read stacks lie under one RWL gate 4 um long: rows from the
 # bottom are BL-RQ, RQ-Q, BLB-RQB and RQB-QB, so the second stack is the
 # first moved up by two rows.
-set array_ref_row_pitch 0.69
-set array_ref_row_bottom 0.82    ;# centre of the lowest read row
-set array_ref_read_left 0.74     ;# left end of every read row
 
 proc array_read_row {centre} {
     set left $::array_ref_read_left
@@ -269,7 +278,7 @@ proc array_refcell {} {
     array_label VSS metal2 2.35 $y
     array_label VSS metal2 5.65 $y
     array_label RWL metal1 0.15 [expr {$row1 - 0.485}]
-    array_label RWWL metal1 0.15 [expr {$storage + (0.64 + $h - 0.27) / 2}]
+    array_label RWWL metal1 0.15 [expr {$storage + [array_word_line_centre]}]
     array_fix_bbox 0 0 $::array_width $top
     save refcell
 }
