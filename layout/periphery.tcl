@@ -1,0 +1,575 @@
+# CONSTANTS
+set periph_width 8.00
+set periph_tracks {BL {0.80 1.10} BLB {6.90 7.20} VDD {3.70 4.30} VSS {2.20 2.50} VSS {5.50 5.80}}
+set periph_sa_height 9.70
+set periph_wd_height 7.00
+set periph_pc_height 9.40
+set periph_sat_x {3.00 3.30}
+set periph_sac_x {4.70 5.00}
+set periph_d_x {5.94 6.20}
+
+# PRIMITIVES
+proc periph_um {value} {
+    return [format %.3fum $value]
+}
+
+proc periph_box {layer x1 y1 x2 y2} {
+    box values [periph_um $x1] [periph_um $y1] [periph_um $x2] [periph_um $y2]
+    paint $layer
+}
+
+proc periph_port {name layer x1 y1 x2 y2} {
+    box values [periph_um $x1] [periph_um $y1] [periph_um $x2] [periph_um $y2]
+    label $name c $layer
+    port make
+}
+
+# Horizontal diffusion strip with vertical gates. Items are "c" for a
+# contact or a gate length; two gates in a row share plain diffusion.
+proc periph_strip {type x0 y0 w items} {
+    switch $type {
+        n    {set diff ndiff; set cont ndc; set fet ""}
+        nlvt {set diff ndiff; set cont ndc; set fet nfetlvt}
+        p    {set diff pdiff; set cont pdc; set fet ""}
+        plvt {set diff pdiff; set cont pdc; set fet pfetlvt}
+    }
+    set x $x0
+    set prev ""
+    set spans {}
+    foreach item $items {
+        if {$item eq "c"} {
+            set x [expr {$x + 0.06}]
+            lappend spans [list $x [expr {$x + 0.17}]]
+            set x [expr {$x + 0.17}]
+        } else {
+            if {$prev eq "c" || $prev eq ""} {
+                set x [expr {$x + 0.06}]
+            } else {
+                set x [expr {$x + 0.25}]
+            }
+            lappend spans [list $x [expr {$x + $item}]]
+            set x [expr {$x + $item}]
+        }
+        set prev $item
+    }
+    set x1 [expr {$x + 0.06}]
+    set y1 [expr {$y0 + $w}]
+    periph_box $diff $x0 $y0 $x1 $y1
+    foreach item $items span $spans {
+        lassign $span a b
+        if {$item eq "c"} {
+            periph_box $cont $a [expr {$y0 + 0.04}] $b [expr {$y1 - 0.04}]
+            periph_box li $a [expr {$y0 - 0.04}] $b [expr {$y1 + 0.04}]
+        } else {
+            periph_box poly $a [expr {$y0 - 0.13}] $b [expr {$y1 + 0.13}]
+            if {$fet ne ""} {
+                periph_box $fet $a $y0 $b $y1
+            }
+        }
+    }
+}
+
+proc periph_pc {x y} {
+    periph_box poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    periph_box li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    periph_box pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+proc periph_mcon {x y} {
+    periph_box li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    periph_box metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    periph_box mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+proc periph_via1 {x y} {
+    periph_box metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    periph_box metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    periph_box via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc periph_via2 {x y} {
+    periph_box metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    periph_box metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    periph_box via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc periph_via3 {x y} {
+    periph_box metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    periph_box metal4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    periph_box via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Tap with one contact column under li
+proc periph_tap {type x1 y1 x2 y2} {
+    if {$type eq "n"} {
+        set tap nsd; set cont nsc
+    } else {
+        set tap psd; set cont psc
+    }
+    periph_box $tap $x1 $y1 $x2 $y2
+    set xc [expr {($x1 + $x2) / 2.0}]
+    periph_box $cont [expr {$xc - 0.085}] [expr {$y1 + 0.12}] [expr {$xc + 0.085}] [expr {$y2 - 0.12}]
+    periph_box li [expr {$xc - 0.085}] [expr {$y1 + 0.04}] [expr {$xc + 0.085}] [expr {$y2 - 0.04}]
+}
+
+# Supply and bitline tracks on metal2, over the whole block height
+proc periph_tracks {height} {
+    global periph_tracks
+    foreach {name span} $periph_tracks {
+        lassign $span x1 x2
+        periph_box metal2 $x1 0 $x2 $height
+    }
+}
+
+proc periph_track_ports {height} {
+    global periph_tracks
+    foreach {name span} $periph_tracks {
+        lassign $span x1 x2
+        periph_port $name metal2 $x1 [expr {$height - 0.30}] $x2 $height
+    }
+}
+
+proc periph_line {name y1 y2} {
+    global periph_width
+    periph_box metal1 0 $y1 $periph_width $y2
+    periph_port $name metal1 0 $y1 0.30 $y2
+}
+
+# A new cell is made in memory first, because the kit's SRAM library on the
+# search path holds cells named sense_amp and write_driver, and load would
+# bring those in along with their GDS.
+proc periph_cell {name} {
+    if {[lsearch -exact [cellname list allcells] $name] < 0} {
+        cellname create $name
+    }
+    load $name
+    select top cell
+    erase *
+    box values 0 0 0 0
+}
+
+# SENSE AMPLIFIER
+proc periph_sense_amp {} {
+    global periph_sa_height periph_sat_x periph_sac_x periph_d_x
+    periph_cell sense_amp
+    set h $periph_sa_height
+
+    # enable pair, two fingers of MNE around the shared tail
+    periph_strip n 3.415 1.00 1.00 {c 0.15 c 0.15 c}
+    periph_box poly 3.705 0.28 4.295 0.87
+    periph_pc 4.00 0.45
+    periph_mcon 4.00 0.45
+    periph_line SAE 0.30 0.60
+
+    # substrate ties under the VSS tracks
+    foreach x {2.35 5.65} {
+        periph_tap p [expr {$x - 0.25}] 1.00 [expr {$x + 0.25}] 2.00
+        periph_mcon $x 1.50
+        periph_via1 $x 1.50
+    }
+    periph_box li 2.265 1.40 3.645 1.60
+    periph_box li 4.355 1.40 5.735 1.60
+
+    # tail from the enable pair up to the latch
+    periph_box li 3.915 1.00 4.085 2.50
+
+    # latch nfets MNT and MNC
+    periph_strip n 3.365 2.50 1.50 {c 0.20 c 0.20 c}
+    # latch pfets MPT and MPC
+    periph_strip p 3.415 5.20 0.84 {c 0.15 c 0.15 c}
+
+    # gate columns, cross-coupled between the nfets and the pfets; SAT's
+    # column is contacted low and SAC's high, so the two wires are alike
+    periph_box poly 3.705 4.00 3.855 5.20
+    periph_box poly 4.145 4.00 4.295 5.20
+    periph_box poly 3.655 4.00 3.855 4.21
+    periph_box poly 4.145 4.00 4.345 4.21
+    periph_box poly 4.145 4.21 4.635 4.54
+    periph_box poly 3.365 4.66 3.855 4.99
+    periph_pc 4.50 4.375
+    periph_mcon 4.50 4.375
+    periph_box metal1 3.00 4.23 4.615 4.52
+    periph_via1 3.15 4.375
+    periph_pc 3.50 4.825
+    periph_mcon 3.50 4.825
+    periph_box metal1 3.385 4.68 5.00 4.97
+    periph_via1 4.85 4.825
+
+    # latch drains to the SAT and SAC spines
+    periph_mcon 3.51 3.25
+    periph_box metal1 3.00 3.105 3.625 3.395
+    periph_via1 3.15 3.25
+    periph_mcon 4.49 3.25
+    periph_box metal1 4.375 3.105 5.00 3.395
+    periph_via1 4.85 3.25
+    periph_mcon 3.56 5.62
+    periph_box metal1 3.00 5.475 3.675 5.765
+    periph_via1 3.15 5.62
+    periph_mcon 4.44 5.62
+    periph_box metal1 4.325 5.475 5.00 5.765
+    periph_via1 4.85 5.62
+    periph_mcon 4.00 5.62
+    periph_via1 4.00 5.62
+
+    # reset pfets MRT, MRE and MRC
+    periph_line PCH_B 6.55 6.85
+    periph_box poly 3.485 6.54 4.515 6.97
+    periph_pc 4.00 6.705
+    periph_mcon 4.00 6.705
+    periph_strip p 3.195 7.1 0.42 {c 0.15 c 0.15 c 0.15 c}
+    periph_mcon 3.78 7.31
+    periph_box metal1 3.00 7.165 3.895 7.455
+    periph_via1 3.15 7.31
+    periph_mcon 4.22 7.31
+    periph_box metal1 4.105 7.165 5.00 7.455
+    periph_via1 4.85 7.31
+    periph_box li 3.255 7.48 3.425 7.98
+    periph_box li 4.575 7.48 4.745 7.98
+    periph_box li 3.255 7.75 4.745 8.06
+    periph_box li 3.915 7.95 4.085 8.25
+    periph_mcon 4.00 7.895
+    periph_via1 4.00 7.895
+
+    # isolation pfets MIT and MIC
+    periph_strip p 1.94 8.1 0.84 {c 0.25 c}
+    periph_strip p 5.23 8.1 0.84 {c 0.25 c}
+    periph_mcon 2.085 8.52
+    periph_box metal1 0.80 8.375 2.20 8.665
+    periph_via1 0.95 8.52
+    periph_mcon 2.625 8.52
+    periph_box metal1 2.51 8.375 3.30 8.665
+    periph_via1 3.15 8.52
+    periph_mcon 5.375 8.52
+    periph_box metal1 4.70 8.375 5.49 8.665
+    periph_via1 4.85 8.52
+    periph_mcon 5.915 8.52
+    periph_box metal1 5.80 8.375 7.20 8.665
+    periph_via1 7.05 8.52
+    periph_box poly 2.23 8.94 2.48 9.49
+    periph_box poly 5.52 8.94 5.77 9.49
+    periph_pc 2.355 9.33
+    periph_mcon 2.355 9.33
+    periph_pc 5.645 9.33
+    periph_mcon 5.645 9.33
+    periph_line ISO_B 9.18 9.48
+
+    # nwell tie between the isolation devices
+    periph_tap n 3.65 8.1 4.35 8.94
+    periph_mcon 4.00 8.52
+    periph_via1 4.00 8.52
+    periph_box nwell 1.30 4.60 6.70 9.15
+
+    # SAT and SAC spines leave the bottom edge; D only passes through
+    lassign $periph_sat_x x1 x2
+    periph_box metal2 $x1 0 $x2 8.70
+    periph_port SAT metal2 $x1 0 $x2 0.30
+    lassign $periph_sac_x x1 x2
+    periph_box metal2 $x1 0 $x2 8.70
+    periph_port SAC metal2 $x1 0 $x2 0.30
+    lassign $periph_d_x x1 x2
+    periph_box metal2 $x1 0 $x2 $h
+
+    # D toggles at the clock edge while the bitlines may already float, so it
+    # is screened from BLB by a VSS strip; BL gets the same strip
+    foreach {x1 x2 xv} {1.24 1.60 1.42 6.40 6.76 6.58} {
+        periph_box metal2 $x1 0 $x2 $h
+        periph_via1 $xv 1.50
+    }
+    periph_box metal1 1.29 1.34 2.48 1.66
+    periph_box metal1 5.52 1.34 6.71 1.66
+    periph_tracks $h
+    periph_track_ports $h
+}
+
+# WRITE DRIVER
+proc periph_write_driver {} {
+    global periph_wd_height periph_d_x
+    periph_cell write_driver
+    set h $periph_wd_height
+
+    # D from the bottom edge to the inverter and MDR
+    lassign $periph_d_x x1 x2
+    periph_box metal2 $x1 0 $x2 0.61
+    periph_port D metal2 $x1 0 $x2 0.30
+    periph_via1 6.07 0.45
+    periph_box metal1 4.385 0.30 6.20 0.60
+
+    # pull-down stacks MENL, MDL and MDR, MENR around a shared VSS contact
+    periph_strip n 3.015 1.30 1.50 {c 0.15 0.15 c 0.15 0.15 c}
+    periph_box poly 3.705 0.735 3.855 1.30
+    periph_pc 3.80 0.90
+    periph_mcon 3.80 0.90
+    periph_box poly 4.145 0.285 4.295 1.30
+    periph_box poly 4.145 0.285 4.635 0.615
+    periph_pc 4.50 0.45
+    periph_mcon 4.50 0.45
+
+    # input inverter MNI and MPI
+    periph_strip n 5.505 1.30 0.42 {c 0.15 c}
+    periph_box poly 5.795 0.285 5.945 1.30
+    periph_box poly 5.565 0.285 5.945 0.615
+    periph_pc 5.70 0.45
+    periph_mcon 5.70 0.45
+    periph_mcon 5.65 1.51
+    periph_via1 5.65 1.51
+    periph_strip p 5.505 4.55 0.42 {c 0.25 c}
+    periph_box poly 5.795 1.70 5.945 4.55
+    periph_box li 6.005 0.735 6.175 4.60
+    periph_box li 6.005 4.45 6.275 5.01
+    periph_mcon 6.09 0.90
+    periph_box metal1 3.685 0.75 6.205 1.05
+
+    # bitline contacts of the pull-down stacks
+    periph_mcon 3.16 2.50
+    periph_box metal1 0.80 2.355 3.275 2.645
+    periph_via1 0.95 2.50
+    periph_mcon 4.84 2.50
+    periph_box metal1 4.725 2.355 7.20 2.645
+    periph_via1 7.05 2.50
+
+    # VSS contact and substrate tie to both VSS tracks
+    periph_tap p 2.10 1.30 2.60 2.80
+    periph_box li 3.915 2.80 4.085 3.18
+    periph_box li 2.265 2.70 2.435 3.18
+    periph_box li 2.265 3.01 5.735 3.18
+    periph_mcon 2.35 3.095
+    periph_via1 2.35 3.095
+    periph_mcon 5.65 3.095
+    periph_via1 5.65 3.095
+
+    # enable gates
+    periph_box poly 3.305 2.80 3.455 3.60
+    periph_box poly 4.545 2.80 4.695 3.60
+    periph_pc 3.38 3.60
+    periph_mcon 3.38 3.60
+    periph_pc 4.62 3.60
+    periph_mcon 4.62 3.60
+    periph_line WEN 3.45 3.75
+
+    # cross-coupled holders MXL, MEPL and MXR, MEPR around a shared VDD contact
+    periph_strip p 2.815 4.55 0.42 {c 0.25 0.25 c 0.25 0.25 c}
+    periph_mcon 2.96 4.76
+    periph_box metal1 0.80 4.615 3.075 4.905
+    periph_via1 0.95 4.76
+    periph_mcon 4.00 4.76
+    periph_via1 4.00 4.76
+    periph_mcon 5.04 4.76
+    periph_box metal1 4.925 4.615 7.20 4.905
+    periph_via1 7.05 4.76
+
+    # MXR gate from BL below the strip, MXL gate from BLB above it
+    periph_box poly 4.145 3.975 4.395 4.55
+    periph_pc 4.27 4.14
+    periph_mcon 4.27 4.14
+    periph_box metal1 0.80 3.995 4.385 4.285
+    periph_via1 0.95 4.14
+    periph_box poly 3.605 4.97 3.855 5.345
+    periph_pc 3.73 5.345
+    periph_mcon 3.73 5.345
+    periph_box metal1 3.615 5.20 7.20 5.49
+    periph_via1 7.05 5.345
+
+    # VDD for MPI and the nwell tie
+    periph_box li 5.565 5.00 5.735 6.00
+    periph_box li 3.915 5.75 5.735 6.00
+    periph_mcon 4.00 5.835
+    periph_via1 4.00 5.835
+    periph_tap n 5.05 5.55 5.45 6.00
+    periph_box nwell 0.70 3.20 7.30 6.30
+
+    # write enable gates of the pfets
+    periph_box poly 3.105 4.97 3.355 6.335
+    periph_box poly 4.645 4.97 4.895 6.335
+    periph_pc 3.23 6.335
+    periph_mcon 3.23 6.335
+    periph_pc 4.77 6.335
+    periph_mcon 4.77 6.335
+    periph_line WEN_B 6.19 6.49
+
+    periph_tracks $h
+    periph_track_ports $h
+}
+
+# PRECHARGE
+proc periph_precharge {} {
+    global periph_pc_height
+    periph_cell precharge
+    set h $periph_pc_height
+
+    # load switch nfets MTN and MTNB, local inverter nfet MIN
+    periph_strip nlvt 1.00 0.60 2.00 {c 0.15 c}
+    periph_strip nlvt 6.27 0.60 2.00 {c 0.15 c}
+    periph_strip n 3.60 2.18 0.42 {c 0.15 c}
+    periph_mcon 1.145 2.00
+    periph_box metal1 0.82 1.84 1.26 2.16
+    periph_via1 0.95 2.00
+    periph_mcon 6.855 2.00
+    periph_box metal1 6.74 1.84 7.18 2.16
+    periph_via1 7.05 2.00
+
+    # CTL and CTLB landings for the MIM top plates
+    periph_mcon 1.585 1.00
+    periph_via1 1.585 1.00
+    periph_box metal2 1.445 0.81 1.725 1.19
+    periph_mcon 6.415 1.00
+    periph_via1 6.415 1.00
+    periph_box metal2 6.275 0.81 6.555 1.19
+
+    # substrate ties and MIN source
+    foreach x {2.35 5.65} {
+        periph_tap p [expr {$x - 0.25}] 0.60 [expr {$x + 0.25}] 2.00
+        periph_mcon $x 1.30
+        periph_via1 $x 1.30
+    }
+    periph_mcon 4.185 2.39
+    periph_box metal1 4.07 2.245 5.78 2.535
+    periph_via1 5.65 2.39
+
+    # TLOAD gates
+    periph_box poly 1.29 2.60 1.44 3.00
+    periph_pc 1.245 3.00
+    periph_mcon 1.245 3.00
+    periph_box poly 6.56 2.60 6.71 3.00
+    periph_pc 6.755 3.00
+    periph_mcon 6.755 3.00
+    periph_box poly 1.73 3.00 1.98 3.40
+    periph_pc 1.925 3.00
+    periph_mcon 1.925 3.00
+    periph_box poly 6.02 3.00 6.27 3.40
+    periph_pc 6.075 3.00
+    periph_mcon 6.075 3.00
+    periph_box poly 3.89 2.60 4.04 3.40
+    periph_box poly 3.89 2.835 4.22 3.27
+    periph_pc 4.085 3.00
+    periph_mcon 4.085 3.00
+    periph_box metal1 0 2.85 8.00 3.15
+
+    # hold pfets MHL and MHLB, local inverter pfet MIP
+    periph_strip p 1.44 3.40 0.42 {c 0.25 c}
+    periph_strip p 5.73 3.40 0.42 {c 0.25 c}
+    periph_strip p 3.60 3.40 0.42 {c 0.25 c}
+    foreach x {2.125 4.285 5.875} {
+        periph_mcon $x 3.61
+    }
+    periph_box metal1 2.01 3.465 5.99 3.755
+    periph_via1 4.00 3.61
+
+    # CTL, CTLB and TLOAD_B between the rows
+    periph_box li 1.50 2.60 1.67 3.40
+    periph_box li 1.50 3.80 1.87 4.65
+    periph_box li 6.33 2.60 6.50 3.40
+    periph_box li 6.13 3.80 6.50 4.65
+    periph_box li 3.66 2.60 3.83 4.36
+    periph_box poly 1.29 4.03 1.44 4.60
+    periph_pc 1.245 4.195
+    periph_mcon 1.245 4.195
+    periph_box poly 6.56 4.03 6.71 4.60
+    periph_pc 6.755 4.195
+    periph_mcon 6.755 4.195
+    periph_mcon 3.745 4.195
+    periph_box metal1 1.13 4.05 6.87 4.34
+
+    # load switch pfets MTP and MTPB
+    periph_strip plvt 1.00 4.60 2.00 {c 0.35 c}
+    periph_strip plvt 6.07 4.60 2.00 {c 0.35 c}
+    periph_mcon 1.145 5.60
+    periph_box metal1 0.82 5.44 1.26 5.76
+    periph_via1 0.95 5.60
+    periph_mcon 6.855 5.60
+    periph_box metal1 6.74 5.44 7.18 5.76
+    periph_via1 7.05 5.60
+
+    # PCH_B gates
+    periph_box poly 1.29 7.105 1.54 7.50
+    periph_pc 1.415 7.105
+    periph_mcon 1.415 7.105
+    periph_box poly 6.46 7.105 6.71 7.50
+    periph_pc 6.585 7.105
+    periph_mcon 6.585 7.105
+    periph_box poly 3.875 7.105 4.125 7.75
+    periph_pc 4.00 7.105
+    periph_mcon 4.00 7.105
+    periph_box metal1 0 6.95 8.00 7.25
+
+    # bitline precharge MPBL and MPBLB, equaliser MEQ
+    periph_strip p 1.00 7.50 1.00 {c 0.25 c}
+    periph_strip p 6.17 7.50 1.00 {c 0.25 c}
+    periph_strip p 3.585 7.75 0.50 {c 0.25 c}
+    foreach x {1.685 2.45 5.55 6.315} {
+        periph_mcon $x 8.00
+    }
+    periph_box metal1 1.57 7.855 6.43 8.145
+    periph_via1 4.00 8.00
+    periph_tap n 2.20 7.50 2.70 8.50
+    periph_tap n 5.30 7.50 5.80 8.50
+    foreach {x1 x2} {1.06 1.23 3.645 3.815 4.185 4.355 6.77 6.94} {
+        periph_box li $x1 8.29 $x2 8.90
+        periph_mcon [expr {($x1 + $x2) / 2.0}] 8.75
+    }
+    periph_box metal1 0.82 8.605 3.845 8.895
+    periph_via1 0.95 8.75
+    periph_box metal1 4.155 8.605 7.18 8.895
+    periph_via1 7.05 8.75
+    periph_box nwell 0.70 2.94 7.30 8.70
+
+    periph_tracks $h
+    periph_precharge_ports
+}
+
+# Also used on the flattened precharge with its loads, for LVS.
+proc periph_precharge_ports {} {
+    global periph_pc_height
+    periph_port TLOAD metal1 0 2.85 0.30 3.15
+    periph_port PCH_B metal1 0 6.95 0.30 7.25
+    periph_track_ports $periph_pc_height
+}
+
+# MIM LOADS
+# Both plates share one VSS bottom plate that runs the full slice width, so
+# the plates of neighbouring slices join and no unrelated metal3 comes
+# within the capm.11 distance of a capacitor.
+proc periph_mim_loads {} {
+    periph_cell mim_loads
+
+    # landings on the precharge CTL and CTLB pads
+    foreach x {1.585 6.415} {
+        periph_via2 $x 1.00
+        periph_box metal3 [expr {$x - 0.25}] 0.75 [expr {$x + 0.25}] 1.25
+        periph_via3 $x 1.00
+    }
+
+    # bottom plate, tied down to both VSS tracks
+    periph_box metal3 0 1.90 8.00 56.60
+    foreach x {2.35 5.65} {
+        periph_via2 $x 2.15
+        periph_via2 $x 2.55
+        periph_box metal2 [expr {$x - 0.14}] 1.965 [expr {$x + 0.14}] 2.735
+    }
+
+    # CTL below, CTLB above; each top plate reaches its landing by a lead of
+    # the same length, so both loads carry the same wiring
+    foreach y0 {2.80 30.04} {
+        periph_box mimcap 0.70 $y0 7.30 [expr {$y0 + 26.40}]
+        periph_box metal4 1.05 [expr {$y0 + 0.10}] 6.95 [expr {$y0 + 26.30}]
+        periph_box mimcc 1.10 [expr {$y0 + 0.30}] 6.90 [expr {$y0 + 26.10}]
+    }
+    periph_box metal4 0.25 2.90 1.05 3.76
+    periph_box metal4 6.95 30.14 7.75 31.00
+    periph_box metal4 0.25 0.75 0.65 31.00
+    periph_box metal4 7.35 0.75 7.75 31.00
+    periph_box metal4 0.25 0.75 1.755 1.25
+    periph_box metal4 6.245 0.75 7.75 1.25
+    box values [periph_um 0.25] [periph_um 2.00] [periph_um 0.65] [periph_um 2.50]
+    label CTL c metal4
+    box values [periph_um 7.35] [periph_um 2.00] [periph_um 7.75] [periph_um 2.50]
+    label CTLB c metal4
+}
+
+# The MIM loads are placed with their origin on the precharge origin.
+proc periph_precharge_with_loads {name} {
+    periph_cell $name
+    box values 0 0 0 0
+    getcell precharge child 0 0 parent 0 0
+    box values 0 0 0 0
+    getcell mim_loads child 0 0 parent 0 0
+}
