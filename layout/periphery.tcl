@@ -7,6 +7,13 @@ set periph_pc_height 9.40
 set periph_sat_x {3.00 3.30}
 set periph_sac_x {4.70 5.00}
 set periph_d_x {5.94 6.20}
+set periph_pc_y [expr {$periph_sa_height + $periph_wd_height}]
+set periph_mim_x 0.42
+set periph_mim_y 0.14                ;# plate enclosure from the slice's bottom edge
+set periph_mim_width 7.16            ;# capm.2a of 0.84 to the next slice's load
+set periph_mim_length 24.335         ;# 174.24 um2 at that width
+set periph_mim_landing_x 1.785       ;# CTL; CTLB at the mirror image
+set periph_mim_landing_y [expr {$periph_mim_y + $periph_mim_length + 1.34 + 0.17}]   ;# capm.11 above the CTL load
 
 # PRIMITIVES
 proc periph_um {value} {
@@ -392,7 +399,7 @@ proc periph_write_driver {} {
 
 # PRECHARGE
 proc periph_precharge {} {
-    global periph_pc_height
+    global periph_pc_height periph_width periph_mim_landing_x
     periph_cell precharge
     set h $periph_pc_height
 
@@ -406,14 +413,6 @@ proc periph_precharge {} {
     periph_mcon 6.855 2.00
     periph_box metal1 6.74 1.84 7.18 2.16
     periph_via1 7.05 2.00
-
-    # CTL and CTLB landings for the MIM top plates
-    periph_mcon 1.585 1.00
-    periph_via1 1.585 1.00
-    periph_box metal2 1.445 0.81 1.725 1.19
-    periph_mcon 6.415 1.00
-    periph_via1 6.415 1.00
-    periph_box metal2 6.275 0.81 6.555 1.19
 
     # substrate ties and MIN source
     foreach x {2.35 5.65} {
@@ -479,6 +478,13 @@ proc periph_precharge {} {
     periph_box metal1 6.74 5.44 7.18 5.76
     periph_via1 7.05 5.60
 
+    # CTL and CTLB up to the MIM landings
+    foreach x [list $periph_mim_landing_x [expr {$periph_width - $periph_mim_landing_x}]] {
+        periph_mcon $x 6.30
+        periph_via1 $x 6.30
+        periph_box metal2 [expr {$x - 0.13}] 6.30 [expr {$x + 0.13}] $h
+    }
+
     # PCH_B gates
     periph_box poly 1.29 7.105 1.54 7.50
     periph_pc 1.415 7.105
@@ -525,51 +531,72 @@ proc periph_precharge_ports {} {
 }
 
 # MIM LOADS
-# Both plates share one VSS bottom plate that runs the full slice width, so
-# the plates of neighbouring slices join and no unrelated metal3 comes
-# within the capm.11 distance of a capacitor.
-proc periph_mim_loads {} {
-    periph_cell mim_loads
-
-    # landings on the precharge CTL and CTLB pads
-    foreach x {1.585 6.415} {
-        periph_via2 $x 1.00
-        periph_box metal3 [expr {$x - 0.25}] 0.75 [expr {$x + 0.25}] 1.25
-        periph_via3 $x 1.00
+# Corners of a box of the CTL load, or of its image turned by 180 degrees
+# about the landing row's centre, which gives the CTLB load.
+proc periph_mim_rect {turn x1 y1 x2 y2} {
+    global periph_width periph_mim_landing_y
+    if {!$turn} {
+        return [list $x1 $y1 $x2 $y2]
     }
-
-    # bottom plate, tied down to both VSS tracks
-    periph_box metal3 0 1.90 8.00 56.60
-    foreach x {2.35 5.65} {
-        periph_via2 $x 2.15
-        periph_via2 $x 2.55
-        periph_box metal2 [expr {$x - 0.14}] 1.965 [expr {$x + 0.14}] 2.735
-    }
-
-    # CTL below, CTLB above; each top plate reaches its landing by a lead of
-    # the same length, so both loads carry the same wiring
-    foreach y0 {2.80 30.04} {
-        periph_box mimcap 0.70 $y0 7.30 [expr {$y0 + 26.40}]
-        periph_box metal4 1.05 [expr {$y0 + 0.10}] 6.95 [expr {$y0 + 26.30}]
-        periph_box mimcc 1.10 [expr {$y0 + 0.30}] 6.90 [expr {$y0 + 26.10}]
-    }
-    periph_box metal4 0.25 2.90 1.05 3.76
-    periph_box metal4 6.95 30.14 7.75 31.00
-    periph_box metal4 0.25 0.75 0.65 31.00
-    periph_box metal4 7.35 0.75 7.75 31.00
-    periph_box metal4 0.25 0.75 1.755 1.25
-    periph_box metal4 6.245 0.75 7.75 1.25
-    box values [periph_um 0.25] [periph_um 2.00] [periph_um 0.65] [periph_um 2.50]
-    label CTL c metal4
-    box values [periph_um 7.35] [periph_um 2.00] [periph_um 7.75] [periph_um 2.50]
-    label CTLB c metal4
+    set y0 [expr {2 * $periph_mim_landing_y}]
+    return [list [expr {$periph_width - $x2}] [expr {$y0 - $y2}] [expr {$periph_width - $x1}] [expr {$y0 - $y1}]]
 }
 
-# The MIM loads are placed with their origin on the precharge origin.
+# The origin is the slice origin. The VSS plate runs the full slice width,
+# so the plates of neighbouring slices join and the bottom plates need only
+# capm.2a between them. The landings are islands of metal3 in the gap between
+# the loads, 1.34 from either capacitor (capm.11).
+proc periph_mim_loads {} {
+    global periph_width periph_mim_x periph_mim_y periph_mim_width periph_mim_length
+    global periph_mim_landing_x periph_mim_landing_y
+    periph_cell mim_loads
+    set x1 $periph_mim_x
+    set x2 [expr {$x1 + $periph_mim_width}]
+    set y1 $periph_mim_y
+    set y2 [expr {$y1 + $periph_mim_length}]
+    set xl $periph_mim_landing_x
+    set yl $periph_mim_landing_y
+
+    # Bottom plate. The openings keep 0.45 around the islands, because Magic
+    # reports met3.3c against the wide plate at exactly 0.40.
+    periph_box metal3 0 0 $periph_width [expr {2 * $yl}]
+    foreach turn {0 1} {
+        box values {*}[lmap v [periph_mim_rect $turn [expr {$xl - 1.00}] [expr {$yl - 0.62}] [expr {$xl + 0.64}] [expr {$yl + 0.62}]] {periph_um $v}]
+        erase metal3
+    }
+
+    # plate ties to both VSS tracks, below the landing row
+    foreach x {2.35 5.65} {
+        foreach y [list [expr {$yl - 0.80}] [expr {$yl - 1.24}]] {
+            periph_via2 $x $y
+        }
+        periph_box metal2 [expr {$x - 0.14}] [expr {$yl - 1.425}] [expr {$x + 0.14}] [expr {$yl - 0.615}]
+    }
+
+    # CTL below, CTLB above
+    foreach turn {0 1} name {CTL CTLB} {
+        periph_box mimcap {*}[periph_mim_rect $turn $x1 $y1 $x2 $y2]
+        periph_box metal4 {*}[periph_mim_rect $turn [expr {$x1 + 0.10}] [expr {$y1 + 0.10}] [expr {$x2 - 0.10}] [expr {$y2 - 0.10}]]
+        periph_box mimcc {*}[periph_mim_rect $turn [expr {$x1 + 0.30}] [expr {$y1 + 0.30}] [expr {$x2 - 0.30}] [expr {$y2 - 0.30}]]
+
+        # lead and landing
+        periph_box metal4 {*}[periph_mim_rect $turn [expr {$xl - 0.17}] [expr {$y2 - 0.50}] [expr {$xl + 0.17}] [expr {$yl + 0.17}]]
+        periph_box metal3 {*}[periph_mim_rect $turn [expr {$xl - 0.55}] [expr {$yl - 0.17}] [expr {$xl + 0.19}] [expr {$yl + 0.17}]]
+        set x [expr {$turn ? $periph_width - $xl : $xl}]
+        periph_via3 $x $yl
+        periph_box metal2 [expr {$x - 0.185}] [expr {$yl - 0.14}] [expr {$x + 0.185}] [expr {$yl + 0.14}]
+        periph_box via2 [expr {$x - 0.14}] [expr {$yl - 0.14}] [expr {$x + 0.14}] [expr {$yl + 0.14}]
+        box values {*}[lmap v [periph_mim_rect $turn [expr {$xl - 0.10}] [expr {$y2 + 0.20}] [expr {$xl + 0.10}] [expr {$y2 + 0.40}]] {periph_um $v}]
+        label $name c metal4
+    }
+}
+
+# The MIM loads are placed on the slice origin, below the precharge origin.
 proc periph_precharge_with_loads {name} {
+    global periph_pc_y
     periph_cell $name
     box values 0 0 0 0
     getcell precharge child 0 0 parent 0 0
     box values 0 0 0 0
-    getcell mim_loads child 0 0 parent 0 0
+    getcell mim_loads child 0 0 parent 0 [periph_um [expr {-$periph_pc_y}]]
 }

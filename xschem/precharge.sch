@@ -76,11 +76,11 @@ C {lab_pin.sym} 620 400 0 0 {name=l_MIN_g lab=TLOAD}
 C {lab_pin.sym} 660 430 0 1 {name=l_MIN_s lab=VSS}
 C {lab_pin.sym} 660 400 0 1 {name=l_MIN_b lab=VSS}
 T {local inverter} 690 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 400 0 0 {name=CTL model=cap_mim_m3_1 W=6.6 L=26.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 400 0 0 {name=CTL model=cap_mim_m3_1 W=7.16 L=24.335 MF=1 spiceprefix=X}
 C {lab_pin.sym} 960 370 0 1 {name=l_CTL_a lab=CTL}
 C {lab_pin.sym} 960 430 0 1 {name=l_CTL_b lab=VSS}
-T {CT 350 fF, 175 um2; 6.6 um wide so that it fits in the 8 um column} 990 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CTLB model=cap_mim_m3_1 W=6.6 L=26.4 MF=1 spiceprefix=X}
+T {CT 350 fF, 174.24 um2; W 7.16 leaves capm.2a (0.84) to the next slice's load, L gives the area} 990 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CTLB model=cap_mim_m3_1 W=7.16 L=24.335 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 1 {name=l_CTLB_a lab=CTLB}
 C {lab_pin.sym} 0 630 0 1 {name=l_CTLB_b lab=VSS}
-T {CT 350 fF, 175 um2; 6.6 um wide so that it fits in the 8 um column} 30 640 0 0 0.2 0.2 {}
+T {CT 350 fF, 174.24 um2; W 7.16 leaves capm.2a (0.84) to the next slice's load, L gives the area} 30 640 0 0 0.2 0.2 {}
