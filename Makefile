@@ -56,6 +56,20 @@ build/netlist/macro_screen.spice: scripts/plant_open.tcl scripts/cycles.tcl spic
 	@mkdir -p $(NETDIR)
 	tclsh scripts/plant_open.tcl $@
 
+# LAYOUT
+# The column slice, drawn by layout/column.tcl in Magic.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+
+layout: build/layout/column.gds
+
+build/layout/column.gds: layout/column.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) layout/column.tcl </dev/null
+	@test -s $@ || { echo "layout: Magic wrote no $@"; exit 1; }
+
 # TESTS AND SIGN-OFF
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -63,7 +77,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: typical unit-tests check
 
 # The main job at the typical corner: the march and the screening pass on the whole macro.
-typical: netlists stimulus
+typical: netlists stimulus layout
 	signoff sim signoff/fenmark.toml macro --corner tt
 	signoff sim signoff/fenmark.toml wlpt --corner tt
 
@@ -76,7 +90,7 @@ unit-tests: netlists
 	tclsh tests/flip_level_test.tcl
 	tclsh tests/column_read_test.tcl
 
-check: netlists stimulus unit-tests
+check: netlists stimulus layout unit-tests
 	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
@@ -89,7 +103,7 @@ WINDOWS := build/windows
 
 .PHONY: windows codes
 
-windows: netlists
+windows: netlists layout
 	signoff sim sweeps/window.toml window --corner tt,ss,ff,sf,fs --samples 40 -j $(JOBS) --out $(WINDOWS)/healthy
 	signoff sim sweeps/window.toml window_open --corner tt,ss,ff,sf,fs --samples 0 -j $(JOBS) --out $(WINDOWS)/open
 	signoff sim signoff/fenmark.toml steps --corner tt,ss,ff,sf,fs --at temp=25 --at vdd=1.62,1.80,1.98 --samples 0 -j $(JOBS) --out $(WINDOWS)/steps
@@ -104,6 +118,6 @@ CROSSINGS := ss_hot,ff_cold,ff_low_hot,tt_low,tt_high,ss_rc_low,ff_rc_high
 
 .PHONY: crossings
 
-crossings: netlists stimulus
+crossings: netlists stimulus layout
 	signoff sim sweeps/crossings.toml snm sense steps screen --corner $(CROSSINGS) --samples 2 -j $(JOBS) --out build/crossings/column
 	signoff sim sweeps/crossings.toml macro --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/macro

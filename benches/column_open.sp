@@ -1,8 +1,9 @@
 * PERIPHERY OF THE DEFECT COLUMNS
 * These columns stay schematic, since the opens are bench resistors inside a cell, so they carry
-* the estimated bitline wire: metal 2 over 16 cells, the reference cell and the periphery of the
-* drawn slice, about 90 um at 0.15 fF/um.
-.param cwire_bl = 14f
+* the wiring that the extraction of the drawn slice gives: about 18 fF on each bitline and 21 fF
+* on each MIM load's plate. The plate's share is put on the bitline, because the screen runs with
+* the load's switch closed.
+.param cwire_bl = 39f
 
 .subckt column_periph BL BLB RWL RWWL PCH_B TLOAD WEN WEN_B D SAE ISO_B SAT SAC VDD VSS
 xref BL BLB RWL RWWL VDD VSS refcell

@@ -36,9 +36,10 @@ foreach defect [cycles::defects] {
     set name column_open_${side}_$word
     set planted [retarget $column column $name xcell$word bitcell_open_$side]
 
-    # The planted column stays schematic, so it gets the estimated bitline wire of the drawn
-    # slice (about 90 um of metal 2 at 0.15 fF/um) that the extraction gives the others.
-    set planted [regsub {\n\.ends} $planted "\ncbl BL VSS 14f\ncblb BLB VSS 14f\n.ends"]
+    # The planted column stays schematic, so it gets the wiring that the extraction gives the
+    # others: 18 fF on each bitline and 21 fF on each MIM plate, put on the bitline, because the
+    # screen runs with the load's switch closed.
+    set planted [regsub {\n\.ends} $planted "\ncbl BL VSS 39f\ncblb BLB VSS 39f\n.ends"]
     lappend out $planted
     set pattern "(?w)^(xcol$bit \[^\\n\]*\\n\\+\[^\\n\]*) column$"
     if {[regsub -- $pattern $planted_array "\\1 $name" planted_array] != 1} {

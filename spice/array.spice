@@ -1,9 +1,9 @@
 * Fenmark array: 16 columns and their output latches
 
 * WIRE LOADS
-* Row and control lines cross 16 columns of 4 um plus the periphery, about 80 um of
-* metal 1 at 0.15 fF/um.
-.param cwire_row = 12f
+* Each slice's stretch of the row and control lines is in its extraction. What is left is the
+* run from the drivers to the first slice, about 20 um of metal 1 at 0.15 fF/um.
+.param cwire_row = 3f
 
 .subckt array WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + RWL RWWL PCH_B TLOAD WEN WEN_B SAE ISO_B
