@@ -70,6 +70,14 @@ build/layout/column.gds: layout/column.tcl
 	$(MAGIC) layout/column.tcl </dev/null
 	@test -s $@ || { echo "layout: Magic wrote no $@"; exit 1; }
 
+# LAYOUT PLOT
+# doc/column_layout.png, drawn outside CI with KLayout's Python module.
+.PHONY: layout-plot
+
+layout-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py
+	convert build/layout/column_full.png build/layout/column_devices.png -append doc/column_layout.png
+
 # TESTS AND SIGN-OFF
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
