@@ -33,6 +33,12 @@ Attempts so far:
    against 0.769001 V. The steps bench at tt (signoff sim) gave the same step figures within
    0.003 % of VDD, and the defect bench at tt still flips all four opens.
 
+4. One pass for both backgrounds in the screen deck, with two columns (column A screening a 1,
+   column B a 0) in place of two passes of one column. On the extracted column at tt, 1.80 V:
+   2,740 points against 5,398, but 23.4 s against 23.2 s of one thread, because the second
+   column doubles the cost of a point. The figures agreed (bitline at stress 0.8490 and
+   0.8507 V against 0.8491 and 0.8523 V). The two-pass deck was kept.
+
 The screen's share falls by about a third, which leaves the whole run near 250 core-minutes by
 estimate from these single runs. The five macro runs alone take about 110 core-minutes, and the
 march, its corners and the macro's 3,400 devices are what the rows ask for, so the aim of 120
