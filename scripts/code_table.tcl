@@ -135,8 +135,10 @@ proc main {healthy_dir open_dir steps table} {
     puts $fh "* WLPT CODE TABLE"
     puts $fh "* Written by scripts/code_table.tcl (make codes) from the runs of make windows: sweeps/window.toml"
     puts $fh "* (benches window and window_open, 40 mismatch samples of the healthy cell) and the steps bench,"
-    puts $fh "* each at 25 C and the supply of its block, schematic. A corner's window is the set of codes"
-    puts $fh "* whose stepped bitline lies above every healthy flip level and below the open's flip level."
+    puts $fh "* each at 25 C and the supply of its block. The healthy cell and the steps run on the extracted"
+    puts $fh "* column; the opens run on schematic columns with the extraction's wiring added. A corner's window"
+    puts $fh "* is the set of codes whose stepped bitline lies above every healthy flip level and below the"
+    puts $fh "* open's flip level."
     puts $fh [join $lines "\n"]
     puts $fh ".param [join $params { }]"
     puts $fh ""
