@@ -1,4 +1,4 @@
-LEAVES := bitcell refcell precharge write_driver sense_amp dout wl_driver rwl_driver pulse_timer stress_timer delay_cell
+LEAVES := bitcell refcell precharge write_driver sense_amp dout wl_driver rwl_driver pulse_timer stress_timer delay_cell replica_cell sense_timer
 NETDIR := build/netlist
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 

@@ -2,12 +2,13 @@ Fenmark read path of one column: bitline split at SAE and sense amplifier offset
 .include spice/column.spice
 
 .include spice/control.spice
+.include spice/replica.spice
 
 * TIMING
 * The read uses the control block's own self-timed cycle (self_timer), clocked through the
 * clock buffer, with the address register and predecoder of rows 0 and 1 in front of the
-* word-line drivers. Row 0 holds 0 and is read in the first cycle, row 1 holds 1 and is
-* read in the second.
+* word-line drivers, and the replica column that times SAE and isolation. Row 0 holds 0 and
+* is read in the first cycle, row 1 holds 1 and is read in the second.
 .param search = 0
 .param diff = 0
 .param tcycle = {10n - 4n*search}
@@ -43,9 +44,11 @@ va0 a0_src 0 pwl(0 0 {tclk+tcycle/2} 0 {tclk+tcycle/2+tedge} {vdd})
 ra0 a0_src a0 50
 xck clk vss vss vdd vdd ck sky130_fd_sc_hd__clkbuf_4
 xra0 ck a0 vss vss vdd vdd a0_q sky130_fd_sc_hd__dfxtp_1
-xtime ck vdd vdd vss vss vss go_late wl_act wen wen_b sae_t iso_t pch_t vdd vss self_timer
+xtime ck vdd vdd vss vss vss go_late wl_act wen wen_b read_b pch_t vdd vss self_timer
 xpa0 vss a0_q wl_act vdd vss vss vdd vdd pa0 sky130_fd_sc_hd__and4bb_1
 xpa1 vss a0_q wl_act vdd vss vss vdd vdd pa1 sky130_fd_sc_hd__and4b_1
+xpr vss vss wl_act vdd vss vss vdd vdd pr sky130_fd_sc_hd__and4bb_1
+xrep pr read_b pch_b sae_t iso_t vdd vdd vss replica_column
 rpch_t pch_t pch_b {rtimer}
 riso_t iso_t iso_b {rtimer}
 rsae_t sae_t sae {rtimer}

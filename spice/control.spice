@@ -2,8 +2,8 @@
 
 .subckt control CLK CE WE REF TM A0 A1 A2 A3
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
-+ PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 RWL_IN RWWL_IN DONE_B
-+ PCH_B TLOAD WEN WEN_B SAE ISO_B
++ PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 PR RWL_IN RWWL_IN DONE_B
++ PCH_B TLOAD WEN WEN_B READ_B
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 VDD VSS
 
 * CLOCK TREE
@@ -57,13 +57,15 @@ xsgd WE REF CE TM VSS VSS VDD VDD stress_d sky130_fd_sc_hd__and4bb_1
 xstress ckc stress_d stress_en VDD VSS stress_path
 
 * CYCLE TIMING
-xtime ckc go_d rd_q wr_q test_q stress_en go_late wl_act WEN WEN_B SAE ISO_B PCH_B VDD VSS self_timer
+xtime ckc go_d rd_q wr_q test_q stress_en go_late wl_act WEN WEN_B READ_B PCH_B VDD VSS self_timer
 
 * PREDECODER
 xpa0 a1_q a0_q wl_act nref VSS VSS VDD VDD PA0 sky130_fd_sc_hd__and4bb_1
 xpa1 a1_q a0_q wl_act nref VSS VSS VDD VDD PA1 sky130_fd_sc_hd__and4b_1
 xpa2 a0_q a1_q wl_act nref VSS VSS VDD VDD PA2 sky130_fd_sc_hd__and4b_1
 xpa3 a1_q a0_q wl_act nref VSS VSS VDD VDD PA3 sky130_fd_sc_hd__and4_1
+* The replica word line opens in reads only, through the same gate as PA0.
+xpr VSS VSS wl_act rd_q VSS VSS VDD VDD PR sky130_fd_sc_hd__and4bb_1
 xpb0 a3_q a2_q VSS VSS VDD VDD PB0 sky130_fd_sc_hd__nor2_1
 xpb1 a3_q a2_q VSS VSS VDD VDD PB1 sky130_fd_sc_hd__and2b_1
 xpb2 a2_q a3_q VSS VSS VDD VDD PB2 sky130_fd_sc_hd__and2b_1
@@ -76,17 +78,18 @@ xtl tm_q VSS VSS VDD VDD TLOAD sky130_fd_sc_hd__buf_4
 
 * SELF-TIMED CYCLE
 * The cycle flop starts a read or write on the CLK edge. go_late trails it by a delay cell, so
-* the predecoder never sees the old address with the new enable. Sense waits one more delay
-* cell and three buffers for the bitline split, and done ends the cycle by clearing go; the
-* chain then empties before the next edge.
-.subckt self_timer CK GO_D RD WR TEST STRESS_EN GO_LATE WL_ACT WEN WEN_B SAE ISO_B PCH_B VDD VSS
+* the predecoder never sees the old address with the new enable. The word line then stays open
+* for one more delay cell, three buffers and a delay cell, after which done ends the cycle by
+* clearing go; the chain then empties before the next edge. Sense is timed by the replica
+* column, not by this chain.
+.subckt self_timer CK GO_D RD WR TEST STRESS_EN GO_LATE WL_ACT WEN WEN_B READ_B PCH_B VDD VSS
 xgo CK GO_D go_rst_b VSS VSS VDD VDD go sky130_fd_sc_hd__dfrtp_1
 xdl1 go GO_LATE VDD VSS delay_cell
-xdl2 GO_LATE split_a VDD VSS delay_cell
-xsb1 split_a VSS VSS VDD VDD split_b sky130_fd_sc_hd__buf_2
-xsb2 split_b VSS VSS VDD VDD split_c sky130_fd_sc_hd__buf_2
-xsb3 split_c VSS VSS VDD VDD sense_a sky130_fd_sc_hd__buf_2
-xdl3 sense_a done VDD VSS delay_cell
+xdl2 GO_LATE hold_a VDD VSS delay_cell
+xhb1 hold_a VSS VSS VDD VDD hold_b sky130_fd_sc_hd__buf_2
+xhb2 hold_b VSS VSS VDD VDD hold_c sky130_fd_sc_hd__buf_2
+xhb3 hold_c VSS VSS VDD VDD hold_d sky130_fd_sc_hd__buf_2
+xdl3 hold_d done VDD VSS delay_cell
 xgrst done VSS VSS VDD VDD go_rst_b sky130_fd_sc_hd__inv_1
 xwla GO_LATE STRESS_EN VSS VSS VDD VDD WL_ACT sky130_fd_sc_hd__or2_1
 
@@ -95,17 +98,13 @@ xwen GO_LATE WR VSS VSS VDD VDD wen_n sky130_fd_sc_hd__nand2_1
 xwenb wen_n VSS VSS VDD VDD WEN_B sky130_fd_sc_hd__buf_4
 xwenp wen_n VSS VSS VDD VDD WEN sky130_fd_sc_hd__inv_4
 
-* SENSE AND ISOLATION
-* Isolation opens three gates ahead of SAE, so that the latch never fires while a
-* discharged bitline still reaches its sense node.
-xiso sense_a GO_LATE RD VSS VSS VDD VDD iso_n sky130_fd_sc_hd__nand3b_1
-xisob iso_n VSS VSS VDD VDD ISO_B sky130_fd_sc_hd__buf_4
-xsae sense_a RD VSS VSS VDD VDD sae_a sky130_fd_sc_hd__and2_1
-xsaed sae_a VSS VSS VDD VDD sae_b sky130_fd_sc_hd__buf_2
-xsaeb sae_b VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_4
+* READ WINDOW
+* The sense timer opens isolation and allows SAE only while READ_B is low. SAE falls with
+* go_late, a delay cell and three buffers before precharge starts.
+xrdw GO_LATE RD VSS VSS VDD VDD READ_B sky130_fd_sc_hd__nand2_1
 
 * PRECHARGE
-* Precharge waits for sense_a to fall, which is after the word line and WEN are low.
-xpch go GO_LATE sense_a TEST VSS VSS VDD VDD pch_hold sky130_fd_sc_hd__or4_1
+* Precharge waits for hold_d to fall, which is after the word line and WEN are low.
+xpch go GO_LATE hold_d TEST VSS VSS VDD VDD pch_hold sky130_fd_sc_hd__or4_1
 xpchb pch_hold VSS VSS VDD VDD PCH_B sky130_fd_sc_hd__buf_8
 .ends

@@ -4,6 +4,7 @@
 .include spice/stress.spice
 .include spice/column.spice
 .include spice/array.spice
+.include spice/replica.spice
 
 * The three supply ports exist so that testbenches can split the supply current by block.
 .subckt macro_split CLK CE WE REF TM A0 A1 A2 A3
@@ -12,8 +13,8 @@
 + VDD_ARRAY VDD_PERIPH VDD_CTRL VSS
 xctl CLK CE WE REF TM A0 A1 A2 A3
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
-+ PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 RWL_IN RWWL_IN DONE_B
-+ PCH_B TLOAD WEN WEN_B SAE ISO_B
++ PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 PR RWL_IN RWWL_IN DONE_B
++ PCH_B TLOAD WEN WEN_B READ_B
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 VDD_CTRL VSS control
 
 * ROW DECODER
@@ -44,6 +45,10 @@ rrwl2 RWL_MID RWL_FAR 30
 crwl1 RWL_MID VSS 5f
 crwl2 RWL_FAR VSS 5f
 xtimer RWL_FAR DONE_B VDD_PERIPH VSS pulse_timer
+
+* SENSE TIMING
+* The replica column stands beside the array and drives SAE and ISO_B of all 16 columns.
+xrep PR READ_B PCH_B SAE ISO_B VDD_ARRAY VDD_PERIPH VSS replica_column
 
 xarr WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + RWL_MID RWWL PCH_B TLOAD WEN WEN_B SAE ISO_B

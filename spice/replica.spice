@@ -1,0 +1,42 @@
+* Fenmark replica column: the read timing of the sense amplifier enable
+
+* WIRE LOADS
+* The replica word line is run back across the array beside the real rows, so it carries a
+* row's 12 fF of metal 1 as well as a row's 16 access gates.
+.param cwire_replica_wl = 12f
+
+.subckt replica_column PR READ_B PCH_B SAE ISO_B VDD_ARRAY VDD_PERIPH VSS
+
+* WORD LINE
+* PR drives four word-line drivers, as each PA line does; three are held off by PB at VSS.
+xwl PR VDD_PERIPH RWL_R VDD_PERIPH VSS wl_driver
+xwl_load1 PR VSS wl_off1 VDD_PERIPH VSS wl_driver
+xwl_load2 PR VSS wl_off2 VDD_PERIPH VSS wl_driver
+xwl_load3 PR VSS wl_off3 VDD_PERIPH VSS wl_driver
+cw_rwl_r RWL_R VSS {cwire_replica_wl}
+
+* BITLINE
+* Every replica cell reads 0 onto RBL when RWL_R opens, so RBL falls 16 times as fast as a
+* real bitline on the same load: a real column's periphery, idle apart from its precharge and
+* its sense amplifier's isolation, and 16 access devices.
+xperiph RBL RBLB VSS VSS PCH_B VSS VSS VDD_ARRAY VSS VSS ISO_B rsat rsac VDD_ARRAY VSS column_periph
+xcell0 RBL RBLB RWL_R VDD_ARRAY VSS replica_cell
+xcell1 RBL RBLB RWL_R VDD_ARRAY VSS replica_cell
+xcell2 RBL RBLB RWL_R VDD_ARRAY VSS replica_cell
+xcell3 RBL RBLB RWL_R VDD_ARRAY VSS replica_cell
+xcell4 RBL RBLB RWL_R VDD_ARRAY VSS replica_cell
+xcell5 RBL RBLB RWL_R VDD_ARRAY VSS replica_cell
+xcell6 RBL RBLB RWL_R VDD_ARRAY VSS replica_cell
+xcell7 RBL RBLB RWL_R VDD_ARRAY VSS replica_cell
+xcell8 RBL RBLB RWL_R VDD_ARRAY VSS replica_cell
+xcell9 RBL RBLB RWL_R VDD_ARRAY VSS replica_cell
+xcell10 RBL RBLB RWL_R VDD_ARRAY VSS replica_cell
+xcell11 RBL RBLB RWL_R VDD_ARRAY VSS replica_cell
+xcell12 RBL RBLB RWL_R VDD_ARRAY VSS replica_cell
+xcell13 RBL RBLB RWL_R VDD_ARRAY VSS replica_cell
+xcell14 RBL RBLB RWL_R VDD_ARRAY VSS replica_cell
+xcell15 RBL RBLB RWL_R VDD_ARRAY VSS replica_cell
+
+* SENSE ENABLE
+xtimer RBL READ_B SAE ISO_B VDD_PERIPH VSS sense_timer
+.ends

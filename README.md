@@ -8,7 +8,10 @@ switchable MIM load, so that production test can find cells with weak pull-ups a
 without a long high-temperature retention test.
 
 The macro runs from 1.62 to 1.98 V and from -40 to 125 C. All inputs are registered on the
-rising CLK edge, and the rest of the cycle is self-timed.
+rising CLK edge, and the rest of the cycle is self-timed. A delay chain sets the word-line
+width, the write pulse and the start of precharge. The sense amplifiers fire from a replica
+column beside the array, whose 16 cells read 0 onto a bitline with a real bitline's load, so
+the sense enable follows the bitline over corners (doc/notes/replica-sense-timing.md).
 
 ```
              +---------+ WL[15:0] RWL RWWL +-----------------------------------------+
@@ -28,19 +31,19 @@ above them), simulated in ngspice. No layout exists yet, so nothing here is extr
 is one `.ci/run` on a clean clone of the commit that holds the present circuits (`signoff run
 signoff/fenmark.toml`); the macro and sense rows are from the second such run, after the delay cell's
 change (doc/notes/delay-cell-leak.md); the other rows are from the first, and the steps, snm,
-screen and wlpt figures were compared in the second and agree to the digits shown; "window sweep" is `make windows`, which is not part of CI.
+screen and wlpt figures were compared in the second and agree to the digits shown; "window sweep" is `make windows`, which is not part of CI. Since the sense enable moved to the replica column, the access and sense_margin rows at ss come from `signoff sim` runs of the present circuits, and the other macro rows have not been rerun at every corner since; no CI run holds that change yet.
 
 | Row (limit) | Figure | Corner | Run |
 |---|---|---|---|
 | function_tt: checkerboard and inverse, whole macro (0 bits) | 0 bits | tt | CI run, macro bench |
 | pattern: the same at every corner (0 bits) | 0 bits at every corner | all five | CI run, macro bench |
-| access: CLK to DOUT within 10 % (4.0 ns) | 2.24 ns tt, 3.64 ns ss, 1.77 ns ff, 2.86 ns sf, 2.67 ns fs | all five | CI run, macro bench |
+| access: CLK to DOUT within 10 % (4.0 ns) | 3.06 ns at ss with the replica sense timing; with the delay chain 2.24 ns tt, 3.64 ns ss, 1.77 ns ff, 2.86 ns sf, 2.67 ns fs | ss; all five before | signoff sim, macro bench at ss; CI run before |
 | access_stretch (2.5 ns, stretch) | met at tt and ff; 2.67 to 3.64 ns at ss, sf, fs | all five | CI run, macro bench |
 | supply_current, 50 MHz read/write (200 uA) | 118.7 uA | tt | CI run, macro bench |
 | standby, clock stopped (10 uA) | 0.35 uA (array 0.15, periphery 0.08, control 0.13) | ff, 1.98 V, 125 C | CI run, macro bench |
 | screen_tt_healthy, whole macro (0 cells) | 0 cells | tt, code 11 | CI run, wlpt bench |
 | screen_tt_defect, whole macro (at least 1) | 1 (Q side 1, QB side 1) | tt, code 11 | CI run, wlpt bench |
-| sense_margin_read0 / read1, mean - 3 sigma (20 mV) | 1598 mV / 1603 mV (second CI run; 1567 / 1557 before the delay cell's change) | ss, 40 samples | CI run, sense bench |
+| sense_margin_read0 / read1, mean - 3 sigma (20 mV) | 352 mV / 396 mV with the replica sense timing (split at SAE 739 mV without mismatch); 1598 / 1603 mV with the delay chain, whose split was the whole supply | ss, 40 samples | signoff sim, sense bench; CI run before |
 | read_snm, mean - 3 sigma (80 mV) | 296 mV at sf (worst), 326 ff, 337 tt, 348 ss, 372 fs | 1.62 V, 125 C, 40 samples each | CI run, snm bench |
 | step_size (8 % of VDD) | 6.35 % at fs; first step 6.15 % at fs and 6.11 % at ss | all five | CI run, steps bench |
 | step_monotonic (at least 0) | 3.00 % at ff | all five | CI run, steps bench |
@@ -163,8 +166,8 @@ pull-up) is in the configuration without a row, for the bitcell's sizing
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics and symbols: bitcell, refcell, precharge, write_driver, sense_amp, dout, wl_driver, rwl_driver, pulse_timer, stress_timer, delay_cell |
-| `spice/` | hand-written SPICE above the leaves: control, stress path, column, array, macro, and the WLPT code table |
+| `xschem/` | leaf schematics and symbols: bitcell, refcell, precharge, write_driver, sense_amp, dout, wl_driver, rwl_driver, pulse_timer, stress_timer, delay_cell, replica_cell, sense_timer |
+| `spice/` | hand-written SPICE above the leaves: control, stress path, column, array, replica column, macro, and the WLPT code table |
 | `benches/` | testbenches, their measurements and shared fixtures |
 | `scripts/` | Tcl: cycle lists and stimulus of the macro benches, defect cells, the planted-defect macro and the code table |
 | `signoff/` | the configuration, the locked limits and the pending list |
