@@ -31,13 +31,13 @@ above them), simulated in ngspice. No layout exists yet, so nothing here is extr
 is one `.ci/run` on a clean clone of the commit that holds the present circuits (`signoff run
 signoff/fenmark.toml`); the macro and sense rows are from the second such run, after the delay cell's
 change (doc/notes/delay-cell-leak.md); the other rows are from the first, and the steps, snm,
-screen and wlpt figures were compared in the second and agree to the digits shown; "window sweep" is `make windows`, which is not part of CI. Since the sense enable moved to the replica column, the access and sense_margin rows at ss come from `signoff sim` runs of the present circuits, and the other macro rows have not been rerun at every corner since; no CI run holds that change yet.
+screen and wlpt figures were compared in the second and agree to the digits shown; "window sweep" is `make windows`, which is not part of CI. Since the sense enable moved to the replica column, the access and sense_margin rows at ss (and access at fs) come from `signoff sim` runs of the present circuits, and the other macro rows have not been rerun at every corner since; no CI run holds that change yet.
 
 | Row (limit) | Figure | Corner | Run |
 |---|---|---|---|
 | function_tt: checkerboard and inverse, whole macro (0 bits) | 0 bits | tt | CI run, macro bench |
 | pattern: the same at every corner (0 bits) | 0 bits at every corner | all five | CI run, macro bench |
-| access: CLK to DOUT within 10 % (4.0 ns) | 3.06 ns at ss with the replica sense timing; with the delay chain 2.24 ns tt, 3.64 ns ss, 1.77 ns ff, 2.86 ns sf, 2.67 ns fs | ss; all five before | signoff sim, macro bench at ss; CI run before |
+| access: CLK to DOUT within 10 % (4.0 ns) | 3.06 ns ss, 2.26 ns fs with the replica sense timing; with the delay chain 2.24 ns tt, 3.64 ns ss, 1.77 ns ff, 2.86 ns sf, 2.67 ns fs | ss, fs; all five before | signoff sim, macro bench at ss and fs; CI run before |
 | access_stretch (2.5 ns, stretch) | met at tt and ff; 2.67 to 3.64 ns at ss, sf, fs | all five | CI run, macro bench |
 | supply_current, 50 MHz read/write (200 uA) | 118.7 uA | tt | CI run, macro bench |
 | standby, clock stopped (10 uA) | 0.35 uA (array 0.15, periphery 0.08, control 0.13) | ff, 1.98 V, 125 C | CI run, macro bench |

@@ -49,10 +49,15 @@ margins, mean - 3 sigma, are 352 mV reading 0 and 396 mV reading 1, against 20 m
 spreads more than before (sigma 143 mV on the low bitline) because it now depends on the read
 current of the sampled cell instead of being the full supply.
 
-The whole macro at ss (`signoff sim signoff/fenmark.toml macro --corner ss`, schematic) wrote
-and read the march with 0 errors. Access is 3.06 ns against 3.64 ns with the chain (last CI
-run), the supply current 107 uA, and 13,709 time points. The replica column alone, idle at ff,
-1.98 V and 125 C, draws 14 nA (a transient of the replica column in a deck outside the
+The whole macro (`signoff sim signoff/fenmark.toml macro --corner C`, schematic) wrote and read
+the march with 0 errors at ss and fs, the two corners run:
+
+| Corner | Access, replica (ns) | Access, chain, last CI run (ns) | Supply current (uA) | Time points |
+|---|---|---|---|---|
+| ss | 3.06 | 3.64 | 107 | 13,709 |
+| fs | 2.26 | 2.67 | 110 | 13,335 |
+ 
+The replica column alone, idle at ff, 1.98 V and 125 C, draws 14 nA (a transient of the replica column in a deck outside the
 project).
 
 ## Why the split is not near 120 mV
@@ -74,5 +79,5 @@ the bench loads WL0 with a lumped 36 fF for the other columns. In the macro both
 Isolation now closes 17 to 30 ps after SAE rises instead of three gates ahead of it (sense
 bench, no mismatch). The earlier failure with both on one edge (see the note on sensing before
 isolation) came from a bitline that was already at 0 V. At SAE the low bitline is now at least
-0.56 V at ss over 40 samples, and every read in the sense bench and in the macro bench at ss
+0.56 V at ss over 40 samples, and every read in the sense bench and in the macro bench at ss and fs
 returned its data.
