@@ -56,9 +56,9 @@ the march with 0 errors at ss and fs, the two corners run:
 |---|---|---|---|---|
 | ss | 3.06 | 3.64 | 107 | 13,709 |
 | fs | 2.26 | 2.67 | 110 | 13,335 |
- 
-The replica column alone, idle at ff, 1.98 V and 125 C, draws 14 nA (a transient of the replica column in a deck outside the
-project).
+
+The replica column alone, idle at ff, 1.98 V and 125 C, draws 14 nA (a transient of the
+replica column in a deck outside the project).
 
 ## Why the split is not near 120 mV
 
