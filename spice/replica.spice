@@ -18,8 +18,14 @@ cw_rwl_r RWL_R VSS {cwire_replica_wl}
 * BITLINE
 * Every replica cell reads 0 onto RBL when RWL_R opens, so RBL falls 16 times as fast as a
 * real bitline on the same load: a real column's periphery, idle apart from its precharge and
-* its sense amplifier's isolation, and 16 access devices.
-xperiph RBL RBLB VSS VSS PCH_B VSS VSS VDD_ARRAY VSS VSS ISO_B rsat rsac VDD_ARRAY VSS column_periph
+* its sense amplifier's isolation, 16 access devices, and the wiring that the extraction of the
+* drawn slice gives a bitline.
+xref RBL RBLB VSS VSS VDD_ARRAY VSS refcell
+xpre RBL RBLB PCH_B VSS VDD_ARRAY VSS precharge
+xwd RBL RBLB VSS VSS VDD_ARRAY VDD_ARRAY VSS write_driver
+xsa RBL RBLB VSS ISO_B PCH_B rsat rsac VDD_ARRAY VSS sense_amp
+cw_rbl RBL VSS 18f
+cw_rblb RBLB VSS 18f
 xcell0 RBL RBLB RWL_R VDD_ARRAY VSS replica_cell
 xcell1 RBL RBLB RWL_R VDD_ARRAY VSS replica_cell
 xcell2 RBL RBLB RWL_R VDD_ARRAY VSS replica_cell
