@@ -69,14 +69,16 @@ vrwwl rwwl_src 0 0
 rrwwl rwwl_src rwwl 50
 
 * LOADS OF THE OTHER 15 COLUMNS
-* Gate area of 15 more columns plus 12 fF of row wire, as the array puts on these lines.
-csae_l sae 0 69f
-ciso_l iso_b 0 81f
-cpch_l pch_b 0 147f
-cwen_l wen 0 60f
-cwenb_l wen_b 0 30f
-cwl0_l wl0 0 36f
-cwl1_l wl1 0 36f
+* Gate area of 15 more columns, the wiring of these lines in 15 more slices (from the slice's
+* extraction: SAE 1.8, ISO_B 2.1, PCH_B 11.3, WEN 2.3, WEN_B 2.3 and a word line 2.4 fF), and
+* 3 fF of row wire from the drivers to the first slice.
+csae_l sae 0 87f
+ciso_l iso_b 0 103f
+cpch_l pch_b 0 307f
+cwen_l wen 0 85f
+cwenb_l wen_b 0 55f
+cwl0_l wl0 0 63f
+cwl1_l wl1 0 63f
 
 * WORD LINES
 * The row decoder as in the macro: WL(4j+i) from PA(i) and PB(j); only PB0 is high.

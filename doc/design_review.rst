@@ -190,3 +190,72 @@ reviewed on its own.
      - The stress word line is timed by the stress path (a flop cleared by its own timer); the code table is taken from the stress cycle at that width.
      - Screen and defect benches at every corner, each printing the stress width; the code table naming it.
      - shown: stress 6.0 to 15.0 ns at 25 C over the corners and supplies; the code table is taken from stress cycles at that width, and the screen and defect rows are met at every corner in the CI run
+
+Findings on the drawn column and the sense timing
+-------------------------------------------------
+
+The column slice was drawn and extracted, and the sense enable moved from the delay chain to a
+replica column. The cases below came out of the extraction and the simulations of that change,
+and were then fixed or recorded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - State
+   * - L1
+     - Two square MIM loads of 13.2 um cannot sit in an 8 um slice; beside the array they would
+       double its area.
+     - serious
+     - Loads of W 7.16 L 24.335 um (the same area) over the whole slice, one above the other, with
+       the landings in the gap between them.
+     - DRC and LVS of the slice (column configuration); the layout note.
+     - shown: DRC clean and LVS matched; the loads reach 4.2 um above the last bitcell, which the
+       capm spacing to the next slice leaves no way to avoid
+   * - L2
+     - The extracted wiring (about 18 fF on each bitline, 21 fF on each load's plate) shrinks the
+       steps by about a sixth at tt, so the schematic's code 11 at 1.62 V leaves the bitline
+       above the opens' flip level.
+     - serious
+     - The code table is taken again from the window sweep with the extracted column: k = 12, 12
+       and 13.
+     - ``make windows`` and ``make codes``; ``screen_healthy`` and ``screen_defect`` in CI.
+     - shown: at least 61 mV to either window edge at the worst corner; rows in the CI run
+   * - L3
+     - A single PCH_B strap beside BLB couples 1.86 fF to BLB and 0.25 fF to BL, a systematic
+       offset of the read.
+     - minor
+     - A second strap at the other edge, so each bitline sees 1.85 fF.
+     - Extraction of the slice (layout note).
+     - shown; 1.05 fF of other difference between BL and BLB is listed in the layout note
+   * - L4
+     - Magic adds about 18 fF of metal 4 to metal 3 overlap over each MIM, where the top plate
+       lies between the two on the same net.
+     - minor
+     - None. It is equal on both loads, and it makes the simulated steps about 5 % smaller than
+       the drawing's.
+     - The layout note (estimate from the tech file's coefficients).
+     - recorded, not fixed
+   * - S1
+     - With SAE at the end of a delay chain the split at SAE was the whole supply at every
+       corner (1.65 V at ss), since a cell reads about 100 uA at ss, not 20 uA.
+     - minor
+     - SAE fires from a replica column of 16 cells that read 0 onto a bitline with a real
+       bitline's load, through the same word-line path.
+     - ``sense_margin`` rows and the split at SAE (sense bench); ``access`` (macro bench).
+     - partly shown: the split at ss is 0.5 V on the extracted column, not the budget's 120 mV,
+       because the detector and the SAE drivers take about 0.23 ns while the bitline falls
+       4 V/ns (doc/notes/replica-sense-timing.md)
+   * - S2
+     - Isolation now closes 17 to 30 ps after SAE instead of three gates before it, so the latch
+       starts while still tied to the bitlines.
+     - serious
+     - None needed while the low bitline is far from 0 V at SAE (at least 0.56 V at ss in 40
+       samples, schematic); the earlier failure needed a bitline already at 0 V.
+     - ``sense_margin`` at ss over 40 samples, and ``pattern`` at every corner.
+     - shown in the CI run

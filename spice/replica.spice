@@ -2,8 +2,9 @@
 
 * WIRE LOADS
 * The replica word line is run back across the array beside the real rows, so it carries a
-* row's 12 fF of metal 1 as well as a row's 16 access gates.
-.param cwire_replica_wl = 12f
+* row's wiring as well as a row's 16 access gates: 2.4 fF in each slice's extraction and 3 fF
+* from the drivers to the first slice.
+.param cwire_replica_wl = 42f
 
 .subckt replica_column PR READ_B PCH_B SAE ISO_B VDD_ARRAY VDD_PERIPH VSS
 

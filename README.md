@@ -102,8 +102,9 @@ Rows not met, and parts not yet built, are listed in `signoff/pending`, which CI
 ## Tools
 
 The project needs `signoff`, the sign-off command of this workplace, besides ngspice, xschem,
-Tcl and GNU make. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that every failing check is on the pending list; it is not a sign-off.
+Magic, Netgen, KLayout, Tcl and GNU make. Only a run whose last line reads `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that every failing check is on the pending list; it is not a
+sign-off.
 
 ## Commands
 
@@ -167,10 +168,11 @@ pull-up) is in the configuration without a row, for the bitcell's sizing
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics and symbols: bitcell, refcell, precharge, write_driver, sense_amp, dout, wl_driver, rwl_driver, pulse_timer, stress_timer, delay_cell, replica_cell, sense_timer |
+| `layout/` | the Tcl script that draws the column slice in Magic |
 | `spice/` | hand-written SPICE above the leaves: control, stress path, column, array, replica column, macro, and the WLPT code table |
 | `benches/` | testbenches, their measurements and shared fixtures |
-| `scripts/` | Tcl: cycle lists and stimulus of the macro benches, defect cells, the planted-defect macro and the code table |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `scripts/` | Tcl: cycle lists and stimulus of the macro benches, defect cells, the reference-cell load, the planted-defect macro and the code table; the layout plot (Python, for KLayout) |
+| `signoff/` | the configurations (macro, drawn column), the locked limits and the pending list |
 | `sweeps/` | configurations of the longer sweeps, run by make targets and never by CI |
 | `tests/` | unit tests of the measurements; `tests/cases/` holds their inputs |
-| `doc/` | the design review table, the crossings and notes on design failures |
+| `doc/` | the design review table, the layout note and plot, the crossings and notes on design failures |

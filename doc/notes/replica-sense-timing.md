@@ -15,9 +15,10 @@ all 16 columns:
   inverter tied to VSS, so QB sits at VDD and Q at 0 and the cell reads 0 through the same
   access device and pull-down as a real cell. Nothing flows while the word line is low.
 - All 16 are on the replica word line, which therefore carries a real row's 16 access gates and
-  12 fF of wire. It is driven by a wl_driver from PR, an and4bb_1 like PA0's predecode gate, with
-  three more wl_drivers held off on PR so that PR has the fan-out of a PA line. rd_q takes the
-  place of nref in that gate, so the replica opens in reads only.
+  its wiring (42 fF, the 2.4 fF of each slice's extraction and 3 fF to the first slice). It is
+  driven by a wl_driver from PR, an and4bb_1 like PA0's predecode gate, with three more wl_drivers
+  held off on PR so that PR has the fan-out of a PA line. rd_q takes the place of nref in that
+  gate, so the replica opens in reads only.
 - RBL carries a real column's periphery (column_periph, idle except for its precharge and its
   sense amplifier's isolation) and 16 access devices, so it has a real bitline's load and the
   detector's gate besides. It is precharged by PCH_B with the array.
@@ -70,9 +71,9 @@ only come from opening the replica word line ahead of the real rows, which gives
 tracking. The architecture's budget assumed a read current of 20 uA at ss, while the cell
 draws about 100 uA there (4 V/ns on about 25 fF).
 
-In the sense bench the replica word line reaches half supply 39 ps ahead of WL0 at ss, since
-the bench loads WL0 with a lumped 36 fF for the other columns. In the macro both carry a row's
-16 access gates and 12 fF of wire.
+The figures above were taken with 12 fF of wire on both the replica word line and the real rows,
+before the column was drawn. The drawn slice puts 2.4 fF of wiring on each word line, so the
+replica word line now carries 42 fF, as a real row does.
 
 ## Isolation
 
