@@ -19,9 +19,9 @@ all 16 columns:
   driven by a wl_driver from PR, an and4bb_1 like PA0's predecode gate, with three more wl_drivers
   held off on PR so that PR has the fan-out of a PA line. rd_q takes the place of nref in that
   gate, so the replica opens in reads only.
-- RBL carries a real column's periphery (column_periph, idle except for its precharge and its
-  sense amplifier's isolation) and 16 access devices, so it has a real bitline's load and the
-  detector's gate besides. It is precharged by PCH_B with the array.
+- RBL carries a real column's periphery (idle except for its precharge and its sense
+  amplifier's isolation), 16 access devices and the 18 fF of wiring that the slice's extraction
+  gives a bitline, so it has a real bitline's load and the detector's gate besides. It is precharged by PCH_B with the array.
 - The sense_timer leaf detects RBL falling with a skewed inverter (trip raised by a W 3 um hvt
   pull-up against a long W 0.42 um pull-down). SAE is the AND of that and the read window
   (READ_B from control, GO_LATE and RD), through a W 16 um hvt driver, and ISO_B closes through a
