@@ -183,7 +183,7 @@ reviewed on its own.
      - serious
      - The replica pulls RWL down at its far end directly and the pulse latch is cleared behind it; tpw of several nanoseconds.
      - Steps bench: the share of each pulse's step that comes after the flip, every corner.
-     - failing: the time from the replica's flip to the fall of RWL_FAR is 2.0 % (ff) to 5.4 % (ss) of the pulse (loop_pct, steps bench), against under 5 % and equal within 1 %
+     - failing: the time from the replica's flip to the fall of RWL_FAR is 2.0 % (ff) to 5.4 % (ss) of the pulse (loop_pct), and the bitline moves 23 % (fs) to 46 % (sf) of each step after the flip (after_flip_pct, 15 % at tt on the schematic column), against under 5 % and equal within 1 % (steps bench on the extracted column, CI run)
    * - D5
      - The window came from a quasi-static ramp, and the open's flip level moves with the stress width, which CLK falling handed to the tester.
      - serious
@@ -219,8 +219,8 @@ and were then fixed or recorded.
        capm spacing to the next slice leaves no way to avoid
    * - L2
      - The extracted wiring (about 18 fF on each bitline, 21 fF on each load's plate) shrinks the
-       steps by about a sixth at tt, so the schematic's code 11 at 1.62 V leaves the bitline
-       above the opens' flip level.
+       steps by about a sixth at tt, which moves every window up by about one code, so the
+       schematic's codes (11, 11, 12) sit at the edge of the common windows.
      - serious
      - The code table is taken again from the window sweep with the extracted column: k = 12, 12
        and 13.

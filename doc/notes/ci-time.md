@@ -1,9 +1,12 @@
 # CI time over its aim
 
 CI must finish within 30 minutes on 8 cores and 120 core-minutes in all, so that a machine with
-two cores still lands. The CI run recorded in the README took 47 minutes on 8 cores and 351
-core-minutes of user time. Summed wall times of the runs were screen 195 minutes (400 runs),
-macro 121 (5 runs), wlpt 15, sense 11, defect 8, steps 8 and snm 2.
+two cores still lands. On the schematic column a clean-clone run took 40 to 47 minutes on 8
+cores and 310 to 351 core-minutes of user time. The first run with the extracted column and the
+replica sense timing (the CI run of the README) took 50 minutes and 391 core-minutes. Summed
+wall times of its runs were macro 187 minutes (5 runs, 34 to 41 minutes each), screen 148 (400
+runs), wlpt 24, sense 17, defect 8, steps 7 and snm 2. The extraction's coupling capacitors,
+about 580 a column, made each macro run half again as long.
 
 Both long poles come from decks that had to be made more accurate, not larger:
 - The macro deck now sets trtol=1 at a 2 ns maximum step. At the default trtol the
@@ -39,8 +42,10 @@ Attempts so far:
    column doubles the cost of a point. The figures agreed (bitline at stress 0.8490 and
    0.8507 V against 0.8491 and 0.8523 V). The two-pass deck was kept.
 
-The screen's share falls by about a third, which leaves the whole run near 250 core-minutes by
-estimate from these single runs. The five macro runs alone take about 110 core-minutes, and the
-march, its corners and the macro's 3,400 devices are what the rows ask for, so the aim of 120
-core-minutes is out of reach without dropping a row or a corner. The item stays in
-signoff/pending as ci_two_cores with its best figure.
+Attempt 3 cut the screen's share by about a third on the schematic column (195 to about 135
+minutes by estimate from single runs); in the CI run with the extracted column the screen took
+148 minutes. The five macro runs alone now take about 187 core-minutes, more than the whole aim,
+and the march, its corners and the macro's devices are what the rows ask for. The aim of 120
+core-minutes is out of reach without dropping a row or a corner, so the item stays in
+signoff/pending as ci_two_cores with its best figure (40 minutes and 310 core-minutes on the
+schematic column, 50 minutes and 391 core-minutes with the extracted one).
