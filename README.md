@@ -171,7 +171,8 @@ of its rows, one ngspice thread a run. Time points are for one run at tt.
 The times are from the CI run, where each run shared the 8 cores with seven others, so they are
 an upper bound on the CPU of a run. Summed, the runs took 393 minutes. The whole of `make check`
 took 50 minutes on 8 cores on a clean clone with an empty HOME, and 391 core-minutes of user
-time. That is far over the aim of 30 minutes and 120 core-minutes, which a machine with two
+time; a second run on commit b18ea4c, with the same circuits, took 45 minutes and 351
+core-minutes and gave the same figures. That is far over the aim of 30 minutes and 120 core-minutes, which a machine with two
 cores needs, and the item stays open in `signoff/pending` (doc/notes/ci-time.md). The extracted
 wiring made each macro run about half again as long as on the schematic column (24 minutes in
 the last CI run before the layout).
