@@ -52,7 +52,7 @@ build/stim/screen.spice: scripts/stimulus.tcl scripts/cycles.tcl spice/wlpt_code
 	tclsh scripts/stimulus.tcl screen $@
 
 # SCREENING MACRO
-build/netlist/macro_screen.spice: scripts/plant_open.tcl scripts/cycles.tcl spice/column.spice spice/array.spice spice/macro.spice
+build/netlist/macro_screen.spice: scripts/plant_open.tcl scripts/cycles.tcl spice/column.spice spice/array.spice spice/macro.spice benches/column_open.sp
 	@mkdir -p $(NETDIR)
 	tclsh scripts/plant_open.tcl $@
 
@@ -97,6 +97,12 @@ unit-tests: netlists
 	tclsh tests/code_table_test.tcl
 	tclsh tests/flip_level_test.tcl
 	tclsh tests/column_read_test.tcl
+	tclsh tests/model_error_test.tcl
+	tclsh tests/model_params_test.tcl
+	tclsh tests/model_icarus_test.tcl
+	tclsh tests/logic_test.tcl
+	tclsh tests/flow_reports_test.tcl
+	tclsh tests/edge_search_test.tcl
 
 check: netlists stimulus layout unit-tests
 	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
@@ -129,3 +135,33 @@ CROSSINGS := ss_hot,ff_cold,ff_low_hot,tt_low,tt_high,ss_rc_low,ff_rc_high
 crossings: netlists stimulus layout
 	signoff sim sweeps/crossings.toml snm sense steps screen --corner $(CROSSINGS) --samples 2 -j $(JOBS) --out build/crossings/column
 	signoff sim sweeps/crossings.toml macro --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/macro
+
+# SEQUENCER FLOW
+# The flow bench's run on its own, into build/flow.
+.PHONY: flow
+
+flow:
+	tclsh benches/flow.tcl build/flow
+
+# DATASHEET
+# Runs outside CI for the datasheet: the steps bench at 25 C at every corner and screening supply,
+# a read at ss, and the input setup and hold (sweeps/timing.toml). datasheet-plots draws its
+# figures with matplotlib, installed into build/plotenv.
+DATASHEET := build/datasheet
+PLOT_PYTHON := build/plotenv/bin/python
+
+.PHONY: datasheet-runs datasheet-plots
+
+datasheet-runs: netlists layout
+	signoff sim signoff/fenmark.toml steps --corner tt,ss,ff,sf,fs --at temp=25 --at vdd=1.62,1.80,1.98 --samples 0 -j $(JOBS) --out $(DATASHEET)/steps
+	signoff sim signoff/fenmark.toml sense --corner ss --samples 0 --out $(DATASHEET)/sense
+	signoff sim sweeps/timing.toml inputs --corner tt,ss,ff,sf,fs --samples 0 -j $(JOBS) --out $(DATASHEET)/timing
+	tclsh scripts/step_table.tcl $(DATASHEET)/steps/spec/steps
+
+$(PLOT_PYTHON):
+	python3 -m venv build/plotenv
+	build/plotenv/bin/pip install matplotlib
+
+datasheet-plots: $(PLOT_PYTHON)
+	$(PLOT_PYTHON) scripts/plot_steps.py $(DATASHEET)/steps/spec/steps doc/datasheet_steps.png
+	$(PLOT_PYTHON) scripts/plot_read.py $(DATASHEET)/sense/spec/sense/ss doc/datasheet_read_ss.png

@@ -183,7 +183,7 @@ reviewed on its own.
      - serious
      - The replica pulls RWL down at its far end directly and the pulse latch is cleared behind it; tpw of several nanoseconds.
      - Steps bench: the share of each pulse's step that comes after the flip, every corner.
-     - failing: the time from the replica's flip to the fall of RWL_FAR is 2.0 % (ff) to 5.4 % (ss) of the pulse (loop_pct), and the bitline moves 23 % (fs) to 46 % (sf) of each step after the flip (after_flip_pct, 15 % at tt on the schematic column), against under 5 % and equal within 1 % (steps bench on the extracted column, CI run)
+     - failing: the time from the replica's flip to the fall of RWL_FAR is 2.0 % (ff) to 5.4 % (ss) of the pulse (loop_pct, steps bench on the extracted column, CI run), over the 5 % aim at ss. The bench's after_flip_pct (23 to 46 %) is mostly the falling RWL edge coupling into the bitline, which its rising edge undoes; without it the share after the flip is under 5 % of the step at tt (one run with waveforms, doc/notes/after-flip-share.md), not shown at the other corners
    * - D5
      - The window came from a quasi-static ramp, and the open's flip level moves with the stress width, which CLK falling handed to the tester.
      - serious

@@ -24,7 +24,20 @@ proc retarget {block old new instance cell} {
     return $block
 }
 
+# BITLINE WIRING
+# Taken from the defect columns' bench, where the extracted slice's figures are written down.
+proc bitline_wire {file} {
+    set fh [open $file]
+    set text [read $fh]
+    close $fh
+    if {![regexp -line {^\.param cwire_bl\s*=\s*(\S+)\s*$} $text -> value]} {
+        error "no .param cwire_bl in $file"
+    }
+    return $value
+}
+
 set target [lindex $argv 0]
+set wire [bitline_wire $root/benches/column_open.sp]
 set column [subckt $root/spice/column.spice column]
 set array [subckt $root/spice/array.spice array]
 set macro [subckt $root/spice/macro.spice macro_split]
@@ -36,10 +49,9 @@ foreach defect [cycles::defects] {
     set name column_open_${side}_$word
     set planted [retarget $column column $name xcell$word bitcell_open_$side]
 
-    # The planted column stays schematic, so it gets the wiring that the extraction gives the
-    # others: 18 fF on each bitline and 21 fF on each MIM plate, put on the bitline, because the
-    # screen runs with the load's switch closed.
-    set planted [regsub {\n\.ends} $planted "\ncbl BL VSS 39f\ncblb BLB VSS 39f\n.ends"]
+    # The planted column stays schematic, so it gets the same bitline wiring as the defect
+    # columns of the column benches.
+    set planted [regsub {\n\.ends} $planted "\ncbl BL VSS $wire\ncblb BLB VSS $wire\n.ends"]
     lappend out $planted
     set pattern "(?w)^(xcol$bit \[^\\n\]*\\n\\+\[^\\n\]*) column$"
     if {[regsub -- $pattern $planted_array "\\1 $name" planted_array] != 1} {

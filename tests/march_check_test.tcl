@@ -90,17 +90,7 @@ proc check {schedule path} {
     return [list ok $figures]
 }
 
-set passed 0
-set failed 0
-proc expect {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAILED: $name"
-    }
-}
+source [file join $root tests expect.tcl]
 
 # CASES
 set march [cycles::march]

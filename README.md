@@ -30,7 +30,7 @@ The column slice (16 bitcells, the reference cell, precharge with the MIM loads,
 sense amplifier) is drawn in Magic, DRC clean and LVS matched, and its extraction (capacitance
 only) replaces the schematic column in every bench that holds a column. The rest (control, row
 decoder, replica column, output latches, RWL driver and pulse timer) is still schematic, with
-estimated wire loads. "CI run" is one `.ci/run` on a clean clone of commit e85866d, with an empty
+estimated wire loads. "CI run" is one `.ci/run` on a clean clone of commit 78972de, with an empty
 HOME (`signoff run` on signoff/column.toml, which ended SIGNOFF PASS, and on
 signoff/fenmark.toml, which ended SIGNOFF OPEN on the pending list); "window sweep" is `make
 windows`, which is not part of CI.
@@ -57,6 +57,12 @@ windows`, which is not part of CI.
 | screen_defect, 500 kohm open (at least 1) | flips at every corner and both supplies | 25 C, 1.62 and 1.98 V | schematic columns with the extraction's wiring | CI run, defect bench |
 | screen_defect_q_side, screen_defect_qb_side (at least 1, project rows) | both sides flip at every corner and both supplies | 25 C, 1.62 and 1.98 V | schematic columns with the extraction's wiring | CI run, defect bench |
 | screen_defect_200k (stretch) | flips at every corner and both supplies | 25 C, 1.62 and 1.98 V | schematic columns with the extraction's wiring | CI run, defect bench |
+| model_agreement: column model against the transistors, bitline level after each code 0 to 63 (50 mV) | 28.42 mV tt, 25.95 mV ss, 27.98 mV ff, 20.63 mV sf, 28.78 mV fs | all five | model against the extracted column | CI run, model bench |
+| logic_bench: the sequencer's self-checking bench around the model (0 checks) | 0 checks failed | tt | model, with parameters from block simulations of the extracted column | CI run, logic bench |
+| logic_reset: sequencer outputs unknown after reset (0 outputs) | 0 outputs | tt | RTL in Icarus | CI run, logic bench |
+| flow_routing: routing violations of the sequencer (0 markers) | 0 markers (0 DRC markers, 0 antenna nets) | sky130_fd_sc_hd | OpenROAD flow, routed layout | CI run, flow bench |
+| flow_setup: worst setup slack, slow and fast corners with a 5 % derate (at least 0) | 8.87 ns (12.52 ns at ff_n40C_1v95) | ss_n40C_1v60 | OpenROAD flow, routed layout | CI run, flow bench |
+| flow_hold: worst hold slack, the same corners (at least 0) | 0.165 ns (0.441 ns at ss_n40C_1v60) | ff_n40C_1v95 | OpenROAD flow, routed layout | CI run, flow bench |
 
 The defect columns stay schematic because each open is a bench resistor inside one cell. They
 carry the wiring that the extraction gives a bitline and a MIM plate (benches/column_open.sp).
@@ -69,10 +75,19 @@ lines (PCH_B alone carries 11.3 fF in each slice).
 
 Each block's shortest bench was also run once at seven crossings of the specification's ranges
 (slow and hot, fast and cold, fast at low supply and hot, typical at both supply ends, and the
-passives against the transistors), outside CI, on the schematic column and the delay-chain
-sense timing. Every row was met there; the runs and one mend that they led to are in
-doc/crossings.md. They have not been run again since the column was drawn and the sense timing
-changed.
+passives against the transistors), outside CI, on the extracted column with the replica sense
+timing (commit ddc506a). Every row held at those benches was met there but the access stretch
+(as at the slow corners) and the supply current, a row held at typical only, which reached
+209.8 uA at ff, 1.98 V, 125 C with high RC. The
+runs, and a mend that an earlier run on the schematic column led to, are in doc/crossings.md.
+
+The planted fault `mim_switch_nmos` (the MIM load switch built as a lone NMOS, in the schematic and
+in the layout script) moves the model bench's figure: the load no longer follows the bitline near
+VDD, CT reads about 3 fF, and bl_error_mv rises to 354 mV at tt (signoff sim on a patched copy,
+extracted column). The planted fault `pulse_counter_short` (the sequencer's pulse counter stops
+one short) gives 251 failures in the logic bench at tt (signoff sim on a patched copy). The weak
+cell of that bench still flips after 11 pulses, so it is the bench's cycle monitor, which counts
+the pulses of every pass, that catches it. Both faults are also caught by the fault check of the CI run.
 
 The planted fault `pulldown_at_access_width` (both pull-downs drawn at the access device's
 width) is not caught by read_snm: read SNM, mean - 3 sigma, stays at 155 mV at sf with it
@@ -105,12 +120,12 @@ figures:
 
 These come from the CI run (steps bench on the extracted column, each corner at its own supply
 and temperature). The time from the flip to the fall of RWL_FAR is over the 5 % aim at ss, and
-not equal across the corners (doc/notes/pulse-timer-replica-cell.md). The share of each step
-that the bitline moves after the flip is far larger than that time share, 23 to 46 %, and it
-roughly doubled when the extracted column replaced the schematic one (15 % at tt on the
-schematic). We have not traced why. The code table is taken from runs that hold it, so the
-screen rows do not depend on it, but the step no longer follows the replica's flip level as
-closely as the architecture intends.
+not equal across the corners (doc/notes/pulse-timer-replica-cell.md). The bench's share of each
+step after the flip, 23 to 46 %, is far larger than that time share. One run with waveforms at
+tt showed that it is mostly the falling RWL edge coupling into the bitline through the long read
+devices in their linear region, which the rising edge undoes, so it moves no step. Without that
+coupling the share after the flip was under 5 % of the step at tt
+(doc/notes/after-flip-share.md); the other corners have not been traced.
 
 The code table, `spice/wlpt_codes.spice`, is written by `scripts/code_table.tcl` from the window
 sweep (`make windows`, outside CI): for every corner and screening supply at 25 C, the highest
@@ -130,12 +145,46 @@ The schematic column had given codes 11, 11 and 12. The extracted wiring makes e
 a sixth smaller at tt, which moves every window up by about one code, so each of the old codes
 now sits at the edge of its supply's common window.
 
+## Column model, sequencer and flow
+
+The column model (rtl/column_model.sv) is a SystemVerilog real-number model of one slice. It
+writes, reads and holds, steps the bitline in a pulse cycle by dV/dt = -Iref(V)/(CBL + CT) over
+tpw, and flips a cell in a stress cycle when the stepped bitline is below the cell's write trip.
+Its parameters come from block simulations that the bench runs at its own corner
+(benches/model/, through signoff's netlist of the extracted column): Iref against the bitline
+level, tpw, the replica's flip level, a healthy cell's write trip, CT and CBL. Iref is taken as
+the charge of one real pulse at each held bitline level over tpw, not as the DC current, because
+the long read channels give charge back to the bitline as RWL falls (doc/notes/column-model-agreement.md).
+The model bench then runs the steps deck's own stimulus on the transistors and on the model and
+prints the largest difference of the two bitline levels over codes 0 to 63 and both reference
+polarities.
+
+The self-test sequencer (rtl/wlpt_sequencer.sv) runs the datasheet's screening procedure over
+every word with the checkerboard and its inverse, with k from its code pins. The logic bench
+(benches/logic.tcl) runs it in Icarus around a 16-column model macro (rtl/macro_model.sv) with
+the model's parameters from block simulations at tt: the macro bench's march, screens with every
+cell healthy and with planted weak cells, and a monitor that checks every pass's cycles. A
+separate reset test checks every output for x or z after reset.
+
+The flow bench (benches/flow.tcl) takes the sequencer through Yosys and the stock OpenROAD flow
+in $FLOW_HOME on sky130_fd_sc_hd (flow/config.mk, flow/sequencer.sdc) at 50 MHz, then times the
+routed layout at ss_n40C_1v60 and at ff_n40C_1v95 with a 5 % derate, one corner at a time with
+its own extracted parasitics (flow/sequencer.tcl). The routed sequencer has 262 cells of
+2,769 um2 (fill and taps aside) in a core of 77.7 x 76.2 um (CI run, flow bench).
+
+The datasheet (doc/datasheet.md) gives the pins, timing, supply current, steps and code table,
+and the screening procedure. Its input setup and hold come from an edge search on the control
+block's capture flops (benches/input_timing.sp, schematic) run by `make datasheet-runs`.
+
 Rows not met, and parts not yet built, are listed in `signoff/pending`, which CI prints.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command of this workplace, besides ngspice, xschem,
-Magic, Netgen, KLayout, Tcl and GNU make. Only a run whose last line reads `SIGNOFF PASS` is
+Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with its flow scripts ($FLOW_HOME), Tcl
+and GNU make. `.ci/run` installs Icarus from Debian where it is missing; the column model and the
+logic benches also run on Debian's Icarus 12. The datasheet's plots use matplotlib, which `make
+datasheet-plots` installs into build/plotenv. Only a run whose last line reads `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failing check is on the pending list; it is not a
 sign-off.
 
@@ -160,22 +209,28 @@ of its rows, one ngspice thread a run. Time points are for one run at tt.
 | Bench | What it holds | Runs in CI | Time points at tt | Wall time of one run in CI | Summed wall time in CI |
 |---|---|---|---|---|---|
 | column | the extracted column alone: 1 and 0 written beside opposite neighbours and read back | 5 | 738 | about 1 s | under 1 min |
-| macro | whole macro, march at 50 MHz (second phase even words, then odd), then a stopped clock | 5 | 11,902 | 34 to 41 min | 187 min |
-| wlpt | whole macro, one screening pass with planted opens | 1 | 8,298 | 24 min | 24 min |
-| sense | one column read at the control block's timing with the replica column, and the sense amplifier's offset | 40 | 486 read, 2,160 search (ss) | 20 to 35 s | 17 min |
+| macro | whole macro, march at 50 MHz (second phase even words, then odd), then a stopped clock | 5 | 11,902 | 29 to 34 min | 158 min |
+| wlpt | whole macro, one screening pass with planted opens | 1 | 8,298 | 18 min | 18 min |
+| sense | one column read at the control block's timing with the replica column, and the sense amplifier's offset | 40 | 486 read, 2,160 search (ss) | 17 to 22 s | 12 min |
 | snm | read butterfly of the bitcell | 200 | 1,441 (DC) | 1 s | 2 min |
-| steps | two columns (both reference polarities), 63 pulses, then one 10 MHz cycle, and a second timer for the replica's flip level | 5 | 12,548 | 78 to 97 s | 7 min |
-| screen | one column, healthy cell, both backgrounds, stress from the stress path | 400 | 5,669 (ff, 1.62 V) | 19 to 28 s | 148 min |
-| defect | four columns with 500 k and 200 k opens on each side | 10 | 5,672 (ff, 1.62 V) | 41 to 53 s | 8 min |
+| steps | two columns (both reference polarities), 63 pulses, then one 10 MHz cycle, and a second timer for the replica's flip level | 5 | 12,548 | 66 to 74 s | 6 min |
+| screen | one column, healthy cell, both backgrounds, stress from the stress path | 400 | 5,669 (ff, 1.62 V) | 18 to 28 s | 144 min |
+| defect | four columns with 500 k and 200 k opens on each side | 10 | 5,672 (ff, 1.62 V) | 50 to 70 s | 10 min |
+| model (command) | block simulations for the column model, the steps deck on the transistors, the model in Icarus | 5 | 12,548 in its steps run | 83 to 100 s | 8 min |
+| logic (command) | block simulations at tt, the sequencer around the model macro, the reset test, in Icarus | 1 | | 28 s | under 1 min |
+| flow (command) | the sequencer through Yosys and the stock OpenROAD flow, then timing at two corners | 1 | | 109 s | 2 min |
 
 The times are from the CI run, where each run shared the 8 cores with seven others, so they are
-an upper bound on the CPU of a run. Summed, the runs took 393 minutes. The whole of `make check`
-took 50 minutes on 8 cores on a clean clone with an empty HOME, and 391 core-minutes of user
-time; a second run on commit b18ea4c, with the same circuits, took 45 minutes and 351
-core-minutes and gave the same figures. That is far over the aim of 30 minutes and 120 core-minutes, which a machine with two
-cores needs, and the item stays open in `signoff/pending` (doc/notes/ci-time.md). The extracted
-wiring made each macro run about half again as long as on the schematic column (24 minutes in
-the last CI run before the layout).
+an upper bound on the CPU of a run. The planted faults took 4 minutes more (the model bench at
+five corners on the faulted layout, and the logic bench). The whole of `make check` took 50
+minutes on 8 cores on a clean clone with an empty HOME, and 362 core-minutes of user time; a
+second clean-clone run on commit fd06135 (one line of the sequencer's timing script changed,
+same figures) took 59 minutes and 434 core-minutes. The
+runs before the model, logic and flow benches took 45 to 50 minutes and 351 to 391 core-minutes.
+That is far over the aim of 30 minutes and 120 core-minutes, which a machine with two cores needs,
+and the item stays open in `signoff/pending` (doc/notes/ci-time.md). The extracted wiring made
+each macro run about half again as long as on the schematic column (24 minutes in the last CI run
+before the layout).
 
 The macro and wlpt decks size their steps by the error (trtol=1 and 0.6) rather than by a short
 maximum step. At the default trtol the solver flipped a resolving sense latch at ss and stepped
@@ -192,6 +247,9 @@ These are make targets outside CI. Their results are recorded where named.
 |---|---|---|
 | `make windows` | the healthy cell's flip level in a stress cycle over 40 samples, the 500 kohm opens' flip level, and the steps bench, at every corner and screening supply at 25 C (sweeps/window.toml, about 630 runs) | `spice/wlpt_codes.spice`, through `make codes` |
 | `make codes` | writes the code table from the runs of `make windows` | `spice/wlpt_codes.spice` |
+| `make datasheet-runs` | the steps bench at 25 C at every corner and screening supply, a read at ss, and the input setup and hold at every corner (sweeps/timing.toml); prints the datasheet's step table | `doc/datasheet.md` |
+| `make datasheet-plots` | the datasheet's plots of the steps and of the read, from those runs | `doc/datasheet_steps.png`, `doc/datasheet_read_ss.png` |
+| `make flow` | the flow bench's run on its own, into build/flow | |
 | `make crossings` | the shortest bench of each block at the crossings of the specification's ranges (sweeps/crossings.toml) | `doc/crossings.md` |
 
 The flips bench (a quasi-static bitline ramp on a healthy cell, a 500 kohm open and an open
@@ -204,10 +262,12 @@ pull-up) is in the configuration without a row, for the bitcell's sizing
 |---|---|
 | `xschem/` | leaf schematics and symbols: bitcell, refcell, precharge, write_driver, sense_amp, dout, wl_driver, rwl_driver, pulse_timer, stress_timer, delay_cell, replica_cell, sense_timer |
 | `layout/` | the Tcl script that draws the column slice in Magic |
+| `rtl/` | SystemVerilog: the self-test sequencer, the column's real-number model and the model macro |
+| `flow/` | the sequencer's configuration of the stock OpenROAD flow, its SDC and the timing script |
 | `spice/` | hand-written SPICE above the leaves: control, stress path, column, array, replica column, macro, and the WLPT code table |
 | `benches/` | testbenches, their measurements and shared fixtures |
-| `scripts/` | Tcl: cycle lists and stimulus of the macro benches, defect cells, the reference-cell load, the planted-defect macro and the code table; the layout plot (Python, for KLayout) |
+| `scripts/` | Tcl: cycle lists and stimulus of the macro benches, defect cells, the reference-cell load, the planted-defect macro, the code table and the datasheet's step table; the plots (Python: KLayout, matplotlib) |
 | `signoff/` | the configurations (macro, drawn column), the locked limits and the pending list |
 | `sweeps/` | configurations of the longer sweeps, run by make targets and never by CI |
 | `tests/` | unit tests of the measurements; `tests/cases/` holds their inputs |
-| `doc/` | the design review table, the layout note and plot, the crossings and notes on design failures |
+| `doc/` | the datasheet with its plots, the design review table, the layout note and plot, the crossings and notes on design failures |

@@ -49,3 +49,10 @@ and the march, its corners and the macro's devices are what the rows ask for. Th
 core-minutes is out of reach without dropping a row or a corner, so the item stays in
 signoff/pending as ci_two_cores with its best figure (40 minutes and 310 core-minutes on the
 schematic column, 50 minutes and 391 core-minutes with the extracted one).
+
+The model, logic and flow benches and their two planted faults added about 15 core-minutes. The
+clean-clone CI run with them (commit 78972de) took 50 minutes on 8 cores and 362 core-minutes:
+macro 158 minutes of summed wall time (5 runs, 29 to 34 minutes each), screen 144, wlpt 18,
+sense 12, defect 10, model 8, steps 6, flow 2, snm 2 and logic under 1, with 4 minutes of
+planted faults. A second clean-clone run on commit fd06135 gave the same figures in 59 minutes and 434
+core-minutes.

@@ -1,0 +1,281 @@
+# Fenmark datasheet
+
+Fenmark is a 256-bit synchronous SRAM hard macro (16 words of 16 bits, one read/write port) in
+SKY130 with 1.8 V devices, for an automotive microcontroller. It runs from 1.62 to 1.98 V and
+from -40 to 125 C. Each column also carries a word-line pulsing (WLPT) weak-cell screen: a
+reference cell with long-channel read devices steps the bitline down in small, programmed steps,
+and a stress cycle then shows whether the cell under test can hold its data against that level.
+Production test runs the screen at 25 C and finds cells with weak pull-ups without a
+high-temperature retention test.
+
+Every input is registered on the rising CLK edge. The rest of the cycle is self-timed, and the
+sense amplifiers fire from a replica column. A self-test sequencer in sky130_fd_sc_hd logic
+(rtl/wlpt_sequencer.sv) runs the whole screen from one start pulse.
+
+Every figure below names the run that made it and says whether it comes from the extracted
+column layout, the schematic or the real-number model. "CI run" is the `.ci/run` named in the
+README's results section.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| CLK | input | clock; every input is sampled on its rising edge |
+| CE | input | chip enable; low is idle and precharges the bitlines |
+| WE | input | write enable |
+| REF | input | selects the reference row (write of the reference cells, pulse cycles) |
+| TM | input | test mode: pulse and stress cycles, and the MIM bitline loads |
+| A[3:0] | input | word address |
+| DIN[15:0] | input | write data; in a reference-row write, bit i goes to column i's reference cell |
+| DOUT[15:0] | output | read data, held until the next read; each drives 20 fF |
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | |
+
+## Operation
+
+| CE | WE | REF | TM | Cycle |
+|---|---|---|---|---|
+| 0 | x | x | x | idle; bitlines precharged (and the MIM loads, when TM = 1) |
+| 1 | 1 | 0 | 0 | write DIN to word A |
+| 1 | 0 | 0 | 0 | read word A to DOUT |
+| 1 | 1 | 1 | 0 | write DIN to the reference row |
+| 1 | 0 | 1 | 1 | pulse: one reference pulse steps a bitline of every column |
+| 1 | 0 | 0 | 1 | stress: word A opens on the stepped, floating bitlines |
+| 1 | 1 | x | 1 | not used; the macro treats it as idle |
+
+A cell holding 1 has its BL-side node high. A pulse steps the bitline on the side where the
+reference cell holds 0. The pulse is held by a latch that is set by CLK and cleared by the pulse
+timer, so a pulse cycle gives exactly one pulse whatever the CLK duty cycle (one pulse with CLK
+high for 50 ns, steps bench, every corner, extracted column).
+
+## Timing
+
+| Corner | Setup (ns) | Hold (ns) | CLK to DOUT (ns) | Cycle shown (ns) |
+|---|---|---|---|---|
+| tt | 0.08 (REF into stress) | 0.07 (DIN0) | 2.04 | 20 |
+| ss | 0.15 (REF into stress) | 0.09 (DIN0) | 3.36 | 20 |
+| ff | 0.05 (REF into stress) | 0.07 (DIN0) | 1.65 | 20 |
+| sf | 0.10 (REF into stress) | 0.05 (DIN0) | 2.55 | 20 |
+| fs | 0.11 (REF into stress) | 0.11 (DIN0) | 2.47 | 20 |
+
+- Setup and hold are the latest data edge before CLK, and the earliest after it, at which every
+  capture flop still takes the right value within 1.5 ns of the edge. Each is the worst over A0,
+  DIN0 and the decoded paths of CE, WE, REF and TM into the cycle, pulse and stress flops, and the
+  path that sets it is named. They are measured between the 50 % points of 100 ps edges driven
+  through 50 ohm (`make datasheet-runs`, input timing sweep, schematic control block with
+  estimated loads, 3 ps resolution). The same sweep at tt with a 5 ps in place of a 20 ps
+  maximum time step moved no figure by more than one search step.
+- At the pins we specify a setup of 0.5 ns and a hold of 0.5 ns, which leaves room for skew
+  between CLK and the inputs in the system.
+- CLK to DOUT runs from the 50 % point of CLK until the last DOUT pin that changes has passed
+  90 % (rising) or 10 % (falling) of VDD, the worst over every read of the march, with 20 fF on
+  each DOUT (CI run, macro bench, extracted columns in the
+  macro). The specification's limit is 4.0 ns at every corner.
+- The macro is verified at a 20 ns cycle (50 MHz) with a 50 % duty cycle and inputs changing in
+  the middle of the cycle (macro bench, every corner). The sense bench reads two words back to
+  back at a 10 ns cycle (ss with 40 mismatch samples in CI, and the crossings), but writes and the
+  test-mode cycles have not been run faster than 20 ns, so 20 ns is the minimum cycle.
+
+The corners are those of the specification: tt at 1.80 V and 25 C, ss at 1.62 V and -40 C, ff at
+1.98 V and 125 C, sf at 1.62 V and 125 C and fs at 1.62 V and -40 C. In the kit's models fs is
+the slow nfet with the fast pfet.
+
+## Supply current
+
+| Figure | Value | Condition | Run |
+|---|---|---|---|
+| Average current, reads alternating with writes of the checkerboard at 50 MHz | 174.4 uA | tt, test load off | CI run, macro bench, extracted columns |
+| Standby, clock stopped | 0.35 uA | ff, 1.98 V, 125 C | CI run, macro bench, extracted columns |
+
+The specification's limits are 200 uA at typical and 10 uA. At 1.98 V the average current is
+192 to 210 uA (crossings of `make crossings`, extracted columns in the macro), the most at ff,
+125 C with high RC.
+
+## WLPT steps and codes
+
+Each pulse moves the stepped bitline by Iref*tpw/(CBL + CT), where Iref is the reference cell's
+read current, CT the MIM load and tpw the pulse width. The pulse ends when the pulse timer's
+capacitor reaches the flip level of a replica cell, so the level after k pulses follows the
+flip level of a weak cell over process and supply. The steps shrink as the bitline falls,
+because the read devices leave saturation.
+
+The code k is fixed for each screening supply and is never set per die:
+
+| Supply | Code k | Codes that serve every corner | Least margin to a window edge |
+|---|---|---|---|
+| 1.62 V | 12 | 11 to 12 | 61 mV |
+| 1.80 V | 12 | 11 to 13 | 91 mV |
+| 1.98 V | 13 | 12 to 14 | 91 mV |
+
+The table is spice/wlpt_codes.spice, written by `make codes` from the window sweep (`make
+windows`): for every corner and supply at 25 C, the highest level at which any of 40
+mismatch-sampled healthy cells flips in a real stress cycle, the level at which a 500 kohm
+pull-up open flips, and the steps bench's level after each code. The healthy cells and the
+steps run on the extracted column, the opens on schematic columns that carry the extraction's
+wiring. The code table's own expression gives a supply between the three the code of the nearest one
+(1.71 and 1.89 V are the boundaries), but the screen has only been simulated at the three
+supplies, so production test should screen at one of them.
+
+![Stepped bitline against the code at each corner, 25 C](datasheet_steps.png)
+
+The dashed lines mark each corner's window: the upper one is the level at which the 500 kohm
+open flips, the lower one the highest level at which a healthy cell flips. The steps, per corner
+at 25 C (steps sweep of `make datasheet-runs`, extracted column; the table is printed by
+scripts/step_table.tcl):
+
+| Supply | Corner | Code | Largest step (% VDD) | Smallest step (% VDD) | tpw (ns) | Replica flip (V) | Level at the code (V) |
+|---|---|---|---|---|---|---|---|
+| 1.62 V | tt | 12 | 5.22 | 3.86 | 7.04 | 0.875 | 0.635 |
+| 1.62 V | ss | 12 | 5.19 | 3.85 | 9.15 | 0.839 | 0.634 |
+| 1.62 V | ff | 12 | 5.26 | 3.84 | 5.47 | 0.913 | 0.632 |
+| 1.62 V | sf | 12 | 5.02 | 3.82 | 6.23 | 0.937 | 0.669 |
+| 1.62 V | fs | 12 | 5.39 | 4.24 | 7.94 | 0.811 | 0.606 |
+| 1.80 V | tt | 12 | 4.93 | 3.49 | 5.66 | 1.019 | 0.768 |
+| 1.80 V | ss | 12 | 4.87 | 3.51 | 7.27 | 0.993 | 0.775 |
+| 1.80 V | ff | 12 | 4.99 | 3.47 | 4.44 | 1.014 | 0.758 |
+| 1.80 V | sf | 12 | 4.77 | 3.49 | 5.09 | 0.998 | 0.798 |
+| 1.80 V | fs | 12 | 5.08 | 3.81 | 6.30 | 0.965 | 0.737 |
+| 1.98 V | tt | 13 | 4.73 | 3.45 | 4.77 | 1.075 | 0.808 |
+| 1.98 V | ss | 13 | 4.66 | 3.20 | 6.07 | 1.077 | 0.822 |
+| 1.98 V | ff | 13 | 4.82 | 3.42 | 3.79 | 1.077 | 0.791 |
+| 1.98 V | sf | 13 | 4.64 | 3.18 | 4.36 | 1.064 | 0.831 |
+| 1.98 V | fs | 13 | 4.85 | 3.45 | 5.25 | 1.103 | 0.779 |
+
+## Production screening procedure
+
+The screen runs at 25 C at each screening supply with that supply's code. For each word A and
+background D, then again with the inverse of D:
+
+1. Write D to word A (TM = 0).
+2. Write the inverse of D to the reference row (TM = 0).
+3. One idle cycle with TM = 1, which precharges the bitlines and the MIM loads.
+4. k pulse cycles.
+5. One stress cycle of word A.
+6. One idle cycle with TM = 0.
+7. Read word A. A bit that differs from D is a weak cell.
+
+D is the checkerboard (16'h5555 on even words, 16'hAAAA on odd words), so every cell is stressed
+holding 1 and holding 0, once on each side. A pass takes k + 6 cycles and the macro takes 32
+passes: 576 cycles at code 12 (11.5 us at 50 MHz) and 608 cycles at code 13 (12.2 us). The
+self-test sequencer adds two cycles for its start and its last check.
+
+A fail means that a cell lost its data while its word line was open on a bitline held at the
+screen level. No healthy cell flips there (none of 40 mismatch samples at any corner and at 1.62
+and 1.98 V, screen bench in CI; the window sweep adds 1.80 V), so a fail marks a cell whose
+pull-up is too weak to hold a 1 against that level. The part is rejected, because the macro has
+no redundancy. The sequencer reports fail and the first failing word; the failing bits are those
+of the read that differ from the background.
+
+What the screen detects, on the benches named:
+- A 500 kohm open in either pull-up, at every corner and at 1.62 and 1.98 V (defect bench,
+  schematic columns with the extraction's wiring), and in the whole macro at tt (wlpt bench).
+- A 200 kohm open in either pull-up, at the same corners and supplies (defect bench; the
+  specification's stretch row).
+
+What it does not detect:
+- Opens below 200 kohm, which have not been simulated.
+- Defects in the pull-down or access devices, and bridges between the storage nodes. The stress
+  pulls a cell's high node down through its access device, so it tests only the pull-up.
+- Defects in a column's reference cell or MIM loads, or in the shared pulse timer. They move or
+  remove the stepped level, and neither the screen nor the march checks the reference row.
+- Retention and leakage at high temperature, which the screen does not exercise.
+
+## Self-test sequencer
+
+The sequencer issues exactly the procedure above. The code comes in on pins from the code table,
+so one sequencer serves every supply.
+
+| Pin | Direction | Description |
+|---|---|---|
+| clk | input | the macro's CLK |
+| rst_n | input | asynchronous reset, active low |
+| start | input | a one-cycle pulse starts a screen; ignored while busy |
+| code[5:0] | input | k, held during a screen |
+| dout[15:0] | input | the macro's DOUT |
+| ce, we, ref_row, tm, addr[3:0], din[15:0] | output | the macro's pins, each straight from a flip-flop |
+| busy | output | high from start to the last check |
+| done | output | high once a screen has finished, until the next start |
+| fail | output | a weak cell was found |
+| fail_addr[3:0] | output | the first failing word |
+
+The sequencer is synthesised with Yosys and placed and routed by the stock OpenROAD flow on
+sky130_fd_sc_hd at 50 MHz (flow bench in CI): 262 cells of 2,769 um2 in a core of 77.7 x 76.2 um, routed with no DRC marker and no
+antenna violation. With a 5 % derate the worst setup slack is 8.87 ns (ss_n40C_1v60) and the
+worst hold slack 0.165 ns (ff_n40C_1v95). Its outputs must settle 3.0 ns before
+CLK and hold 0.3 ns after it at the macro's pins, against the macro's input setup and hold
+above.
+
+In Icarus (logic bench in CI, at tt, with the column model's parameters from block simulations of
+the extracted column): the full march on the model macro, screens at the 1.80 V code with
+every cell healthy (no fail) and with weak cells planted (fail, and the first weak word as
+fail_addr), screens at codes 0, 1 and 63, and a monitor of every pass's cycles gave 0 failed
+checks; no output was x or z after reset. The model itself agrees with the transistors' stepped
+bitline within 20.6 to 28.8 mV over codes 0 to 63 at the five corners (model bench, extracted
+column).
+
+## Read waveform
+
+![Read of a 0 and a 1 at ss](datasheet_read_ss.png)
+
+The read of word 0 (holding 0) and then word 1 (holding 1) at ss, 1.62 V and -40 C, at the
+sense bench's 10 ns cycle (sense bench, run again with its waveforms written out by
+scripts/plot_read.py; extracted column, schematic control and replica column). SAE rises when
+the replica column's bitline has fallen, and the word line stays open until the self-timed
+chain ends the cycle.
+
+## Layout
+
+The column slice is drawn in Magic, 8.00 um wide and 47.78 um tall, DRC clean and LVS matched
+(column configuration in CI). The control block, row decoder, replica column, output latches,
+RWL driver and pulse timer are not drawn yet, so the macro has no outline.
+
+![Column slice, whole and without the MIM layers](column_layout.png)
+
+## Verification status
+
+Every row of the specification, with its figure and the run that made it. "CI run" is one
+`.ci/run` on a clean clone of commit 78972de with an empty HOME: signoff ended SIGNOFF PASS on the
+drawn column's configuration and SIGNOFF OPEN on the macro's, because of the items below.
+
+| Row (limit) | Figure | Corner | Source | Run |
+|---|---|---|---|---|
+| column_write_read: the column alone writes and reads back 1 and 0 (0 bits) | 0 bits at every corner | all five | extracted column | CI run, column bench |
+| function_tt: checkerboard and inverse, whole macro (0 bits) | 0 bits | tt | extracted columns in the macro | CI run, macro bench |
+| pattern: the same at every corner (0 bits) | 0 bits at every corner | all five | extracted columns in the macro | CI run, macro bench |
+| access: CLK to DOUT within 10 % (4.0 ns) | 2.04 ns tt, 3.36 ns ss, 1.65 ns ff, 2.55 ns sf, 2.47 ns fs | all five | extracted columns in the macro | CI run, macro bench |
+| access_stretch (2.5 ns, stretch) | met at tt, ff and fs; 2.55 ns at sf and 3.36 ns at ss | all five | extracted columns in the macro | CI run, macro bench |
+| supply_current, 50 MHz read/write (200 uA) | 174.4 uA | tt | extracted columns in the macro | CI run, macro bench |
+| standby, clock stopped (10 uA) | 0.35 uA | ff, 1.98 V, 125 C | extracted columns in the macro | CI run, macro bench |
+| screen_tt_healthy, whole macro (0 cells) | 0 cells | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
+| screen_tt_defect, whole macro (at least 1) | 1 (Q side 1, QB side 1) | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
+| sense_margin_read0 / read1, mean - 3 sigma (20 mV) | 209 mV / 172 mV; split at SAE 522 mV / 498 mV on average, 284 mV / 317 mV in the worst sample | ss, 40 samples | extracted column, schematic control and replica | CI run, sense bench |
+| read_snm, mean - 3 sigma (80 mV) | 296 mV at sf (worst) | 1.62 V, 125 C, 40 samples each | schematic bitcell | CI run, snm bench |
+| step_size (8 % of VDD) | 5.88 % at fs; first step 5.30 % at ss | all five | extracted column | CI run, steps bench |
+| step_monotonic (at least 0) | 2.84 % at ff | all five | extracted column | CI run, steps bench |
+| step_top (at least 90 %) | 99.61 % at ss | all five | extracted column | CI run, steps bench |
+| step_bottom (at most 30 %) | 4.44 % at ff (about -10 mV at ss and fs) | all five | extracted column | CI run, steps bench |
+| one_pulse_slow_clock (exactly 1, project row) | 1 pulse | all five | extracted column | CI run, steps bench |
+| screen_healthy, 40 samples (0 cells) | 0 of 400 samples flip; at the code, the nominal stepped bitline sits at least 61 mV from every corner's window edges (window sweep) | 25 C, 1.62 and 1.98 V | extracted column | CI run, screen bench |
+| screen_defect, 500 kohm open (at least 1) | flips at every corner and both supplies | 25 C, 1.62 and 1.98 V | schematic columns with the extraction's wiring | CI run, defect bench |
+| screen_defect_q_side, screen_defect_qb_side (at least 1, project rows) | both sides flip at every corner and both supplies | 25 C, 1.62 and 1.98 V | schematic columns with the extraction's wiring | CI run, defect bench |
+| screen_defect_200k (stretch) | flips at every corner and both supplies | 25 C, 1.62 and 1.98 V | schematic columns with the extraction's wiring | CI run, defect bench |
+| model_agreement: column model against the transistors, bitline level after each code 0 to 63 (50 mV) | 28.42 mV tt, 25.95 mV ss, 27.98 mV ff, 20.63 mV sf, 28.78 mV fs | all five | model against the extracted column | CI run, model bench |
+| logic_bench: the sequencer's self-checking bench around the model (0 checks) | 0 checks failed | tt | model, with parameters from block simulations of the extracted column | CI run, logic bench |
+| logic_reset: sequencer outputs unknown after reset (0 outputs) | 0 outputs | tt | RTL in Icarus | CI run, logic bench |
+| flow_routing: routing violations of the sequencer (0 markers) | 0 markers (0 DRC markers, 0 antenna nets) | sky130_fd_sc_hd | OpenROAD flow, routed layout | CI run, flow bench |
+| flow_setup: worst setup slack, slow and fast corners with a 5 % derate (at least 0) | 8.87 ns (12.52 ns at ff_n40C_1v95) | ss_n40C_1v60 | OpenROAD flow, routed layout | CI run, flow bench |
+| flow_hold: worst hold slack, the same corners (at least 0) | 0.165 ns (0.441 ns at ss_n40C_1v60) | ff_n40C_1v95 | OpenROAD flow, routed layout | CI run, flow bench |
+
+The planted faults `mim_switch_nmos` (caught by the model bench), `pulse_counter_short` (logic
+bench) and `mim_plate_contact` (LVS of the drawn column) are caught in the CI run.
+
+Not met or not built:
+- The planted fault `pulldown_at_access_width` (both pull-downs at the access device's width) is
+  not caught: read SNM, mean - 3 sigma, stays at 155 mV at sf with it (snm bench, 40 samples,
+  schematic). It is kept as a listed miss.
+- CI takes 50 minutes on 8 cores and 362 core-minutes, against an aim of 30 minutes and 120
+  core-minutes.
+- The access stretch of 2.5 ns is missed at ss (3.36 ns) and sf (2.55 ns).
+- Only the column slice is drawn. The control block, row decoder, replica column, output latches,
+  RWL driver and pulse timer are schematic with estimated wire loads, and the sequencer's routed
+  layout has not been joined to the macro.
