@@ -48,7 +48,7 @@ Findings of the first review
      - The pulse end and the long channel fall outside the step ratio (65 % larger steps at ss).
      - serious
      - Read stacks of two L 4 um units, tpw 5.0 to 8.0 ns, CT 350 fF, a replica cell that keeps discharging CR.
-     - step rows at every corner; screen rows at every process corner with one code a supply. The loop delay is 5.4 % of tpw at ss (steps bench).
+     - step rows at every corner; screen rows at every process corner with one code a supply. The loop delay is loop_pct of the steps bench.
      - step rows and screen rows shown at every corner (CI run); the loop delay is covered by D4
    * - R6
      - WEN as a registered level overlaps precharge, draws about 1.7 mA and corrupts the next read.
@@ -183,7 +183,7 @@ reviewed on its own.
      - serious
      - The replica pulls RWL down at its far end directly and the pulse latch is cleared behind it; tpw of several nanoseconds.
      - Steps bench: the share of each pulse's step that comes after the flip, every corner.
-     - failing: the time from the replica's flip to the fall of RWL_FAR is 2.0 % (ff) to 5.4 % (ss) of the pulse (loop_pct, steps bench on the extracted column, CI run), over the 5 % aim at ss. The bench's after_flip_pct (23 to 46 %) is mostly the falling RWL edge coupling into the bitline, which its rising edge undoes; without it the share after the flip is under 5 % of the step at tt (one run with waveforms, doc/notes/after-flip-share.md), not shown at the other corners
+     - partly shown: the time from the replica's flip to the fall of RWL_FAR is 0.5 % (ff) to 3.2 % (fs) of the pulse (loop_pct, steps bench on the extracted column) since the DONE_B pull-down was widened (doc/notes/pulse-timer-loop.md), under the 5 % aim at every corner but not equal across corners within 1 %. The bench's after_flip_pct is mostly the falling RWL edge coupling into the bitline, which its rising edge undoes; without it the share after the flip was under 5 % of the step at tt before that change (one run with waveforms, doc/notes/after-flip-share.md), not shown at the other corners
    * - D5
      - The window came from a quasi-static ramp, and the open's flip level moves with the stress width, which CLK falling handed to the tester.
      - serious
@@ -225,7 +225,7 @@ and were then fixed or recorded.
      - The code table is taken again from the window sweep with the extracted column: k = 12, 12
        and 13.
      - ``make windows`` and ``make codes``; ``screen_healthy`` and ``screen_defect`` in CI.
-     - shown: at least 61 mV to either window edge at the worst corner; rows in the CI run
+     - shown: at least 71 mV to either window edge at the worst corner; rows in the CI run
    * - L3
      - A single PCH_B strap beside BLB couples 1.86 fF to BLB and 0.25 fF to BL, a systematic
        offset of the read.

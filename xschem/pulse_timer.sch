@@ -313,13 +313,13 @@ C {lab_pin.sym} 20 2370 0 1 {name=l_MPO_s lab=VDD}
 C {lab_pin.sym} -20 2400 0 0 {name=l_MPO_g lab=QB}
 C {lab_pin.sym} 20 2430 0 1 {name=l_MPO_d lab=DONE_B}
 C {lab_pin.sym} 20 2400 0 1 {name=l_MPO_b lab=VDD}
-T {weak, so DONE_B falls once QB passes about 0.6 V, well past the fold of the cell} 50 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 2400 0 0 {name=MNO L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {weak, so DONE_B falls once QB passes 0.7 to 0.8 V} 50 2440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 2400 0 0 {name=MNO L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 2370 0 1 {name=l_MNO_d lab=DONE_B}
 C {lab_pin.sym} 300 2400 0 0 {name=l_MNO_g lab=QB}
 C {lab_pin.sym} 340 2430 0 1 {name=l_MNO_s lab=VSS}
 C {lab_pin.sym} 340 2400 0 1 {name=l_MNO_b lab=VSS}
-T {fast fall into the pulse latch and the RWL pull-down driver} 370 2440 0 0 0.2 0.2 {}
+T {W 8: at W 2 the flip-to-RWL-fall loop took 5.4 % of the pulse at ss} 370 2440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 640 2400 0 0 {name=MPK L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 660 2370 0 1 {name=l_MPK_s lab=VDD}
 C {lab_pin.sym} 620 2400 0 0 {name=l_MPK_g lab=DONE_B}

@@ -23,22 +23,28 @@ differ between crossings.
 
 ## Column benches
 
-Run by `signoff sim sweeps/crossings.toml snm sense steps screen` on 7 crossings.
+Run by `signoff sim sweeps/crossings.toml snm sense steps screen` on 7 crossings. The step
+columns (step sizes to the share of the pulse after the flip) come from the steps bench run
+again alone, with the same command, after the DONE_B pull-down of the pulse timer was widened
+(doc/notes/pulse-timer-loop.md); each is the worst of the nominal run and the 2 samples. The
+screen bench, which holds the pulse timer, was run again the same way (0 healthy flips in every
+run). The sense margins and read SNM are from the run before that change; neither bench holds
+the pulse timer.
 
 | Crossing | Largest / smallest step (% VDD) | Bitline after 63 pulses (% VDD) | Code to 0.3 VDD | tpw (ns) | Flip to RWL fall (% of tpw) | Pulses in a slow cycle | Sense margins, 2 samples (mV) | Read SNM, 2 samples (mV) | Screen: healthy flips, 4 runs |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_hot | 4.70 / 3.15 | 3.3 | 17 | 10.3 | 2.3 | 1 | 306 to 627 | 373, 421 | 0 |
-| ff_cold | 4.94 / 3.52 | 0.7 | 16 | 3.2 | 2.8 | 1 | 494 to 845 | 352, 397 | 0 |
-| ff_low_hot | 4.48 / 3.18 | 3.3 | 17 | 7.0 | 2.3 | 1 | 325 to 775 | 352, 397 | 0 |
-| tt_low | 5.22 / 3.86 | 0.6 | 15 | 7.0 | 3.3 | 1 | 414 to 569 | 363, 410 | 0 |
-| tt_high | 4.73 / 3.45 | 1.8 | 16 | 4.8 | 2.3 | 1 | 388 to 733 | 363, 410 | 0 |
-| ss_rc_low | 6.15 / 5.18 | -0.7 | 12 | 6.8 | 6.0 | 1 | 244 to 720 | 373, 421 | 0 |
-| ff_rc_high | 4.13 / 2.71 | 4.0 | 19 | 5.3 | 1.8 | 1 | 473 to 647 | 352, 397 | 0 |
+| ss_hot | 4.76 / 3.14 | 3.3 | 17 | 10.2 | 1.4 | 1 | 306 to 627 | 373, 421 | 0 |
+| ff_cold | 4.92 / 3.52 | 0.8 | 16 | 3.2 | 0.8 | 1 | 494 to 845 | 352, 397 | 0 |
+| ff_low_hot | 4.52 / 2.93 | 3.3 | 18 | 7.3 | 1.1 | 1 | 325 to 775 | 352, 397 | 0 |
+| tt_low | 5.25 / 3.85 | 0.7 | 15 | 7.0 | 1.6 | 1 | 414 to 569 | 363, 410 | 0 |
+| tt_high | 4.73 / 3.19 | 2.0 | 17 | 4.7 | 1.0 | 1 | 388 to 733 | 363, 410 | 0 |
+| ss_rc_low | 6.24 / 5.17 | -0.7 | 12 | 6.8 | 3.1 | 1 | 244 to 720 | 373, 421 | 0 |
+| ff_rc_high | 4.11 / 2.53 | 4.0 | 19 | 5.8 | 0.4 | 1 | 473 to 647 | 352, 397 | 0 |
 
 Every row of these benches is met at every crossing. Note the following:
-- The largest step, 6.15 % of VDD, comes with the MIM capacitors low at ss (ss_rc_low), where
+- The largest step, 6.24 % of VDD, comes with the MIM capacitors low at ss (ss_rc_low), where
   the loop from the replica's flip to the fall of RWL is also the longest share of the pulse
-  (6.0 %). The same share is over its 5 % aim at ss (5.4 %) in CI; see the design review, D4.
+  (3.1 %, 6.0 % before the DONE_B pull-down was widened).
 - At ff and -40 C (ff_cold) the pulse is 3.2 ns, the shortest seen, under four transit times
   of the read device by either reading in doc/notes/pulse-timer-replica-cell.md. The steps stay
   monotonic and under 8 %.

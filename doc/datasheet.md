@@ -103,9 +103,9 @@ The code k is fixed for each screening supply and is never set per die:
 
 | Supply | Code k | Codes that serve every corner | Least margin to a window edge |
 |---|---|---|---|
-| 1.62 V | 12 | 11 to 12 | 61 mV |
-| 1.80 V | 12 | 11 to 13 | 91 mV |
-| 1.98 V | 13 | 12 to 14 | 91 mV |
+| 1.62 V | 12 | 11 to 13 | 71 mV |
+| 1.80 V | 12 | 11 to 13 | 85 mV |
+| 1.98 V | 13 | 12 to 14 | 96 mV |
 
 The table is spice/wlpt_codes.spice, written by `make codes` from the window sweep (`make
 windows`): for every corner and supply at 25 C, the highest level at which any of 40
@@ -120,26 +120,26 @@ supplies, so production test should screen at one of them.
 
 The dashed lines mark each corner's window: the upper one is the level at which the 500 kohm
 open flips, the lower one the highest level at which a healthy cell flips. The steps, per corner
-at 25 C (steps sweep of `make datasheet-runs`, extracted column; the table is printed by
+at 25 C (steps sweep of `make windows`, which `make datasheet-runs` repeats, extracted column; the table is printed by
 scripts/step_table.tcl):
 
 | Supply | Corner | Code | Largest step (% VDD) | Smallest step (% VDD) | tpw (ns) | Replica flip (V) | Level at the code (V) |
 |---|---|---|---|---|---|---|---|
-| 1.62 V | tt | 12 | 5.22 | 3.86 | 7.04 | 0.875 | 0.635 |
-| 1.62 V | ss | 12 | 5.19 | 3.85 | 9.15 | 0.839 | 0.634 |
-| 1.62 V | ff | 12 | 5.26 | 3.84 | 5.47 | 0.913 | 0.632 |
-| 1.62 V | sf | 12 | 5.02 | 3.82 | 6.23 | 0.937 | 0.669 |
-| 1.62 V | fs | 12 | 5.39 | 4.24 | 7.94 | 0.811 | 0.606 |
-| 1.80 V | tt | 12 | 4.93 | 3.49 | 5.66 | 1.019 | 0.768 |
-| 1.80 V | ss | 12 | 4.87 | 3.51 | 7.27 | 0.993 | 0.775 |
-| 1.80 V | ff | 12 | 4.99 | 3.47 | 4.44 | 1.014 | 0.758 |
-| 1.80 V | sf | 12 | 4.77 | 3.49 | 5.09 | 0.998 | 0.798 |
-| 1.80 V | fs | 12 | 5.08 | 3.81 | 6.30 | 0.965 | 0.737 |
-| 1.98 V | tt | 13 | 4.73 | 3.45 | 4.77 | 1.075 | 0.808 |
-| 1.98 V | ss | 13 | 4.66 | 3.20 | 6.07 | 1.077 | 0.822 |
-| 1.98 V | ff | 13 | 4.82 | 3.42 | 3.79 | 1.077 | 0.791 |
-| 1.98 V | sf | 13 | 4.64 | 3.18 | 4.36 | 1.064 | 0.831 |
-| 1.98 V | fs | 13 | 4.85 | 3.45 | 5.25 | 1.103 | 0.779 |
+| 1.62 V | tt | 12 | 5.20 | 3.87 | 7.01 | 0.874 | 0.640 |
+| 1.62 V | ss | 12 | 5.18 | 3.86 | 9.14 | 0.839 | 0.636 |
+| 1.62 V | ff | 12 | 5.21 | 3.85 | 5.42 | 0.912 | 0.641 |
+| 1.62 V | sf | 12 | 4.96 | 3.83 | 6.16 | 0.932 | 0.679 |
+| 1.62 V | fs | 12 | 5.39 | 4.24 | 7.95 | 0.812 | 0.606 |
+| 1.80 V | tt | 12 | 4.90 | 3.50 | 5.62 | 1.017 | 0.774 |
+| 1.80 V | ss | 12 | 4.84 | 3.52 | 7.24 | 0.992 | 0.780 |
+| 1.80 V | ff | 12 | 4.95 | 3.48 | 4.41 | 1.014 | 0.766 |
+| 1.80 V | sf | 12 | 4.74 | 3.49 | 5.05 | 0.983 | 0.805 |
+| 1.80 V | fs | 12 | 5.07 | 3.81 | 6.29 | 0.964 | 0.739 |
+| 1.98 V | tt | 13 | 4.70 | 3.19 | 4.75 | 1.066 | 0.814 |
+| 1.98 V | ss | 13 | 4.63 | 3.21 | 6.05 | 1.075 | 0.827 |
+| 1.98 V | ff | 13 | 4.79 | 3.42 | 3.77 | 1.064 | 0.799 |
+| 1.98 V | sf | 13 | 4.61 | 3.19 | 4.35 | 1.024 | 0.837 |
+| 1.98 V | fs | 13 | 4.83 | 3.45 | 5.23 | 1.102 | 0.784 |
 
 ## Production screening procedure
 
@@ -255,7 +255,7 @@ drawn column's configuration and SIGNOFF OPEN on the macro's, because of the ite
 | step_top (at least 90 %) | 99.61 % at ss | all five | extracted column | CI run, steps bench |
 | step_bottom (at most 30 %) | 4.44 % at ff (about -10 mV at ss and fs) | all five | extracted column | CI run, steps bench |
 | one_pulse_slow_clock (exactly 1, project row) | 1 pulse | all five | extracted column | CI run, steps bench |
-| screen_healthy, 40 samples (0 cells) | 0 of 400 samples flip; at the code, the nominal stepped bitline sits at least 61 mV from every corner's window edges (window sweep) | 25 C, 1.62 and 1.98 V | extracted column | CI run, screen bench |
+| screen_healthy, 40 samples (0 cells) | 0 of 400 samples flip; at the code, the nominal stepped bitline sits at least 71 mV from every corner's window edges (window sweep) | 25 C, 1.62 and 1.98 V | extracted column | CI run, screen bench |
 | screen_defect, 500 kohm open (at least 1) | flips at every corner and both supplies | 25 C, 1.62 and 1.98 V | schematic columns with the extraction's wiring | CI run, defect bench |
 | screen_defect_q_side, screen_defect_qb_side (at least 1, project rows) | both sides flip at every corner and both supplies | 25 C, 1.62 and 1.98 V | schematic columns with the extraction's wiring | CI run, defect bench |
 | screen_defect_200k (stretch) | flips at every corner and both supplies | 25 C, 1.62 and 1.98 V | schematic columns with the extraction's wiring | CI run, defect bench |

@@ -31,4 +31,6 @@ Taking the rising edge's lift off the drop from the flip to the end of the cycle
 of the step for the charge after the flip over these pulses, which is what Iref over the 150 ps
 from the flip to the fall gives (about 3 %). That is an estimate from one run at one corner. The
 bench's figure is unchanged and still reads the coupling. loop_pct, the time share that the
-architecture bounds, is 5.4 % at ss in CI, over its 5 % aim.
+architecture bounds, was 5.4 % at ss in CI when this was traced; the wider DONE_B pull-down of
+doc/notes/pulse-timer-loop.md brought it under 5 % at every corner, and this trace was not
+repeated after that change.

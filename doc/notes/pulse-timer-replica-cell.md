@@ -48,8 +48,8 @@ the step limits.
   threshold rises with CR as its source. QB then takes 0.6 ns to go from 30 to 50 % of VDD at ss,
   against 0.2 ns at tt, and the time from the flip to the end of the pulse is 6 % of the pulse at
   ss against 3 % or less at tt. Doubling the RWL driver's pull-down (W 28 um, for its own edge
-  budget) took it to 5.4 % at ss. It is still over the 5 % aim and not equal across corners,
-  and is open.
+  budget) took it to 5.4 % at ss. A wider DONE_B pull-down later brought it under the 5 % aim
+  at every corner (doc/notes/pulse-timer-loop.md); it is still not equal across corners.
 - **The released channel charge looks like charge after the flip.** Below about 0.5 VDD the read
   units are in their linear region, and as RWL falls their channel charge returns to the
   bitline. That charge was drawn at turn-on, so it does not add to the step, but it shows as up
