@@ -25,7 +25,7 @@ Findings of the first review
      - serious
      - Bitcell pull-ups at L 0.25 um; every PMOS off in standby at L >= 0.25 um or hvt.
      - ``standby`` row at ff, with the standby current by block printed beside it (macro bench).
-     - shown: 0.35 uA at ff (array 0.15, periphery 0.08, control 0.13; CI run, schematic)
+     - shown: 0.36 uA at ff (array 0.15, periphery 0.08, control 0.12; CI run, extracted columns in the macro)
    * - R2
      - Off PMOS on a floating test bitline leak it upward between pulses at ff, 125 C, so steps vanish.
      - serious
@@ -79,7 +79,7 @@ Findings of the first review
      - serious
      - Decks budgeted in time points; screen deck holds only the healthy column.
      - time points and CPU per bench in the README; .ci/run time on a clean clone.
-     - failing: the CI run took 47 minutes on 8 cores and 351 core-minutes, over the 30-minute and 120-core-minute aims (README)
+     - failing: the CI run took 56 minutes on 8 cores and 405 core-minutes, over the 30-minute and 120-core-minute aims (README)
    * - R11
      - fs and sf were placed at the wrong temperatures, missing the hardest write and read disturb.
      - serious

@@ -30,7 +30,7 @@ The column slice (16 bitcells, the reference cell, precharge with the MIM loads,
 sense amplifier) is drawn in Magic, DRC clean and LVS matched, and its extraction (capacitance
 only) replaces the schematic column in every bench that holds a column. The rest (control, row
 decoder, replica column, output latches, RWL driver and pulse timer) is still schematic, with
-estimated wire loads. "CI run" is one `.ci/run` on a clean clone of commit 78972de, with an empty
+estimated wire loads. "CI run" is one `.ci/run` on a clean clone of commit 40323d0, with an empty
 HOME (`signoff run` on signoff/column.toml, which ended SIGNOFF PASS, and on
 signoff/fenmark.toml, which ended SIGNOFF OPEN on the pending list); "window sweep" is `make
 windows`, which is not part of CI.
@@ -43,21 +43,21 @@ windows`, which is not part of CI.
 | access: CLK to DOUT within 10 % (4.0 ns) | 2.04 ns tt, 3.36 ns ss, 1.65 ns ff, 2.55 ns sf, 2.47 ns fs | all five | extracted columns in the macro | CI run, macro bench |
 | access_stretch (2.5 ns, stretch) | met at tt, ff and fs; 2.55 ns at sf and 3.36 ns at ss | all five | extracted columns in the macro | CI run, macro bench |
 | supply_current, 50 MHz read/write (200 uA) | 174.4 uA | tt | extracted columns in the macro | CI run, macro bench |
-| standby, clock stopped (10 uA) | 0.35 uA | ff, 1.98 V, 125 C | extracted columns in the macro | CI run, macro bench |
+| standby, clock stopped (10 uA) | 0.36 uA | ff, 1.98 V, 125 C | extracted columns in the macro | CI run, macro bench |
 | screen_tt_healthy, whole macro (0 cells) | 0 cells | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
 | screen_tt_defect, whole macro (at least 1) | 1 (Q side 1, QB side 1) | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
 | sense_margin_read0 / read1, mean - 3 sigma (20 mV) | 209 mV / 172 mV; split at SAE 522 mV / 498 mV on average, 284 mV / 317 mV in the worst sample | ss, 40 samples | extracted column, schematic control and replica | CI run, sense bench |
 | read_snm, mean - 3 sigma (80 mV) | 296 mV at sf (worst) | 1.62 V, 125 C, 40 samples each | schematic bitcell | CI run, snm bench |
-| step_size (8 % of VDD) | 5.88 % at fs; first step 5.30 % at ss | all five | extracted column | CI run, steps bench |
-| step_monotonic (at least 0) | 2.84 % at ff | all five | extracted column | CI run, steps bench |
+| step_size (8 % of VDD) | 5.91 % at fs; first step 5.32 % at ss | all five | extracted column | CI run, steps bench |
+| step_monotonic (at least 0) | 2.85 % at ff | all five | extracted column | CI run, steps bench |
 | step_top (at least 90 %) | 99.61 % at ss | all five | extracted column | CI run, steps bench |
-| step_bottom (at most 30 %) | 4.44 % at ff (about -10 mV at ss and fs) | all five | extracted column | CI run, steps bench |
+| step_bottom (at most 30 %) | 4.45 % at ff (about -9 mV at ss and fs) | all five | extracted column | CI run, steps bench |
 | one_pulse_slow_clock (exactly 1, project row) | 1 pulse | all five | extracted column | CI run, steps bench |
 | screen_healthy, 40 samples (0 cells) | 0 of 400 samples flip; at the code, the nominal stepped bitline sits at least 71 mV from every corner's window edges (window sweep) | 25 C, 1.62 and 1.98 V | extracted column | CI run, screen bench |
 | screen_defect, 500 kohm open (at least 1) | flips at every corner and both supplies | 25 C, 1.62 and 1.98 V | schematic columns with the extraction's wiring | CI run, defect bench |
 | screen_defect_q_side, screen_defect_qb_side (at least 1, project rows) | both sides flip at every corner and both supplies | 25 C, 1.62 and 1.98 V | schematic columns with the extraction's wiring | CI run, defect bench |
 | screen_defect_200k (stretch) | flips at every corner and both supplies | 25 C, 1.62 and 1.98 V | schematic columns with the extraction's wiring | CI run, defect bench |
-| model_agreement: column model against the transistors, bitline level after each code 0 to 63 (50 mV) | 28.42 mV tt, 25.95 mV ss, 27.98 mV ff, 20.63 mV sf, 28.78 mV fs | all five | model against the extracted column | CI run, model bench |
+| model_agreement: column model against the transistors, bitline level after each code 0 to 63 (50 mV) | 27.18 mV tt, 26.12 mV ss, 28.45 mV ff, 20.69 mV sf, 28.47 mV fs | all five | model against the extracted column | CI run, model bench |
 | logic_bench: the sequencer's self-checking bench around the model (0 checks) | 0 checks failed | tt | model, with parameters from block simulations of the extracted column | CI run, logic bench |
 | logic_reset: sequencer outputs unknown after reset (0 outputs) | 0 outputs | tt | RTL in Icarus | CI run, logic bench |
 | flow_routing: routing violations of the sequencer (0 markers) | 0 markers (0 DRC markers, 0 antenna nets) | sky130_fd_sc_hd | OpenROAD flow, routed layout | CI run, flow bench |
@@ -76,10 +76,11 @@ lines (PCH_B alone carries 11.3 fF in each slice).
 Each block's shortest bench was also run once at seven crossings of the specification's ranges
 (slow and hot, fast and cold, fast at low supply and hot, typical at both supply ends, and the
 passives against the transistors), outside CI, on the extracted column with the replica sense
-timing (commit ddc506a). Every row held at those benches was met there but the access stretch
-(as at the slow corners) and the supply current, a row held at typical only, which reached
-209.8 uA at ff, 1.98 V, 125 C with high RC. The
-runs, and a mend that an earlier run on the schematic column led to, are in doc/crossings.md.
+timing, on the circuits of commit 265bc99; the steps and screen benches, which hold the pulse
+timer, were run again there on commit 40323d0. Every row held at those benches was met there but
+the access stretch (as at the slow corners) and the supply current, a row held at typical only,
+which reached 209.8 uA at ff, 1.98 V, 125 C with high RC. The runs, and a mend that an earlier
+run on the schematic column led to, are in doc/crossings.md.
 
 The planted fault `mim_switch_nmos` (the MIM load switch built as a lone NMOS, in the schematic and
 in the layout script) moves the model bench's figure: the load no longer follows the bitline near
@@ -112,20 +113,22 @@ figures:
 
 | Corner | tpw (ns) | Replica flip level (V) | CR at the flip (V) | Code to 0.3 VDD | Flip to RWL fall (% of tpw) | Step after the flip (% of the step) |
 |---|---|---|---|---|---|---|
-| tt | 5.66 | 1.019 | 0.795 | 16 | 2.6 | 34 |
-| ss | 8.00 | 0.783 | 0.572 | 13 | 5.4 | 24 |
-| ff | 5.02 | 1.120 | 0.973 | 18 | 2.0 | 42 |
-| sf | 7.70 | 0.967 | 0.767 | 18 | 2.3 | 46 |
-| fs | 6.73 | 0.751 | 0.575 | 13 | 4.0 | 23 |
+| tt | 5.62 | 1.017 | 0.773 | 16 | 1.1 | 31 |
+| ss | 8.05 | 0.783 | 0.531 | 13 | 2.2 | 21 |
+| ff | 5.00 | 1.109 | 0.917 | 18 | 0.5 | 5 |
+| sf | 7.66 | 0.969 | 0.738 | 18 | 0.8 | 35 |
+| fs | 6.77 | 0.750 | 0.561 | 13 | 3.2 | 23 |
 
 These come from the CI run (steps bench on the extracted column, each corner at its own supply
-and temperature). The time from the flip to the fall of RWL_FAR is over the 5 % aim at ss, and
-not equal across the corners (doc/notes/pulse-timer-replica-cell.md). The bench's share of each
-step after the flip, 23 to 46 %, is far larger than that time share. One run with waveforms at
-tt showed that it is mostly the falling RWL edge coupling into the bitline through the long read
-devices in their linear region, which the rising edge undoes, so it moves no step. Without that
-coupling the share after the flip was under 5 % of the step at tt
-(doc/notes/after-flip-share.md); the other corners have not been traced.
+and temperature). The time from the flip to the fall of RWL_FAR is under the 5 % aim at every
+corner since the DONE_B pull-down of the pulse timer was widened (5.4 % at ss before,
+doc/notes/pulse-timer-loop.md), but it is not equal across the corners. The bench's share of
+each step after the flip, 5 to 35 %, is far larger than that time share. One run with
+waveforms at tt, before the timer change, showed that it is mostly the falling RWL edge
+coupling into the bitline through the long read devices in their linear region, which the
+rising edge undoes, so it moves no step. Without that coupling the share after the flip was
+under 5 % of the step at tt (doc/notes/after-flip-share.md); the other corners have not been
+traced.
 
 The code table, `spice/wlpt_codes.spice`, is written by `scripts/code_table.tcl` from the window
 sweep (`make windows`, outside CI): for every corner and screening supply at 25 C, the highest
@@ -209,28 +212,26 @@ of its rows, one ngspice thread a run. Time points are for one run at tt.
 | Bench | What it holds | Runs in CI | Time points at tt | Wall time of one run in CI | Summed wall time in CI |
 |---|---|---|---|---|---|
 | column | the extracted column alone: 1 and 0 written beside opposite neighbours and read back | 5 | 738 | about 1 s | under 1 min |
-| macro | whole macro, march at 50 MHz (second phase even words, then odd), then a stopped clock | 5 | 11,902 | 29 to 34 min | 158 min |
-| wlpt | whole macro, one screening pass with planted opens | 1 | 8,298 | 18 min | 18 min |
-| sense | one column read at the control block's timing with the replica column, and the sense amplifier's offset | 40 | 486 read, 2,160 search (ss) | 17 to 22 s | 12 min |
+| macro | whole macro, march at 50 MHz (second phase even words, then odd), then a stopped clock | 5 | 11,893 | 33 to 40 min | 180 min |
+| wlpt | whole macro, one screening pass with planted opens | 1 | 8,282 | 22 min | 22 min |
+| sense | one column read at the control block's timing with the replica column, and the sense amplifier's offset | 40 | 486 read, 2,160 search (ss) | 18 to 26 s | 15 min |
 | snm | read butterfly of the bitcell | 200 | 1,441 (DC) | 1 s | 2 min |
-| steps | two columns (both reference polarities), 63 pulses, then one 10 MHz cycle, and a second timer for the replica's flip level | 5 | 12,548 | 66 to 74 s | 6 min |
-| screen | one column, healthy cell, both backgrounds, stress from the stress path | 400 | 5,669 (ff, 1.62 V) | 18 to 28 s | 144 min |
-| defect | four columns with 500 k and 200 k opens on each side | 10 | 5,672 (ff, 1.62 V) | 50 to 70 s | 10 min |
-| model (command) | block simulations for the column model, the steps deck on the transistors, the model in Icarus | 5 | 12,548 in its steps run | 83 to 100 s | 8 min |
-| logic (command) | block simulations at tt, the sequencer around the model macro, the reset test, in Icarus | 1 | | 28 s | under 1 min |
-| flow (command) | the sequencer through Yosys and the stock OpenROAD flow, then timing at two corners | 1 | | 109 s | 2 min |
+| steps | two columns (both reference polarities), 63 pulses, then one 10 MHz cycle, and a second timer for the replica's flip level | 5 | 12,647 | 72 to 85 s | 7 min |
+| screen | one column, healthy cell, both backgrounds, stress from the stress path | 400 | 5,698 (ff, 1.62 V, one sample) | 18 to 33 s | 152 min |
+| defect | four columns with 500 k and 200 k opens on each side | 10 | 5,672 (ff, 1.62 V) | 48 to 67 s | 9 min |
+| model (command) | block simulations for the column model, the steps deck on the transistors, the model in Icarus | 5 | 12,647 in its steps run | 97 to 117 s | 9 min |
+| logic (command) | block simulations at tt, the sequencer around the model macro, the reset test, in Icarus | 1 | | 26 s | under 1 min |
+| flow (command) | the sequencer through Yosys and the stock OpenROAD flow, then timing at two corners | 1 | | 137 s | 2 min |
 
 The times are from the CI run, where each run shared the 8 cores with seven others, so they are
-an upper bound on the CPU of a run. The planted faults took 4 minutes more (the model bench at
-five corners on the faulted layout, and the logic bench). The whole of `make check` took 50
-minutes on 8 cores on a clean clone with an empty HOME, and 362 core-minutes of user time; a
-second clean-clone run on commit fd06135 (one line of the sequencer's timing script changed,
-same figures) took 59 minutes and 434 core-minutes. The
-runs before the model, logic and flow benches took 45 to 50 minutes and 351 to 391 core-minutes.
-That is far over the aim of 30 minutes and 120 core-minutes, which a machine with two cores needs,
-and the item stays open in `signoff/pending` (doc/notes/ci-time.md). The extracted wiring made
-each macro run about half again as long as on the schematic column (24 minutes in the last CI run
-before the layout).
+an upper bound on the CPU of a run. The planted faults took 5 minutes more (the model bench at
+five corners on the faulted layout, and the logic bench). The whole of `make check` took 56
+minutes on 8 cores on a clean clone with an empty HOME, and 405 core-minutes of user time. Two
+earlier clean-clone runs with the same benches, before the pulse timer change, took 50 and 59
+minutes and 362 and 434 core-minutes. That is far over the aim of 30 minutes and 120
+core-minutes, which a machine with two cores needs, and the item stays open in
+`signoff/pending` (doc/notes/ci-time.md). The extracted wiring made each macro run about half
+again as long as on the schematic column (24 minutes in the last CI run before the layout).
 
 The macro and wlpt decks size their steps by the error (trtol=1 and 0.6) rather than by a short
 maximum step. At the default trtol the solver flipped a resolving sense latch at ss and stepped

@@ -85,7 +85,7 @@ the slow nfet with the fast pfet.
 | Figure | Value | Condition | Run |
 |---|---|---|---|
 | Average current, reads alternating with writes of the checkerboard at 50 MHz | 174.4 uA | tt, test load off | CI run, macro bench, extracted columns |
-| Standby, clock stopped | 0.35 uA | ff, 1.98 V, 125 C | CI run, macro bench, extracted columns |
+| Standby, clock stopped | 0.36 uA | ff, 1.98 V, 125 C | CI run, macro bench, extracted columns |
 
 The specification's limits are 200 uA at typical and 10 uA. At 1.98 V the average current is
 192 to 210 uA (crossings of `make crossings`, extracted columns in the macro), the most at ff,
@@ -234,7 +234,7 @@ RWL driver and pulse timer are not drawn yet, so the macro has no outline.
 ## Verification status
 
 Every row of the specification, with its figure and the run that made it. "CI run" is one
-`.ci/run` on a clean clone of commit 78972de with an empty HOME: signoff ended SIGNOFF PASS on the
+`.ci/run` on a clean clone of commit 40323d0 with an empty HOME: signoff ended SIGNOFF PASS on the
 drawn column's configuration and SIGNOFF OPEN on the macro's, because of the items below.
 
 | Row (limit) | Figure | Corner | Source | Run |
@@ -245,21 +245,21 @@ drawn column's configuration and SIGNOFF OPEN on the macro's, because of the ite
 | access: CLK to DOUT within 10 % (4.0 ns) | 2.04 ns tt, 3.36 ns ss, 1.65 ns ff, 2.55 ns sf, 2.47 ns fs | all five | extracted columns in the macro | CI run, macro bench |
 | access_stretch (2.5 ns, stretch) | met at tt, ff and fs; 2.55 ns at sf and 3.36 ns at ss | all five | extracted columns in the macro | CI run, macro bench |
 | supply_current, 50 MHz read/write (200 uA) | 174.4 uA | tt | extracted columns in the macro | CI run, macro bench |
-| standby, clock stopped (10 uA) | 0.35 uA | ff, 1.98 V, 125 C | extracted columns in the macro | CI run, macro bench |
+| standby, clock stopped (10 uA) | 0.36 uA | ff, 1.98 V, 125 C | extracted columns in the macro | CI run, macro bench |
 | screen_tt_healthy, whole macro (0 cells) | 0 cells | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
 | screen_tt_defect, whole macro (at least 1) | 1 (Q side 1, QB side 1) | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
 | sense_margin_read0 / read1, mean - 3 sigma (20 mV) | 209 mV / 172 mV; split at SAE 522 mV / 498 mV on average, 284 mV / 317 mV in the worst sample | ss, 40 samples | extracted column, schematic control and replica | CI run, sense bench |
 | read_snm, mean - 3 sigma (80 mV) | 296 mV at sf (worst) | 1.62 V, 125 C, 40 samples each | schematic bitcell | CI run, snm bench |
-| step_size (8 % of VDD) | 5.88 % at fs; first step 5.30 % at ss | all five | extracted column | CI run, steps bench |
-| step_monotonic (at least 0) | 2.84 % at ff | all five | extracted column | CI run, steps bench |
+| step_size (8 % of VDD) | 5.91 % at fs; first step 5.32 % at ss | all five | extracted column | CI run, steps bench |
+| step_monotonic (at least 0) | 2.85 % at ff | all five | extracted column | CI run, steps bench |
 | step_top (at least 90 %) | 99.61 % at ss | all five | extracted column | CI run, steps bench |
-| step_bottom (at most 30 %) | 4.44 % at ff (about -10 mV at ss and fs) | all five | extracted column | CI run, steps bench |
+| step_bottom (at most 30 %) | 4.45 % at ff (about -9 mV at ss and fs) | all five | extracted column | CI run, steps bench |
 | one_pulse_slow_clock (exactly 1, project row) | 1 pulse | all five | extracted column | CI run, steps bench |
 | screen_healthy, 40 samples (0 cells) | 0 of 400 samples flip; at the code, the nominal stepped bitline sits at least 71 mV from every corner's window edges (window sweep) | 25 C, 1.62 and 1.98 V | extracted column | CI run, screen bench |
 | screen_defect, 500 kohm open (at least 1) | flips at every corner and both supplies | 25 C, 1.62 and 1.98 V | schematic columns with the extraction's wiring | CI run, defect bench |
 | screen_defect_q_side, screen_defect_qb_side (at least 1, project rows) | both sides flip at every corner and both supplies | 25 C, 1.62 and 1.98 V | schematic columns with the extraction's wiring | CI run, defect bench |
 | screen_defect_200k (stretch) | flips at every corner and both supplies | 25 C, 1.62 and 1.98 V | schematic columns with the extraction's wiring | CI run, defect bench |
-| model_agreement: column model against the transistors, bitline level after each code 0 to 63 (50 mV) | 28.42 mV tt, 25.95 mV ss, 27.98 mV ff, 20.63 mV sf, 28.78 mV fs | all five | model against the extracted column | CI run, model bench |
+| model_agreement: column model against the transistors, bitline level after each code 0 to 63 (50 mV) | 27.18 mV tt, 26.12 mV ss, 28.45 mV ff, 20.69 mV sf, 28.47 mV fs | all five | model against the extracted column | CI run, model bench |
 | logic_bench: the sequencer's self-checking bench around the model (0 checks) | 0 checks failed | tt | model, with parameters from block simulations of the extracted column | CI run, logic bench |
 | logic_reset: sequencer outputs unknown after reset (0 outputs) | 0 outputs | tt | RTL in Icarus | CI run, logic bench |
 | flow_routing: routing violations of the sequencer (0 markers) | 0 markers (0 DRC markers, 0 antenna nets) | sky130_fd_sc_hd | OpenROAD flow, routed layout | CI run, flow bench |
@@ -273,7 +273,7 @@ Not met or not built:
 - The planted fault `pulldown_at_access_width` (both pull-downs at the access device's width) is
   not caught: read SNM, mean - 3 sigma, stays at 155 mV at sf with it (snm bench, 40 samples,
   schematic). It is kept as a listed miss.
-- CI takes 50 minutes on 8 cores and 362 core-minutes, against an aim of 30 minutes and 120
+- CI takes 56 minutes on 8 cores and 405 core-minutes, against an aim of 30 minutes and 120
   core-minutes.
 - The access stretch of 2.5 ns is missed at ss (3.36 ns) and sf (2.55 ns).
 - Only the column slice is drawn. The control block, row decoder, replica column, output latches,

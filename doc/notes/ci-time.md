@@ -3,7 +3,7 @@
 CI must finish within 30 minutes on 8 cores and 120 core-minutes in all, so that a machine with
 two cores still lands. On the schematic column a clean-clone run took 40 to 47 minutes on 8
 cores and 310 to 351 core-minutes of user time. The first run with the extracted column and the
-replica sense timing (the CI run of the README) took 50 minutes and 391 core-minutes. Summed
+replica sense timing (commit e85866d) took 50 minutes and 391 core-minutes. Summed
 wall times of its runs were macro 187 minutes (5 runs, 34 to 41 minutes each), screen 148 (400
 runs), wlpt 24, sense 17, defect 8, steps 7 and snm 2. The extraction's coupling capacitors,
 about 580 a column, made each macro run half again as long.
@@ -50,9 +50,23 @@ core-minutes is out of reach without dropping a row or a corner, so the item sta
 signoff/pending as ci_two_cores with its best figure (40 minutes and 310 core-minutes on the
 schematic column, 50 minutes and 391 core-minutes with the extracted one).
 
-The model, logic and flow benches and their two planted faults added about 15 core-minutes. The
-clean-clone CI run with them (commit 78972de) took 50 minutes on 8 cores and 362 core-minutes:
-macro 158 minutes of summed wall time (5 runs, 29 to 34 minutes each), screen 144, wlpt 18,
-sense 12, defect 10, model 8, steps 6, flow 2, snm 2 and logic under 1, with 4 minutes of
-planted faults. A second clean-clone run on commit fd06135 gave the same figures in 59 minutes and 434
-core-minutes.
+The model, logic and flow benches and their two planted faults added about 15 core-minutes. Two
+clean-clone CI runs with them, on the same sources as commit 265bc99, took 50 and 59 minutes on
+8 cores and 362 and 434 core-minutes: macro 158 minutes of summed wall time (5 runs, 29 to 34
+minutes each), screen 144, wlpt 18, sense 12, defect 10, model 8, steps 6, flow 2, snm 2 and
+logic under 1, with 4 minutes of planted faults.
+
+The clean-clone run on commit 40323d0 (the pulse timer's wider DONE_B pull-down and the code
+table taken again) took 56 minutes and 405 core-minutes: macro 180 minutes of summed wall time
+(5 runs, 33 to 40 minutes each), screen 152, wlpt 22, sense 15, defect 9, model 9, steps 7,
+flow 2, snm 2 and logic under 1, with 5 minutes of planted faults. The pulse timer change does
+not touch the macro's march, so the spread between these runs is the machine's, not the decks'.
+
+A fifth look, on commit 265bc99, profiled one screen run at tt, 1.62 V in plain ngspice on one
+thread (`rusage all`): 24.6 s of analysis, of which 18.5 s is device evaluation, 2.9 s matrix
+factoring and 1.3 s solving, over 7,576 time points of which 1,876 were rejected (31,465
+iterations). abstol=1e-10, vntol=1e-5, itl4=6 and xmu=0.3 left the iterations within 3 % and
+the time within the run-to-run spread; Gear at trtol=0.6 and at trtol=1 took more points (7,822
+and 6,575) and more time. The cost sits in the BSIM4 evaluations of the kit's devices, so the
+screen's share can only shrink with fewer devices or fewer time points, and neither is open
+without dropping part of the column or of the screening sequence that the rows hold.
