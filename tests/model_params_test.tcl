@@ -32,18 +32,18 @@ foreach name {vdd cbl ct tpw vflip vh} {
 check round_trip [expr {$same && [llength [dict get $again iref]] == 10}]
 check write_missing [catch {model::write_params [dict remove $params vh] [file join $scratch short.txt]}]
 
-# RESAMPLING
-# A sweep with I = 4 uA/V * V, points every 0.3 V up to 1.9 V, taken at 10 points to 1.8 V.
+# READ CURRENT AT A LEVEL
+# A sweep with I = 4 uA/V * V, points every 0.3 V up to 1.9 V, taken at 10 levels to 1.8 V.
 set sweep {}
 foreach volts {0 0.3 0.6 0.9 1.2 1.5 1.8 1.9} {lappend sweep [list $volts [expr {4e-6 * $volts}]]}
-set table [model::resample $sweep 1.8 10]
-set exact [expr {[llength $table] == 10 && [lindex $table end 0] == 1.8}]
-foreach point $table {
-    lassign $point volts amps
-    if {abs($amps - 4e-6 * $volts) > 1e-12} {set exact 0}
+set exact 1
+for {set i 0} {$i < 10} {incr i} {
+    set volts [expr {$i == 9 ? 1.8 : 1.8 * $i / 9}]
+    if {abs([model::current_at $sweep $volts] - 4e-6 * $volts) > 1e-12} {set exact 0}
 }
-check resample $exact $table
-check resample_short [catch {model::resample [lrange $sweep 0 5] 1.8 10}]
+check current_at $exact
+check current_at_short [catch {model::current_at [lrange $sweep 0 5] 1.8}]
+check current_at_beyond [catch {model::current_at $sweep 2.0}]
 
 puts "model_params: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -81,30 +81,20 @@ proc model::write_params {params path} {
     close $fh
 }
 
-# IREF TABLE
-# The sweep's points, resampled at equal steps from 0 to vdd.
-proc model::resample {sweep vdd count} {
-    set table {}
-    for {set i 0} {$i < $count} {incr i} {
-        set volts [expr {$i == $count - 1 ? $vdd : $vdd * $i / ($count - 1)}]
-        set below {}
-        set above {}
-        foreach point $sweep {
-            if {[lindex $point 0] <= $volts} {set below $point}
-            if {[lindex $point 0] >= $volts && $above eq ""} {set above $point}
-        }
-        if {$i == 0 && $below eq ""} {set below [lindex $sweep 0]}
-        if {$below eq "" || $above eq ""} {error "the sweep does not reach [format %.4g $volts] V"}
-        lassign $below v0 i0
-        lassign $above v1 i1
-        if {$v1 == $v0} {
-            set amps $i0
-        } else {
-            set amps [expr {$i0 + ($i1 - $i0) * ($volts - $v0) / ($v1 - $v0)}]
-        }
-        lappend table [list $volts $amps]
+# IREF SWEEP
+# The sweep's current at one drain level, interpolated between its neighbours.
+proc model::current_at {sweep volts} {
+    set below {}
+    set above {}
+    foreach point $sweep {
+        if {[lindex $point 0] <= $volts} {set below $point}
+        if {[lindex $point 0] >= $volts && $above eq ""} {set above $point}
     }
-    return $table
+    if {$below eq "" || $above eq ""} {error "the sweep does not reach [format %.4g $volts] V"}
+    lassign $below v0 i0
+    lassign $above v1 i1
+    if {$v1 == $v0} {return $i0}
+    return [expr {$i0 + ($i1 - $i0) * ($volts - $v0) / ($v1 - $v0)}]
 }
 
 proc model::read_sweep {path} {
@@ -238,7 +228,7 @@ proc model::block_params {root dir} {
     deck [file join $root benches model iref.sp] $dir iref
     ngspice $dir iref
     set sweep [read_sweep [file join $dir iref_sweep.txt]]
-    set dc [lindex [resample $sweep $vdd 2] end 1]
+    set dc [current_at $sweep $vdd]
     if {$dc <= 0} {fail "iref.sp: no read current at VDD"}
     dict set params iref_dc $dc
 
