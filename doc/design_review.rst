@@ -263,6 +263,11 @@ and were then fixed or recorded.
 Findings of the review of the built macro
 -----------------------------------------
 
+The built macro was read again, subject by subject, and the cases below were run on copies. A
+redesign of the read path answers B1 and B4 to B7 and the drawn-column items; it met every row it
+was run against but the supply current, so it is kept out of the macro and its figures are in
+doc/notes/read-path-redesign.md. The states below are those of the macro as it stands.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 28 20 8
@@ -273,6 +278,73 @@ Findings of the review of the built macro
      - Fix
      - Shown by
      - State
+   * - B1
+     - A read straight after a pulse or stress cycle starts on the stepped or stressed
+       bitlines, because precharge stays off from the test cycle into the read (16 wrong bits
+       at tt in either case).
+     - serious
+     - Not in the macro. The redesign's recovery flop holds the rows, WEN and the read window
+       off in the next read or write while precharge runs.
+     - The screening pass on the whole macro reading another word straight after the pulses and
+       after a stress (wlpt bench, row read_after_test of the project's own).
+     - open: 0 wrong bits in the redesign's wlpt run at tt, not in the macro; the row comes with
+       the fix
+   * - B2
+     - The code table counts samples, not sigma: at sf and 1.62 V a healthy cell sits 4.1 sigma
+       from the stepped level at code 12, and one code off fails at 1.62 V.
+     - serious
+     - Not built yet: the window sweep in sigma and the tracking change follow the read path,
+       so that the code table is taken on the final circuits.
+     - ``make windows`` with the margin in sigma; samples 41 to 80 at the worst corner.
+     - open
+   * - B3
+     - CT is extracted about 5 % high (metal 4 over the capm) and CR is not drawn, so the
+       step's ratio carries the error.
+     - serious
+     - Not built yet: the pulse timer and the RWL driver are still schematic; their locked
+       rows stand in signoff/pending.
+     - the pulse_timer and rwl_driver configurations; the stepped level with and without the
+       sheet's capacitance.
+     - open
+   * - B4
+     - The isolation PMOS passes about a third of a fast bitline split into the sense nodes,
+       and the sense bench compares the bitline split with an offset found on static bitlines.
+     - serious
+     - Not in the macro. The redesign's sense bench searches the bitline split at which the read
+       fails in the real read timing, with wider hvt isolation.
+     - ``sense_margin_read0`` and ``read1`` at ss over 40 samples under that definition.
+     - open: 430.8 and 402.6 mV (mean - 3 sigma) in the redesign, not in the macro
+   * - B5
+     - The word line stays open 2.75 ns after SAE at ss, so every read swings the bitline
+       fully and costs about 100 fC a column.
+     - minor
+     - Not in the macro. In the redesign the row closes 0.3 to 0.5 ns after SAE, which still
+       lets the bitline reach 0 V.
+     - supply current (macro bench) and the lowest bitline (sense bench).
+     - open
+   * - B6
+     - CLK to word line is 2.3 ns at ss, and the access 3.36 ns against the 2.5 ns stretch.
+     - serious
+     - Not in the macro. The redesign latches and predecodes the address while CLK is low and
+       opens the row from the cycle flop.
+     - ``access`` and ``access_stretch`` (macro bench) at every corner.
+     - open: 2.00 ns at ss on the redesign's short deck and 1.08 ns at tt on its macro; the
+       macro as it stands misses the stretch at ss and sf (README)
+   * - B7
+     - The mode registers come up 1, with the MIM loads on the bitlines, and power-up is not
+       specified.
+     - minor
+     - Not in the macro. The redesign's datasheet states the power-up state and asks for two
+       idle cycles before the first access, shown by a power-up deck at ss and ff.
+     - a power-up bench at ss and ff.
+     - open
+   * - B8
+     - The model is 13.6 mV low from code 1 (precharge release lifts the floating bitline) and
+       26 mV high at the floor (RWL's rise lifts it).
+     - minor
+     - Not built yet: both block decks follow with the screen work.
+     - ``model_agreement`` at every corner.
+     - open; the row itself is met at every corner (README)
    * - B9
      - The reset test checked only for unknown outputs. With the phase register left out of the
        reset it passed, yet after a reset in the middle of a screen the sequencer kept issuing
@@ -295,3 +367,22 @@ Findings of the review of the built macro
        nothing is written; the SDC holds the outputs 0.5 ns.
      - ``logic_bench`` (no-op before each read of the march's last pass); ``flow_hold``.
      - shown: 0 checks failed; hold slack 0.098 ns at ff_n40C_1v95 (signoff sim on 5fa69fe)
+   * - B10
+     - Each macro run holds about 2.7 GB and CI started five macro runs and wlpt together,
+       16.4 GB of the 24 GB machine.
+     - serious
+     - ``make check`` runs fenmark with at most five runs together (fewer on a smaller machine),
+       so at most five macro-sized runs stand at once, and the drawn column's configuration
+       beside it on two cores; the README's bench table gives each bench's peak memory.
+     - the CI run, with the machine's memory sampled every 20 s.
+     - MEM_STATE
+   * - Minor
+     - The sense amplifier's pairs have no dummies, the reference cell's two read stacks are
+       placed AABB, and the 1.0 fF between BL of one slice and BLB of the next is not simulated.
+     - minor
+     - Not in the macro: the redesign's column has off dummies on the latch and isolation
+       strips, the read rows in ABBA order, and the coupling in the array; its column
+       configuration ended SIGNOFF PASS.
+     - DRC and LVS of the slice (column configuration).
+     - open
+

@@ -30,10 +30,11 @@ The column slice (16 bitcells, the reference cell, precharge with the MIM loads,
 sense amplifier) is drawn in Magic, DRC clean and LVS matched, and its extraction (capacitance
 only) replaces the schematic column in every bench that holds a column. The rest (control, row
 decoder, replica column, output latches, RWL driver and pulse timer) is still schematic, with
-estimated wire loads. "CI run" is one `.ci/run` on a clean clone of commit 40323d0, with an empty
+estimated wire loads. "CI run" is one `.ci/run` on a clean clone of commit ddddbf1, with an empty
 HOME (`signoff run` on signoff/column.toml, which ended SIGNOFF PASS, and on
-signoff/fenmark.toml, which ended SIGNOFF OPEN on the pending list); "window sweep" is `make
-windows`, which is not part of CI.
+signoff/fenmark.toml, which ended FENMARK_VERDICT); "window sweep" is `make windows`, which is not
+part of CI. The circuits of ddddbf1 are those of commit 40323d0, whose CI run gave the same
+figures for every transistor row.
 
 | Row (limit) | Figure | Corner | Source | Run |
 |---|---|---|---|---|
@@ -65,6 +66,14 @@ windows`, which is not part of CI.
 | flow_setup: worst setup slack, slow and fast corners with a 5 % derate (at least 0) | 10.54 ns (13.01 ns at ff_n40C_1v95) | ss_n40C_1v60 | OpenROAD flow, routed layout | signoff sim of the flow bench on 5fa69fe |
 | flow_hold: worst hold slack, the same corners, outputs held 0.5 ns (at least 0) | 0.098 ns (0.408 ns at ss_n40C_1v60) | ff_n40C_1v95 | OpenROAD flow, routed layout | signoff sim of the flow bench on 5fa69fe |
 | flow_reset_final: the reset test on the final netlist, bits unknown or away from idle (0, project row) | 0 outputs | sky130_fd_sc_hd | final netlist in Icarus with the kit's functional cell models | signoff sim of the flow bench on 5fa69fe |
+
+A redesign of the read path (address latched and predecoded while CLK is low, the word line
+closed at SAE, a precharge after every test cycle, wider isolation with the margin taken where
+the latch decides, a faster output latch, and the drawn column with dummies and ABBA read rows)
+reached 1.08 ns of access at tt and 2.00 ns at ss on its short deck, with 0 errors. It raised the
+supply current at tt to 239.9 uA against the specification's 200 uA, and each of its macro runs to
+about 60 minutes, so it is not in the macro; its figures and the causes still open are in
+doc/notes/read-path-redesign.md.
 
 The defect columns stay schematic because each open is a bench resistor inside one cell. They
 carry the wiring that the extraction gives a bitline and a MIM plate (benches/column_open.sp).
@@ -224,29 +233,34 @@ The tests (netlists from source, unit tests of the project's measurements, then
 Each bench is a plain ngspice deck in `benches/`, run by signoff at the corners and samples
 of its rows, one ngspice thread a run. Time points are for one run at tt.
 
-| Bench | What it holds | Runs in CI | Time points at tt | Wall time of one run in CI | Summed wall time in CI |
-|---|---|---|---|---|---|
-| column | the extracted column alone: 1 and 0 written beside opposite neighbours and read back | 5 | 738 | about 1 s | under 1 min |
-| macro | whole macro, march at 50 MHz (second phase even words, then odd), then a stopped clock | 5 | 11,893 | 33 to 40 min | 180 min |
-| wlpt | whole macro, one screening pass with planted opens | 1 | 8,282 | 22 min | 22 min |
-| sense | one column read at the control block's timing with the replica column, and the sense amplifier's offset | 40 | 486 read, 2,160 search (ss) | 18 to 26 s | 15 min |
-| snm | read butterfly of the bitcell | 200 | 1,441 (DC) | 1 s | 2 min |
-| steps | two columns (both reference polarities), 63 pulses, then one 10 MHz cycle, and a second timer for the replica's flip level | 5 | 12,647 | 72 to 85 s | 7 min |
-| screen | one column, healthy cell, both backgrounds, stress from the stress path | 400 | 5,698 (ff, 1.62 V, one sample) | 18 to 33 s | 152 min |
-| defect | four columns with 500 k and 200 k opens on each side | 10 | 5,672 (ff, 1.62 V) | 48 to 67 s | 9 min |
-| model (command) | block simulations for the column model, the steps deck on the transistors, the model in Icarus | 5 | 12,647 in its steps run | 97 to 117 s | 9 min |
-| logic (command) | block simulations at tt, the sequencer around the model macro, the reset test, in Icarus | 1 | | 26 s | under 1 min |
-| flow (command) | the sequencer through Yosys and the stock OpenROAD flow, then timing at two corners and the reset test on the final netlist | 1 | | 137 s | 2 min |
+| Bench | What it holds | Runs in CI | Time points at tt | Wall time of one run in CI | Summed wall time in CI | Peak memory of one run |
+|---|---|---|---|---|---|---|
+| column | the extracted column alone: 1 and 0 written beside opposite neighbours and read back | 5 | 738 | about 1 s | under 1 min | 0.16 GB |
+| macro | whole macro, march at 50 MHz (second phase even words, then odd), then a stopped clock | 5 | 11,893 | 33 to 40 min | 180 min | 2.75 GB |
+| wlpt | whole macro, one screening pass with planted opens | 1 | 8,282 | 22 min | 22 min | 2.74 GB |
+| sense | one column read at the control block's timing with the replica column, and the sense amplifier's offset | 40 | 486 read, 2,160 search (ss) | 18 to 26 s | 15 min | 0.47 GB |
+| snm | read butterfly of the bitcell | 200 | 1,441 (DC) | 1 s | 2 min | 0.10 GB |
+| steps | two columns (both reference polarities), 63 pulses, then one 10 MHz cycle, and a second timer for the replica's flip level | 5 | 12,647 | 72 to 85 s | 7 min | 0.36 GB |
+| screen | one column, healthy cell, both backgrounds, stress from the stress path | 400 | 5,698 (ff, 1.62 V, one sample) | 18 to 33 s | 152 min | 0.24 GB |
+| defect | four columns with 500 k and 200 k opens on each side | 10 | 5,672 (ff, 1.62 V) | 48 to 67 s | 9 min | 0.56 GB |
+| model (command) | block simulations for the column model, the steps deck on the transistors, the model in Icarus | 5 | 12,647 in its steps run | 97 to 117 s | 9 min | 0.41 GB |
+| logic (command) | block simulations at tt, the sequencer around the model macro, the reset test, in Icarus | 1 | | 26 s | under 1 min | 0.41 GB |
+| flow (command) | the sequencer through Yosys and the stock OpenROAD flow, then timing at two corners and the reset test on the final netlist | 1 | | 137 s | 2 min | 0.60 GB |
 
-The times are from the CI run, where each run shared the 8 cores with seven others, so they are
-an upper bound on the CPU of a run. The planted faults took 5 minutes more (the model bench at
-five corners on the faulted layout, and the logic bench). The whole of `make check` took 56
-minutes on 8 cores on a clean clone with an empty HOME, and 405 core-minutes of user time. Two
-earlier clean-clone runs with the same benches, before the pulse timer change, took 50 and 59
-minutes and 362 and 434 core-minutes. That is far over the aim of 30 minutes and 120
-core-minutes, which a machine with two cores needs, and the item stays open in
-`signoff/pending` (doc/notes/ci-time.md). The extracted wiring made each macro run about half
-again as long as on the schematic column (24 minutes in the last CI run before the layout).
+The times are from the CI run, where at most five fenmark runs shared the 8 cores (and the
+column configuration two more), so they are an upper bound on the CPU of a run. Peak memory is
+the resident set of one run: for macro and wlpt the largest of the CI run's ngspice processes,
+sampled every 20 s; for the others one run at the bench's first corner with mismatch off,
+measured with /usr/bin/time around `signoff sim` on the same circuits. Each whole-macro run
+holds about 2.75 GB, so `make check` lets at most five fenmark runs start together (`signoff run
+-j 5`, fewer on a smaller machine): the processes of the CI run held at most CI_PEAK GB at any
+sample, against 16.4 GB when all six macro-sized runs started at once. The whole of `make
+check` took CI_WALL minutes on 8 cores on a clean clone with an empty HOME, and CI_CORE
+core-minutes of user time, against 56 minutes and 405 core-minutes with every run free to start
+(the run on commit 40323d0). That is far over the aim of 30 minutes and 120 core-minutes, which
+a machine with two cores needs, and the item stays open in `signoff/pending`
+(doc/notes/ci-time.md). The extracted wiring made each macro run about half again as long as on
+the schematic column (24 minutes in the last CI run before the layout).
 
 The macro and wlpt decks size their steps by the error (trtol=1 and 0.6) rather than by a short
 maximum step. At the default trtol the solver flipped a resolving sense latch at ss and stepped

@@ -1,0 +1,65 @@
+# Read path redesign kept out of the macro
+
+We built a faster read path for the access stretch, the reads after test cycles and the sense
+margin at the latch, and ran it through the short decks, the sense bench and one corner of the
+whole macro. It met every row it was run against but the supply current, which rose from
+174.4 uA to 239.9 uA at tt against the specification's 200 uA. Its macro runs also became too
+long for CI under the memory limit. The product therefore keeps the control, sense amplifier,
+output latch and drawn column of the last landed design, and the redesign is kept on the branch
+read-path-wip of the repository, whose history main records without its changes.
+
+## What the redesign holds
+- Address, REF and the operation are latched (dlxbn/dlxtn) while CLK is low and predecoded
+  before the edge. The cycle flop opens the rows through ROW_EN (nand3_4, nand2_8), and the row
+  driver is a NAND3 of PA, PB and ROW_EN with an hvt W 6 um output for the 80 fF row. The latches
+  stay closed while the cycle runs or a row is open.
+- ROW_EN falls with SAE in reads. READ_B, WEN and RWWL_IN come from the same enable, so the row
+  never reopens.
+- A recovery flop, set in every pulse or stress cycle, holds the rows, WEN and the read window
+  off in the next read or write while precharge runs for two delay cells.
+- Isolation as pfet_01v8_hvt W 2 um L 0.15 um, with off dummies on the latch and isolation
+  strips, the reference cell's read rows in ABBA order, and 1.0 fF from BL of one slice to BLB of
+  the next in the array. The output latch is set straight from SAT and SAC through one hvt
+  PMOS each, with no series pull-ups.
+- The sense bench refers the offset to the bitline in the real read timing: a bench copy of the
+  cell's read path on the high-side bitline is strengthened by bisection until the read fails,
+  and the margin is the plain read's split at SAE less the failing split.
+
+## Figures
+All are schematic control, replica and row drivers with the extracted column (the column as
+redrawn), from `signoff sim` on the branch.
+
+| Run | Figure |
+|---|---|
+| read_path deck, no mismatch | access 1.25 ns tt, 2.00 ns ss, 1.04 ns ff, 1.55 ns sf, 1.50 ns fs; at ss CLK to WL 0.99 ns, WL to SAE 0.30 ns, SAE to DOUT 0.71 ns (read of 1) |
+| recover deck, ss and ff | 0 wrong bits in reads after 12 pulses and after a stress; at ss DOUT is valid 4.8 ns after CLK in such a read |
+| powerup deck, ss and ff | 0 wrong bits after a 1 us ramp and two idle cycles |
+| sense, ss, 40 samples | margin (mean - 3 sigma) 430.8 mV reading 0, 402.6 mV reading 1; split at SAE 654 and 624 mV, across SAT and SAC 305 and 302 mV on average; lowest bitline -71 mV; SAE to DOUT 324 and 375 ps |
+| macro, tt | 0 errors, access 1.08 ns, standby 0.022 uA, supply current 239.9 uA (array 115.7, periphery 34.7, control 89.6 uA, against 78.5, 24.8 and 71.1 uA before); 15,299 time points, 60 minutes, 3.0 GB |
+| wlpt, tt | no healthy flip, both opens flipped, 0 wrong bits in the reads straight after the pulses and after a stress; 12,872 time points (57 cycles), 48 minutes, 3.0 GB |
+
+The macro at ss was stopped after 57 minutes, unfinished, and the other corners were not run.
+
+## What went wrong on the way
+- With the row opened straight from the cycle flop, isolation at first opened only as SAE fired
+  at ss: ISO_B reached 1.06 V, the hvt isolation barely conducted, and the latch decided on a
+  13 mV split across SAT and SAC while the bitline split was 811 mV. The old static-offset
+  bench would not have seen it; the new search gave a failing split of -440 mV, which is how it
+  showed. A stronger enable (and2b_4), READ_B from a nand2_4 and a W 8 um isolation pull-down in
+  the sense timer now open the read window ahead of the row (SAT and SAC split 305 mV).
+- PCH_B still releases while the row rises at ss (0.5 V on PCH_B as the word line passes
+  half supply in the sense deck), so the cell and the precharge devices fight for about
+  0.2 ns.
+- The row closes 0.3 to 0.5 ns after SAE, three gates in control and two in the row driver, and
+  the bitline still reaches 0 V at the rate of about 4 V/ns.
+
+## Why it is not in the macro
+- The supply current row, met before at 174.4 uA, would be missed. The likely causes, not yet
+  separated: the precharge and row overlap above, the full bitline swing, the replica column
+  firing in writes and stress cycles too (its word-line driver has PA and PB tied high), the
+  larger control drivers (two inv_16 on PCH_B, nand2_8 on ROW_EN) and the predecoder switching
+  at every CLK fall through the open latches.
+- Each macro run takes about 60 minutes and the wlpt run 48 minutes, against 39 and 22 before
+  (more cycles in the screening pass, and about 1.8 times the time points in a write cycle).
+  With at most five runs together for memory, the six macro-sized runs alone need at least
+  108 minutes, which leaves no room in CI's 120 minutes.
