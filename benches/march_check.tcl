@@ -1,7 +1,8 @@
 # Reads the DOUT waveforms that a macro testbench wrote and judges them against its cycle list.
 # usage: tclsh benches/march_check.tcl march|screen [FILE]
 # FILE defaults to NAME_dout.txt in $SIGNOFF_DIR, where signoff runs the deck.
-# march prints errors and access_ns; screen prints healthy_flips and defect_flips.
+# march prints errors and access_ns; screen prints healthy_flips, defect_flips and
+# read_after_test, the wrong bits of reads that straight follow a pulse or stress cycle.
 source [file join [file dirname [info script]] .. scripts cycles.tcl]
 
 proc fail {message} {
@@ -123,6 +124,7 @@ proc judge {schedule waves defects} {
 
     set period $cycles::period
     set errors 0
+    set after_test 0
     set disturbs 0
     set access {}
     set reads 0
@@ -130,6 +132,7 @@ proc judge {schedule waves defects} {
     set ref 0
     foreach defect $defects {set flipped([lrange $defect 0 1]) 0}
     set index 0
+    set previous idle
     foreach cycle $schedule {
         lassign $cycle op addr data
         set edge [cycles::edge_time $index]
@@ -145,7 +148,7 @@ proc judge {schedule waves defects} {
                 if {[info exists flipped([list $addr $bit])]} {
                     if {$got ne $want} {set flipped([list $addr $bit]) 1}
                 } elseif {$got ne $want || $got eq "x"} {
-                    incr errors
+                    if {$previous in {pulse stress}} {incr after_test} else {incr errors}
                 }
                 set before [value_at $times $dout($bit) $tclk]
                 if {$got eq "1" && $before < $high} {
@@ -173,12 +176,13 @@ proc judge {schedule waves defects} {
             write {set memory($addr) $data}
             refw  {set ref $data}
         }
+        set previous $op
         incr index
     }
     if {$reads == 0} {fail "the schedule has no read"}
     set worst_flips {}
     foreach defect $defects {lappend worst_flips $flipped([lrange $defect 0 1])}
-    return [list errors $errors disturbs $disturbs access $access reads $reads defect_flips $worst_flips]
+    return [list errors $errors after_test $after_test disturbs $disturbs access $access reads $reads defect_flips $worst_flips]
 }
 
 lassign $argv name path
@@ -207,5 +211,6 @@ if {$name eq "march"} {
     foreach defect [cycles::defects] flips [dict get $result defect_flips] {
         puts "defect_flips_[lindex $defect 2] = $flips"
     }
+    puts "read_after_test = [dict get $result after_test]"
     puts "dout_disturbs = [dict get $result disturbs]"
 }

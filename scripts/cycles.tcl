@@ -51,22 +51,39 @@ proc cycles::march {} {
 
 # One screening pass of one word with both backgrounds, then reads of the word and its
 # neighbours. Data outside the word under test is the checkerboard.
+# Two reads follow a test cycle straight away, which the operation table allows: the upper
+# neighbour after k pulses of the first background (the screen of that background then starts
+# again from the idle cycle), and the lower neighbour after the first stress, in place of the
+# idle cycle. Each must precharge the stepped or split bitlines before its word line opens.
 proc cycles::screen {word k} {
+    set below [expr {$word - 1}]
+    set above [expr {$word + 1}]
     set list {{idle 0 0} {idle 0 0}}
-    foreach neighbour [list [expr {$word - 1}] [expr {$word + 1}]] {
+    foreach neighbour [list $below $above] {
         lappend list [list write $neighbour [checkerboard $neighbour]]
     }
-    lappend list [list read [expr {$word - 1}] 0]
+    lappend list [list read $below 0]
     set background [checkerboard $word]
-    foreach data [list $background [invert $background]] {
+    foreach data [list $background [invert $background]] first {1 0} {
         lappend list [list write $word $data]
         lappend list [list refw 0 [invert $data]]
+        if {$first} {
+            lappend list {tidle 0 0}
+            for {set pulse 0} {$pulse < $k} {incr pulse} {
+                lappend list {pulse 0 0}
+            }
+            lappend list [list read $above 0]
+        }
         lappend list {tidle 0 0}
         for {set pulse 0} {$pulse < $k} {incr pulse} {
             lappend list {pulse 0 0}
         }
         lappend list [list stress $word 0]
-        lappend list {idle 0 0}
+        if {$first} {
+            lappend list [list read $below 0]
+        } else {
+            lappend list {idle 0 0}
+        }
         lappend list [list read $word 0]
     }
     foreach neighbour [list [expr {$word - 1}] [expr {$word + 1}]] {

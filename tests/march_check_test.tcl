@@ -171,9 +171,23 @@ lassign [check march $scratch/stale.txt] status figures
 expect "a read returning the previous write's data is 256 errors" {$status eq "ok" && [dict get $figures read_errors] == 256}
 
 set screen [cycles::screen 5 [cycles::code 1.80]]
-set passes [lsearch -all -index 0 $screen read]
-set pass1 [lindex $passes 1]
-set pass2 [lindex $passes 2]
+set passes [lsearch -all -exact -index 1 [lsearch -all -inline -index 0 $screen read] 5]
+set reads [lsearch -all -index 0 $screen read]
+set pass1 [lindex $reads [lindex $passes 0]]
+set pass2 [lindex $reads [lindex $passes 1]]
+# Reads that straight follow a test cycle: the upper neighbour after the pulses, the lower one
+# after the stress.
+set after_pulse {}
+set after_stress {}
+foreach index $reads {
+    switch -- [lindex $screen [expr {$index - 1}] 0] {
+        pulse  {lappend after_pulse $index}
+        stress {lappend after_stress $index}
+    }
+}
+expect "one read follows a pulse, of word 6" {[llength $after_pulse] == 1 && [lindex $screen $after_pulse 1] == 6}
+expect "one read follows a stress, of word 4" {[llength $after_stress] == 1 && [lindex $screen $after_stress 1] == 4}
+expect "both screens of word 5 still end on a stress" {[lindex $screen [expr {$pass2 - 2}] 0] eq "stress" && [lindex $screen [expr {$pass1 - 2}] 0] eq "stress"}
 synthesize $screen {} $scratch/screen_clean.txt
 lassign [check screen $scratch/screen_clean.txt] status figures
 expect "screen with no flip" {$status eq "ok" && [dict get $figures healthy_flips] == 0 && [dict get $figures defect_flips] == 0}
@@ -189,6 +203,15 @@ expect "both sides flipped in either pass" {$status eq "ok" && [dict get $figure
 synthesize $screen [list [list $pass2 11 wrong 1]] $scratch/screen_healthy.txt
 lassign [check screen $scratch/screen_healthy.txt] status figures
 expect "a healthy flip is counted" {$status eq "ok" && [dict get $figures healthy_flips] == 1}
+expect "a healthy flip is no read-after-test error" {$status eq "ok" && [dict get $figures read_after_test] == 0}
+
+synthesize $screen [list [list $after_pulse 3 wrong 1] [list $after_pulse 4 wrong 1] [list $after_stress 0 wrong 1]] $scratch/screen_after_test.txt
+lassign [check screen $scratch/screen_after_test.txt] status figures
+expect "wrong bits after a pulse and after a stress are read_after_test" {$status eq "ok" && [dict get $figures read_after_test] == 3 && [dict get $figures healthy_flips] == 0}
+
+synthesize $screen [list [list $after_stress 15 wrong 1]] $scratch/screen_after_stress.txt
+lassign [check screen $scratch/screen_after_stress.txt] status figures
+expect "one wrong bit after the stress alone" {$status eq "ok" && [dict get $figures read_after_test] == 1}
 
 lassign [check march $scratch/absent.txt] status figures
 expect "missing file fails" {$status eq "failed"}
