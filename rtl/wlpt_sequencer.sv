@@ -29,6 +29,7 @@ module wlpt_sequencer (
   logic [3:0]  word, word_next;
   logic        inverse, inverse_next;
   logic [5:0]  pulses, pulses_next;
+  logic [5:0]  screen_code;  // code pins taken at start
   logic        accept;
   logic        last_pulse;
   logic        finished;
@@ -52,7 +53,7 @@ module wlpt_sequencer (
   // NEXT CYCLE
   // A start during a screen, or on the edge of its last check, is ignored.
   assign accept     = start && phase == IDLE && !busy;
-  assign last_pulse = (pulses == code - 6'd1);
+  assign last_pulse = (pulses == screen_code - 6'd1);
   assign finished   = (word == 4'd15) && inverse;
 
   always_comb begin
@@ -71,7 +72,7 @@ module wlpt_sequencer (
       WRITE_REFERENCE: phase_next = PRECHARGE;
       PRECHARGE: begin
         pulses_next = 6'd0;
-        if (code == 6'd0) phase_next = STRESS;
+        if (screen_code == 6'd0) phase_next = STRESS;
         else              phase_next = PULSE;
       end
       PULSE: begin
@@ -93,17 +94,21 @@ module wlpt_sequencer (
   end
 
   // STATE
+  // Every register here is cleared by rst_n, so a reset in the middle of a screen leaves the
+  // sequencer idle and never resumes the screen's cycles.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase   <= IDLE;
-      word    <= 4'd0;
-      inverse <= 1'b0;
-      pulses  <= 6'd0;
+      phase       <= IDLE;
+      word        <= 4'd0;
+      inverse     <= 1'b0;
+      pulses      <= 6'd0;
+      screen_code <= 6'd0;
     end else begin
       phase   <= phase_next;
       word    <= word_next;
       inverse <= inverse_next;
       pulses  <= pulses_next;
+      if (accept) screen_code <= code;
     end
   end
 
