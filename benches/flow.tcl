@@ -1,9 +1,11 @@
-# Runs the sequencer through the OpenROAD flow on sky130hd and prints its routing violations
-# and the worst setup and hold slack of the slow and fast corners.
+# Runs the sequencer through the OpenROAD flow on sky130hd and prints its routing violations,
+# the worst setup and hold slack of the slow and fast corners, and the reset test's errors on
+# the final netlist.
 # usage: tclsh benches/flow.tcl [RUN_FOLDER]
 # RUN_FOLDER defaults to $SIGNOFF_DIR under signoff, else build/flow.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root flow reports.tcl]
+source [file join $root benches logic.tcl]
 
 proc fail {message} {
     puts stderr "flow: $message"
@@ -43,6 +45,18 @@ if {[catch {exec openroad -no_init -threads 1 -exit [file join $root flow sequen
     fail "the timing script failed, see [file join $run timing.log]"
 }
 
+# RESET TEST ON THE FINAL NETLIST
+set netlist [file join $work results sky130hd sequencer base 6_final.v]
+if {![file readable $netlist]} {fail "the flow wrote no final netlist $netlist"}
+set reset_dir [file join $run reset_final]
+file mkdir $reset_dir
+if {[catch {
+    lassign [logic::cell_models] models macros
+    logic::reset_test $reset_dir [concat $models [list $netlist]] $macros
+} reset]} {
+    fail "reset test on the final netlist: $reset"
+}
+
 # FIGURES
 if {[catch {flowreport::summary $work} summary]} {fail $summary}
 dict with summary {
@@ -53,3 +67,6 @@ dict with summary {
     puts "setup_slack_ns = $setup_slack_ns"
     puts "hold_slack_ns = $hold_slack_ns"
 }
+puts "flow: final netlist after reset, [dict get $reset unknown_outputs] outputs unknown and [dict get $reset reset_idle_errors] away from idle"
+puts "reset_final_errors = [logic::reset_errors $reset]"
+

@@ -26,15 +26,18 @@ proc logic::figure {text name} {
 }
 
 # ICARUS
-# Compiles the sources into DIR/NAME.vvp and runs it in DIR; returns its output.
-proc logic::simulate {dir name sources defines} {
+# Compiles the sources into DIR/NAME.vvp and runs it in DIR; returns its output. parameters
+# go to the top module, macros are defines for every source. A failed compile or run is an error.
+proc logic::simulate {dir name sources parameters {macros {}}} {
     variable root
+    file mkdir $dir
     set image [file join $dir $name.vvp]
     set command [list iverilog -g2012 -s $name -o $image]
-    foreach define $defines {lappend command -P$name.$define}
+    foreach parameter $parameters {lappend command -P$name.$parameter}
+    foreach macro $macros {lappend command -D$macro}
     foreach source $sources {lappend command [file join $root $source]}
     if {[catch {exec {*}$command 2>@1} log]} {
-        fail "$name does not compile:\n$log"
+        error "$name does not compile:\n$log"
     }
     set here [pwd]
     cd $dir
@@ -43,8 +46,45 @@ proc logic::simulate {dir name sources defines} {
     set fh [open [file join $dir $name.log] w]
     puts $fh $log
     close $fh
-    if {$status} {fail "$name failed in Icarus:\n$log"}
+    if {$status} {error "$name failed in Icarus:\n$log"}
     return $log
+}
+
+# RESET TEST
+# Runs benches/logic_reset.sv on the sequencer's sources in DIR; returns the dict of its two
+# figures, unknown_outputs and reset_idle_errors.
+proc logic::reset_test {dir sources {macros {}}} {
+    set log [simulate $dir logic_reset [concat $sources benches/logic_reset.sv] {} $macros]
+    return [reset_figures $log]
+}
+
+proc logic::reset_figures {text} {
+    set result [dict create]
+    foreach name {unknown_outputs reset_idle_errors} {
+        dict set result $name [figure $text $name]
+    }
+    return $result
+}
+
+# Output bits unknown after reset, and bits away from their idle value after release.
+proc logic::reset_errors {figures} {
+    return [expr {[dict get $figures unknown_outputs] + [dict get $figures reset_idle_errors]}]
+}
+
+# GATE-LEVEL MODELS
+# The kit's sky130_fd_sc_hd Verilog models for a netlist of the flow. FUNCTIONAL takes the
+# models without specify blocks, since the bench checks values, not timing. UNIT_DELAY gives
+# every flip-flop a clock-to-Q of 1 ns, because the models' gates have no delay and the
+# clock tree's buffers would otherwise let a flop see its neighbour's new value on the same edge.
+proc logic::cell_models {} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {error "PDK_ROOT is not set"}
+    set folder [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
+    set files [list [file join $folder primitives.v] [file join $folder sky130_fd_sc_hd.v]]
+    foreach path $files {
+        if {![file readable $path]} {error "no cell models $path"}
+    }
+    return [list $files [list FUNCTIONAL UNIT_DELAY=#1]]
 }
 
 proc logic::main {argv} {
@@ -82,18 +122,21 @@ proc logic::main {argv} {
     set code [cycles::code 1.80]
 
     set sequencer rtl/wlpt_sequencer.sv
-    set bench_log [simulate $dir logic_bench \
-        [list $sequencer rtl/column_model.sv rtl/macro_model.sv benches/logic_bench.sv] [list CODE=$code]]
-    set reset_log [simulate $dir logic_reset [list $sequencer benches/logic_reset.sv] {}]
-
+    if {[catch {simulate $dir logic_bench \
+            [list $sequencer rtl/column_model.sv rtl/macro_model.sv benches/logic_bench.sv] \
+            [list CODE=$code]} bench_log]} {
+        fail $bench_log
+    }
     if {[catch {figure $bench_log failures} failures]} {fail "logic_bench: $failures"}
-    if {[catch {figure $reset_log unknown_outputs} unknown]} {fail "logic_reset: $unknown"}
+    if {[catch {reset_test $dir [list $sequencer]} reset]} {fail "logic_reset: $reset"}
+
     foreach line [split $bench_log \n] {
         if {[string match FAILED* $line]} {puts $line}
     }
     puts "code = $code"
     puts "failures = $failures"
-    puts "unknown_outputs = $unknown"
+    puts "unknown_outputs = [dict get $reset unknown_outputs]"
+    puts "reset_idle_errors = [dict get $reset reset_idle_errors]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,5 +1,8 @@
-// Reset test of the WLPT sequencer: no output bit may stay unknown after reset.
+// Reset test of the WLPT sequencer, on the RTL or on the flow's final netlist.
+`timescale 1ns / 1ps
 module logic_reset;
+
+  localparam int IDLE_CYCLES = 80;  // over four passes at code 12
 
   logic clk = 1'b0;
   logic clock_on = 1'b0;
@@ -18,18 +21,57 @@ module logic_reset;
     .busy(busy), .done(done), .fail(fail), .fail_addr(fail_addr)
   );
 
-  logic [30:0] outputs, unknown;
+  // Every output is 0 while the sequencer is idle after a reset: the macro idles with its
+  // pins low, and no screen has run.
+  logic [30:0] outputs, unknown, away;
   assign outputs = {ce, we, ref_row, tm, addr, din, busy, done, fail, fail_addr};
 
-  // A bit counts once, however many checks find it unknown.
-  task automatic check(input string when);
+  // A bit counts once, however many checks find it.
+  task automatic check_known(input string when);
     for (int i = 0; i < $bits(outputs); i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown[i] = 1'b1;
     $display("%s: outputs %b", when, outputs);
   endtask
 
+  task automatic check_idle(input string when);
+    logic [30:0] wrong;
+    for (int cycle = 0; cycle < IDLE_CYCLES; cycle++) begin
+      @(posedge clk);
+      #2;
+      wrong = '0;
+      for (int i = 0; i < $bits(outputs); i++)
+        if (outputs[i] !== 1'b0) wrong[i] = 1'b1;
+      if (wrong != 0 && (wrong & ~away) != 0)
+        $display("%s, cycle %0d: outputs %b, not idle", when, cycle, outputs);
+      away |= wrong;
+    end
+  endtask
+
+  // One screen, reset after the given number of edges. A sequencer that has already left
+  // idle after a reset may never take the start, and its errors are already counted, so the
+  // case is skipped. Without that, a screen that does not run is a broken test.
+  task automatic reset_in_screen(input string when, input int edges);
+    if (away != 0) begin
+      $display("reset %s: skipped, the sequencer did not stay idle", when);
+      return;
+    end
+    @(posedge clk);
+    #1 start = 1'b1;
+    @(posedge clk);
+    #1 start = 1'b0;
+    repeat (edges) @(posedge clk);
+    #2 if (busy !== 1'b1 || ce !== 1'b1 && tm !== 1'b1)
+      $fatal(1, "logic_reset: no screen running before the reset %s", when);
+    #2 rst_n = 1'b0;
+    #3 check_known($sformatf("reset %s", when));
+    #8 rst_n = 1'b1;
+    check_idle($sformatf("released %s", when));
+    check_known($sformatf("idle after the reset %s", when));
+  endtask
+
   initial begin
     unknown = '0;
+    away = '0;
     start = 1'b0;
     code = 6'd12;
     dout = 16'h0000;
@@ -38,28 +80,25 @@ module logic_reset;
     // ASYNCHRONOUS RESET
     // The clock is stopped, so only the asynchronous reset can clear the flops.
     #5 rst_n = 1'b0;
-    #10 check("reset, clock stopped");
+    #10 check_known("reset, clock stopped");
 
     // RELEASE
     clock_on = 1'b1;
     repeat (2) @(posedge clk);
-    check("reset, clock running");
+    check_known("reset, clock running");
     #3 rst_n = 1'b1;
-    repeat (3) @(posedge clk);
-    #1 check("released, idle");
+    check_idle("released after power-up");
+    check_known("released, idle");
 
     // RESET DURING A SCREEN
-    start = 1'b1;
-    @(posedge clk);
-    #1 start = 1'b0;
-    repeat (9) @(posedge clk);
-    #4 rst_n = 1'b0;
-    #1 check("reset during a screen");
-    #10 rst_n = 1'b1;
-    repeat (2) @(posedge clk);
-    #1 check("released after the screen's reset");
+    // A pass at code 12 is 18 edges: the phase is PULSE 9 edges after start, STRESS after
+    // 15 and READ after 35, in the second pass.
+    reset_in_screen("in the pulse cycles", 9);
+    reset_in_screen("in the stress cycle", 15);
+    reset_in_screen("in a read", 35);
 
     $display("unknown_outputs = %0d", $countones(unknown));
+    $display("reset_idle_errors = %0d", $countones(away));
     $finish;
   end
 
