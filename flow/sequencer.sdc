@@ -23,12 +23,13 @@ set_input_delay -clock clk -min 0.5 $controls
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs -no_clocks]
 
 # OUTPUTS
-# The macro samples CE, WE, REF, TM, A and DIN on the rising CLK edge. Its input setup and hold
-# are at most 0.15 and 0.11 ns (input timing sweep, schematic control), so settling 3.0 ns before
-# the edge and holding 0.3 ns after it leaves room for the wire and the clock skew between the two.
+# The macro samples CE, WE, REF, TM, A and DIN on the rising CLK edge. The datasheet asks a
+# setup and a hold of 0.5 ns at its pins (at most 0.15 and 0.11 ns at the capture flops, input
+# timing sweep, schematic control). Settling 3.0 ns before the edge leaves room for the wire
+# and the clock skew between the two blocks.
 set macro_pins [get_ports {ce we ref_row tm addr[*] din[*]}]
 set_output_delay -clock clk -max 3.0 $macro_pins
-set_output_delay -clock clk -min -0.3 $macro_pins
+set_output_delay -clock clk -min -0.5 $macro_pins
 set_load 0.010 $macro_pins
 
 # Status goes back to the test controller's flip-flops.
