@@ -10,7 +10,7 @@ module logic_bench;
   localparam int PASSES = 32;
   localparam int LONGEST_SCREEN = PASSES * (63 + 6) + 10;
 
-  typedef enum {IDLE, PRECHARGE, WRITE, READ, WRITE_REFERENCE, PULSE, STRESS, UNUSED} op_t;
+  typedef enum {IDLE, PRECHARGE, WRITE, READ, NOOP, WRITE_REFERENCE, PULSE, STRESS, UNUSED} op_t;
 
   // CLOCK AND PINS
   logic clk = 1'b0;
@@ -57,7 +57,8 @@ module logic_bench;
     if (ce !== 1'b1 && ce !== 1'b0) return UNUSED;
     if (!ce) return tm === 1'b1 ? PRECHARGE : IDLE;
     case ({we, ref_row, tm})
-      3'b000, 3'b010: return READ;
+      3'b000:         return READ;
+      3'b010:         return NOOP;
       3'b100:         return WRITE;
       3'b110:         return WRITE_REFERENCE;
       3'b011:         return PULSE;
@@ -79,11 +80,14 @@ module logic_bench;
   endfunction
 
   // MARCH SCOREBOARD
-  // Reads are judged at the edge after their own, where DOUT has taken the word.
+  // Reads are judged at the edge after their own, where DOUT has taken the word. A no-op must
+  // leave DOUT as it found it.
   logic [15:0] memory [0:15];
   logic        read_due = 1'b0;
-  logic [15:0] read_expected;
+  logic        hold_due = 1'b0;
+  logic [15:0] read_expected, hold_expected;
   int          reads_checked = 0;
+  int          holds_checked = 0;
 
   always @(posedge clk) begin
     if (read_due) begin
@@ -91,13 +95,23 @@ module logic_bench;
       if (DOUT !== read_expected)
         miss($sformatf("march read returned %h, expected %h", DOUT, read_expected));
     end
+    if (hold_due) begin
+      holds_checked++;
+      if (DOUT !== hold_expected)
+        miss($sformatf("DOUT moved from %h to %h in a no-op", hold_expected, DOUT));
+    end
     read_due <= 1'b0;
+    hold_due <= 1'b0;
     if (bench_drives) begin
       case (decode(CE, WE, REF, TM))
         WRITE: memory[A] <= DIN;
         READ: begin
           read_due      <= 1'b1;
           read_expected <= memory[A];
+        end
+        NOOP: begin
+          hold_due      <= 1'b1;
+          hold_expected <= DOUT;
         end
         default: ;
       endcase
@@ -111,6 +125,7 @@ module logic_bench;
   step_t       step = DISARMED;
   int          pass;
   int          pulses;
+  int          screen_code;        // the code on the pins at start
   int          leading_idles;
   logic [15:0] weak_bits [0:15];    // planted weak cells, which must flip
   logic        judging;
@@ -147,7 +162,8 @@ module logic_bench;
     data = screen_data(pass);
 
     if (step == COUNT_PULSES && op != PULSE) begin
-      if (pulses != code) miss($sformatf("pass %0d: %0d pulses, expected %0d", pass, pulses, code));
+      if (pulses != screen_code)
+        miss($sformatf("pass %0d: %0d pulses, expected %0d", pass, pulses, screen_code));
       step = EXPECT_SETTLE;
       if (op != STRESS) miss($sformatf("pass %0d: %s in place of the stress cycle", pass, op.name()));
       else if (A !== word[3:0]) miss($sformatf("pass %0d: stress of word %0d", pass, A));
@@ -203,25 +219,30 @@ module logic_bench;
   // SCREEN
   // A judged screen must flip exactly the planted cells, in both passes of their words. Any
   // screen must report fail and fail_addr as the reads that the monitor saw.
-  task automatic screen(input string name, input int screen_code, input logic judged);
+  // The code pins count up on every edge after start, so a sequencer that does not hold the
+  // code taken at start gives wrong pulse counts.
+  task automatic screen(input string name, input int taken_code, input logic judged);
     int cycles, limit;
     int flipped_words;
     int first_flipped;
 
-    limit = PASSES * (screen_code + 6) + 10;
+    limit = PASSES * (taken_code + 6) + 10;
     judging = judged;
     @(posedge clk);
-    code <= screen_code[5:0];
+    code <= taken_code[5:0];
     start <= 1'b1;
+    screen_code = taken_code;
     arm();
     @(posedge clk);
     start <= 1'b0;
+    code <= code + 6'd1;
 
     // done from the screen before is cleared on this edge, so it is read from the next one on.
     cycles = 0;
     do begin
       @(posedge clk);
       cycles++;
+      code <= code + 6'd1;
       if (done && step != TRAILING) miss($sformatf("%s: done before the last pass", name));
       if (!busy && !done) miss($sformatf("%s: busy low during the screen", name));
     end while (!done && cycles < limit);
@@ -244,7 +265,7 @@ module logic_bench;
       miss($sformatf("%s: fail_addr is %0d, expected %0d", name, fail_addr, first_flipped));
     step = DISARMED;
     $display("%s: code %0d, %0d cycles, fail %b, fail_addr %0d, %0d passes with flips", name,
-             screen_code, cycles, fail, fail_addr, flipped_words);
+             taken_code, cycles, fail, fail_addr, flipped_words);
   endtask
 
   // RUN
@@ -275,10 +296,20 @@ module logic_bench;
         drive(1, 1, 0, 0, word, ~march_data(word));
       end
     for (int word = 0; word < 16; word++) drive(1, 0, 0, 0, word, 16'h0000);
+
+    // NO-OPS
+    // Each no-op (CE = 1, WE = 0, REF = 1, TM = 0) addresses a word that holds the inverse of the
+    // last word read, with DIN the inverse of that word, and the read after it checks that
+    // nothing was written.
+    for (int word = 0; word < 16; word++) begin
+      drive(1, 0, 1, 0, word, ~memory[word]);
+      drive(1, 0, 0, 0, word, 16'h0000);
+    end
     drive(0, 0, 0, 0, 0, 16'h0000);
     drive(0, 0, 0, 0, 0, 16'h0000);
-    if (reads_checked != 32) miss($sformatf("march: %0d reads checked, expected 32", reads_checked));
-    $display("march: %0d reads checked", reads_checked);
+    if (reads_checked != 48) miss($sformatf("march: %0d reads checked, expected 48", reads_checked));
+    if (holds_checked != 16) miss($sformatf("march: %0d no-ops checked, expected 16", holds_checked));
+    $display("march: %0d reads and %0d no-ops checked", reads_checked, holds_checked);
     @(posedge clk);
     bench_drives <= 1'b0;
 

@@ -157,6 +157,12 @@ module column_model #(parameter string PARAMS = "model_params.txt") (
         bl = vdd;
         blb = vdd;
       end
+      // The macro's no-op opens no word line, senses nothing and holds off precharge only
+      // until its self-timed window ends, so DOUT holds and the bitlines end precharged.
+      4'b1010: begin  // no-op
+        bl = vdd;
+        blb = vdd;
+      end
       4'b1011: begin  // pulse
         if (reference) blb = pulse_step(blb);
         else           bl = pulse_step(bl);
