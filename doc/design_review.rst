@@ -259,3 +259,39 @@ and were then fixed or recorded.
        samples, schematic); the earlier failure needed a bitline already at 0 V.
      - ``sense_margin`` at ss over 40 samples, and ``pattern`` at every corner.
      - shown in the CI run
+
+Findings of the review of the built macro
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - State
+   * - B9
+     - The reset test checked only for unknown outputs. With the phase register left out of the
+       reset it passed, yet after a reset in the middle of a screen the sequencer kept issuing
+       pulse cycles with busy low; the code was read from the pins in every pulse cycle.
+     - serious
+     - The reset test checks every output's idle value for 80 cycles after each release, with
+       resets in a pulse cycle, the stress cycle and a read, and runs on the RTL and on the flow's
+       final netlist. The code is taken at start into a register that rst_n clears, as it
+       clears every other state register.
+     - ``logic_reset_idle`` (logic bench) and ``flow_reset_final`` (flow bench); the planted fault
+       ``phase_not_reset``; the logic bench moves the code pins during every screen.
+     - shown: 0 on both netlists, 22 bits away from idle with the fault (signoff sim on 5fa69fe
+       and on a patched copy)
+   * - Minor
+     - The operation table lacked CE = 1, WE = 0, REF = 1, TM = 0, which the logic bench decoded
+       as a read; the SDC held the sequencer's outputs 0.3 ns after CLK against the 0.5 ns asked
+       at the macro's pins.
+     - minor
+     - The datasheet lists the no-op, the model names it and the bench checks that DOUT holds and
+       nothing is written; the SDC holds the outputs 0.5 ns.
+     - ``logic_bench`` (no-op before each read of the march's last pass); ``flow_hold``.
+     - shown: 0 checks failed; hold slack 0.098 ns at ff_n40C_1v95 (signoff sim on 5fa69fe)

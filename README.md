@@ -60,9 +60,11 @@ windows`, which is not part of CI.
 | model_agreement: column model against the transistors, bitline level after each code 0 to 63 (50 mV) | 27.18 mV tt, 26.12 mV ss, 28.45 mV ff, 20.69 mV sf, 28.47 mV fs | all five | model against the extracted column | CI run, model bench |
 | logic_bench: the sequencer's self-checking bench around the model (0 checks) | 0 checks failed | tt | model, with parameters from block simulations of the extracted column | CI run, logic bench |
 | logic_reset: sequencer outputs unknown after reset (0 outputs) | 0 outputs | tt | RTL in Icarus | CI run, logic bench |
-| flow_routing: routing violations of the sequencer (0 markers) | 0 markers (0 DRC markers, 0 antenna nets) | sky130_fd_sc_hd | OpenROAD flow, routed layout | CI run, flow bench |
-| flow_setup: worst setup slack, slow and fast corners with a 5 % derate (at least 0) | 8.87 ns (12.52 ns at ff_n40C_1v95) | ss_n40C_1v60 | OpenROAD flow, routed layout | CI run, flow bench |
-| flow_hold: worst hold slack, the same corners (at least 0) | 0.165 ns (0.441 ns at ss_n40C_1v60) | ff_n40C_1v95 | OpenROAD flow, routed layout | CI run, flow bench |
+| logic_reset_idle: output bits away from idle after a reset, also in the middle of a screen (0, project row) | 0 outputs | tt | RTL in Icarus | signoff sim of the logic bench on 5fa69fe |
+| flow_routing: routing violations of the sequencer (0 markers) | 0 markers (0 DRC markers, 0 antenna nets) | sky130_fd_sc_hd | OpenROAD flow, routed layout | signoff sim of the flow bench on 5fa69fe |
+| flow_setup: worst setup slack, slow and fast corners with a 5 % derate (at least 0) | 10.54 ns (13.01 ns at ff_n40C_1v95) | ss_n40C_1v60 | OpenROAD flow, routed layout | signoff sim of the flow bench on 5fa69fe |
+| flow_hold: worst hold slack, the same corners, outputs held 0.5 ns (at least 0) | 0.098 ns (0.408 ns at ss_n40C_1v60) | ff_n40C_1v95 | OpenROAD flow, routed layout | signoff sim of the flow bench on 5fa69fe |
+| flow_reset_final: the reset test on the final netlist, bits unknown or away from idle (0, project row) | 0 outputs | sky130_fd_sc_hd | final netlist in Icarus with the kit's functional cell models | signoff sim of the flow bench on 5fa69fe |
 
 The defect columns stay schematic because each open is a bench resistor inside one cell. They
 carry the wiring that the extraction gives a bitline and a MIM plate (benches/column_open.sp).
@@ -89,6 +91,13 @@ extracted column). The planted fault `pulse_counter_short` (the sequencer's puls
 one short) gives 251 failures in the logic bench at tt (signoff sim on a patched copy). The weak
 cell of that bench still flips after 11 pulses, so it is the bench's cycle monitor, which counts
 the pulses of every pass, that catches it. Both faults are also caught by the fault check of the CI run.
+
+The planted fault `phase_not_reset` (the sequencer's phase register left out of the reset) passes
+logic_reset and logic_bench but misses logic_reset_idle with 22 output bits away from idle after
+a reset in a pulse cycle (signoff sim of the logic bench at tt on a patched copy of 5fa69fe). On
+the final netlist the phase flops never leave x, and flow_reset_final reads 60 (30 bits unknown,
+30 away from idle; signoff sim of the flow bench on the same copy). The CI run has not yet held
+this fault.
 
 The planted fault `pulldown_at_access_width` (both pull-downs drawn at the access device's
 width) is not caught by read_snm: read SNM, mean - 3 sigma, stays at 155 mV at sf with it
@@ -166,14 +175,20 @@ The self-test sequencer (rtl/wlpt_sequencer.sv) runs the datasheet's screening p
 every word with the checkerboard and its inverse, with k from its code pins. The logic bench
 (benches/logic.tcl) runs it in Icarus around a 16-column model macro (rtl/macro_model.sv) with
 the model's parameters from block simulations at tt: the macro bench's march, screens with every
-cell healthy and with planted weak cells, and a monitor that checks every pass's cycles. A
-separate reset test checks every output for x or z after reset.
+cell healthy and with planted weak cells, and a monitor that checks every pass's cycles. The
+march also runs the no-op cycle (CE = 1, WE = 0, REF = 1, TM = 0) and checks that DOUT holds,
+and the code pins move during every screen, since the sequencer holds the code taken at start.
+A separate reset test (benches/logic_reset.sv) resets the sequencer from idle and in the middle
+of a screen, and checks that no output is x or z and that every output stays at its idle value
+after each release. The flow bench runs the same test on the final netlist.
 
 The flow bench (benches/flow.tcl) takes the sequencer through Yosys and the stock OpenROAD flow
 in $FLOW_HOME on sky130_fd_sc_hd (flow/config.mk, flow/sequencer.sdc) at 50 MHz, then times the
 routed layout at ss_n40C_1v60 and at ff_n40C_1v95 with a 5 % derate, one corner at a time with
-its own extracted parasitics (flow/sequencer.tcl). The routed sequencer has 262 cells of
-2,769 um2 (fill and taps aside) in a core of 77.7 x 76.2 um (CI run, flow bench).
+its own extracted parasitics (flow/sequencer.tcl). It then simulates the reset test on the
+final netlist in Icarus with the kit's sky130_fd_sc_hd Verilog models (FUNCTIONAL, with a
+unit clock-to-Q delay). The routed sequencer has 276 cells of 2,935 um2 (fill and taps aside)
+in a core of 79.6 x 76.2 um (signoff sim of the flow bench on 5fa69fe).
 
 The datasheet (doc/datasheet.md) gives the pins, timing, supply current, steps and code table,
 and the screening procedure. Its input setup and hold come from an edge search on the control
@@ -221,7 +236,7 @@ of its rows, one ngspice thread a run. Time points are for one run at tt.
 | defect | four columns with 500 k and 200 k opens on each side | 10 | 5,672 (ff, 1.62 V) | 48 to 67 s | 9 min |
 | model (command) | block simulations for the column model, the steps deck on the transistors, the model in Icarus | 5 | 12,647 in its steps run | 97 to 117 s | 9 min |
 | logic (command) | block simulations at tt, the sequencer around the model macro, the reset test, in Icarus | 1 | | 26 s | under 1 min |
-| flow (command) | the sequencer through Yosys and the stock OpenROAD flow, then timing at two corners | 1 | | 137 s | 2 min |
+| flow (command) | the sequencer through Yosys and the stock OpenROAD flow, then timing at two corners and the reset test on the final netlist | 1 | | 137 s | 2 min |
 
 The times are from the CI run, where each run shared the 8 cores with seven others, so they are
 an upper bound on the CPU of a run. The planted faults took 5 minutes more (the model bench at

@@ -39,6 +39,7 @@ README's results section.
 | 1 | 1 | 0 | 0 | write DIN to word A |
 | 1 | 0 | 0 | 0 | read word A to DOUT |
 | 1 | 1 | 1 | 0 | write DIN to the reference row |
+| 1 | 0 | 1 | 0 | no operation: no word line or reference word line opens, nothing is written or sensed (DOUT holds its last value), and precharge waits until the self-timed window ends |
 | 1 | 0 | 1 | 1 | pulse: one reference pulse steps a bitline of every column |
 | 1 | 0 | 0 | 1 | stress: word A opens on the stepped, floating bitlines |
 | 1 | 1 | x | 1 | not used; the macro treats it as idle |
@@ -188,9 +189,9 @@ so one sequencer serves every supply.
 | Pin | Direction | Description |
 |---|---|---|
 | clk | input | the macro's CLK |
-| rst_n | input | asynchronous reset, active low |
+| rst_n | input | asynchronous reset, active low; it ends a screen, and every output is 0 until the next start |
 | start | input | a one-cycle pulse starts a screen; ignored while busy |
-| code[5:0] | input | k, held during a screen |
+| code[5:0] | input | k, taken on the edge that accepts start and held by the sequencer to the end of the screen |
 | dout[15:0] | input | the macro's DOUT |
 | ce, we, ref_row, tm, addr[3:0], din[15:0] | output | the macro's pins, each straight from a flip-flop |
 | busy | output | high from start to the last check |
@@ -199,19 +200,24 @@ so one sequencer serves every supply.
 | fail_addr[3:0] | output | the first failing word |
 
 The sequencer is synthesised with Yosys and placed and routed by the stock OpenROAD flow on
-sky130_fd_sc_hd at 50 MHz (flow bench in CI): 262 cells of 2,769 um2 in a core of 77.7 x 76.2 um, routed with no DRC marker and no
-antenna violation. With a 5 % derate the worst setup slack is 8.87 ns (ss_n40C_1v60) and the
-worst hold slack 0.165 ns (ff_n40C_1v95). Its outputs must settle 3.0 ns before
-CLK and hold 0.3 ns after it at the macro's pins, against the macro's input setup and hold
-above.
+sky130_fd_sc_hd at 50 MHz: 276 cells of 2,935 um2 in a core of 79.6 x 76.2 um, routed with no DRC
+marker and no antenna violation. With a 5 % derate the worst setup slack is 10.54 ns
+(ss_n40C_1v60) and the worst hold slack 0.098 ns (ff_n40C_1v95). Its outputs must settle 3.0 ns
+before CLK and hold 0.5 ns after it, the setup and hold asked at the macro's pins above. These
+figures come from `signoff sim signoff/fenmark.toml flow` on commit 5fa69fe, not from the CI run.
 
-In Icarus (logic bench in CI, at tt, with the column model's parameters from block simulations of
-the extracted column): the full march on the model macro, screens at the 1.80 V code with
-every cell healthy (no fail) and with weak cells planted (fail, and the first weak word as
-fail_addr), screens at codes 0, 1 and 63, and a monitor of every pass's cycles gave 0 failed
-checks; no output was x or z after reset. The model itself agrees with the transistors' stepped
-bitline within 20.6 to 28.8 mV over codes 0 to 63 at the five corners (model bench, extracted
-column).
+In Icarus (logic bench at tt, with the column model's parameters from block simulations of the
+extracted column): the full march on the model macro with a no-op before each read of its last
+pass, screens at the 1.80 V code with every cell healthy (no fail) and with weak cells planted
+(fail, and the first weak word as fail_addr), screens at codes 0, 1 and 63 with the code pins
+moving during each screen, and a monitor of every pass's cycles gave 0 failed checks. The reset
+test resets the sequencer from idle and in the middle of a screen (a pulse cycle, the stress cycle
+and a read); no output was x or z, and every output stayed at its idle value for 80 cycles after
+each release, both on the RTL and on the flow's final netlist in the kit's cell models. These
+come from `signoff sim` of the logic bench at tt and of the flow bench on commit 5fa69fe, not from
+the CI run. The model itself
+agrees with the transistors' stepped bitline within 20.6 to 28.8 mV over codes 0 to 63 at the
+five corners (model bench, extracted column).
 
 ## Read waveform
 
