@@ -1,64 +1,65 @@
-Fenmark read path of one column: bitline split at SAE and sense amplifier offset
+Fenmark read path of one column: bitline split at SAE, split at the sense nodes and read margin
 
 .include spice/control.spice
 .include spice/replica.spice
 
-* TIMING
-* The read uses the control block's own self-timed cycle (self_timer), clocked through the
-* clock buffer, with the address register and predecoder of rows 0 and 1 in front of the
-* word-line drivers, and the replica column that times SAE and isolation. Row 0 holds 0 and
-* is read in the first cycle, row 1 holds 1 and is read in the second.
-.param search = 0
-.param diff = 0
-.param tcycle = {10n - 4n*search}
+* PARAMETERS
+* Row 0 holds 0 and is read in the first cycle, row 1 holds 1 and is read in the second. The
+* margin search draws a bench current from the high-side bitline in each read window (from
+* BLB in the first read, from BL in the second); the plain read has none.
+.param tcycle = 10n
 .param tclk = 1n
 .param tedge = 0.1n
-.param tpre = 1n
-.param tsae = 2n
-.param tend = {3n + 2n*search}
-.param tdecide = {tsae + 2.85n}
+.param vs0 = {vdd}
+.param vs1 = {vdd}
 .csparam vsupply = {vdd}
-.csparam tdecide = {tdecide}
 .csparam tcheck0 = {tcycle + tclk - 0.2n}
 .csparam tcheck1 = {2*tcycle + tclk - 0.2n}
-
-* Offset search: the clock stays low, so no word line opens, and bench sources drive
-* PCH_B, ISO_B and SAE in place of the timer, and the bitlines through 50 ohm with
-* diff = v(BLB) - v(BL). In the read those sources hang on 1 Tohm, so they load nothing.
-* SAE is held 2 ns longer in the search because a step that lands within a millivolt of the
-* trip point resolves slowly at ss, and an unresolved latch voids the run.
-.param rbench = {50 + (1 - search)*1e12}
-.param rtimer = {1 + search*1e12}
 
 * SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* CLOCK AND ADDRESS
-vclk clk_src 0 pwl(0 0 {tclk} 0 {tclk+tedge} {vdd*(1-search)} {tclk+tcycle/2} {vdd*(1-search)}
-+ {tclk+tcycle/2+tedge} 0 {tclk+tcycle} 0 {tclk+tcycle+tedge} {vdd*(1-search)}
-+ {tclk+1.5*tcycle} {vdd*(1-search)} {tclk+1.5*tcycle+tedge} 0)
+* TIMING FRONT-END
+* Clock, address register, the control block's self-timed cycle, the predecoder of rows 0 and
+* 1, the row decoder's word-line drivers and the replica column that times SAE and ISO_B.
+* Everything the column sees from control comes out of this block: wl0, wl1, pch_b, sae,
+* iso_b, wen and wen_b.
+vclk clk_src 0 pwl(0 0 {tclk} 0 {tclk+tedge} {vdd} {tclk+tcycle/2} {vdd}
++ {tclk+tcycle/2+tedge} 0 {tclk+tcycle} 0 {tclk+tcycle+tedge} {vdd}
++ {tclk+1.5*tcycle} {vdd} {tclk+1.5*tcycle+tedge} 0)
 rclk clk_src clk 50
 va0 a0_src 0 pwl(0 0 {tclk+tcycle/2} 0 {tclk+tcycle/2+tedge} {vdd})
 ra0 a0_src a0 50
 xck clk vss vss vdd vdd ck sky130_fd_sc_hd__clkbuf_4
 xra0 ck a0 vss vss vdd vdd a0_q sky130_fd_sc_hd__dfxtp_1
-xtime ck vdd vdd vss vss vss go_late wl_act wen wen_b read_b pch_t vdd vss self_timer
+xtime ck vdd vdd vss vss vss go_late wl_act wen wen_b read_b pch_b vdd vss self_timer
 xpa0 vss a0_q wl_act vdd vss vss vdd vdd pa0 sky130_fd_sc_hd__and4bb_1
 xpa1 vss a0_q wl_act vdd vss vss vdd vdd pa1 sky130_fd_sc_hd__and4b_1
 xpr vss vss wl_act vdd vss vss vdd vdd pr sky130_fd_sc_hd__and4bb_1
-xrep pr read_b pch_b sae_t iso_t vdd vdd vss replica_column
-rpch_t pch_t pch_b {rtimer}
-riso_t iso_t iso_b {rtimer}
-rsae_t sae_t sae {rtimer}
+xrep pr read_b pch_b sae iso_b vdd vdd vss replica_column
+* WL(4j+i) from PA(i) and PB(j); only PB0 is high
+vpb pb_src 0 {vdd}
+rpb pb_src pb0 50
+vpoff pa_off 0 0
+xwl0 pa0 pb0 wl0 vdd vss wl_driver
+xwl1 pa1 pb0 wl1 vdd vss wl_driver
+xwl2 pa_off pb0 wl2 vdd vss wl_driver
+xwl3 pa_off pb0 wl3 vdd vss wl_driver
+xwl4 pa0 pa_off wl4 vdd vss wl_driver
+xwl5 pa1 pa_off wl5 vdd vss wl_driver
+xwl6 pa_off pa_off wl6 vdd vss wl_driver
+xwl7 pa_off pa_off wl7 vdd vss wl_driver
+xwl8 pa0 pa_off wl8 vdd vss wl_driver
+xwl9 pa1 pa_off wl9 vdd vss wl_driver
+xwl10 pa_off pa_off wl10 vdd vss wl_driver
+xwl11 pa_off pa_off wl11 vdd vss wl_driver
+xwl12 pa0 pa_off wl12 vdd vss wl_driver
+xwl13 pa1 pa_off wl13 vdd vss wl_driver
+xwl14 pa_off pa_off wl14 vdd vss wl_driver
+xwl15 pa_off pa_off wl15 vdd vss wl_driver
 
-* CONTROL
-vpch pch_src 0 pwl(0 0 {tpre} 0 {tpre+tedge} {vdd} {tend} {vdd} {tend+tedge} 0)
-rpch pch_src pch_b {rbench}
-viso iso_src 0 pwl(0 {vdd} {tpre} {vdd} {tpre+tedge} 0 {tsae} 0 {tsae+tedge} {vdd})
-riso iso_src iso_b {rbench}
-vsae sae_src 0 pwl(0 0 {tsae} 0 {tsae+tedge} {vdd} {tend} {vdd} {tend+tedge} 0)
-rsae sae_src sae {rbench}
+* IDLE INPUTS
 vd d_src 0 0
 rd d_src d 50
 vtload tload_src 0 0
@@ -80,42 +81,31 @@ cwenb_l wen_b 0 55f
 cwl0_l wl0 0 63f
 cwl1_l wl1 0 63f
 
-* WORD LINES
-* The row decoder as in the macro: WL(4j+i) from PA(i) and PB(j); only PB0 is high.
-vpb pb_src 0 {vdd}
-rpb pb_src pb0 50
-vpoff pa_off 0 0
-xwl0 pa0 pb0 wl0 vdd vss wl_driver
-xwl1 pa1 pb0 wl1 vdd vss wl_driver
-xwl2 pa_off pb0 wl2 vdd vss wl_driver
-xwl3 pa_off pb0 wl3 vdd vss wl_driver
-xwl4 pa0 pa_off wl4 vdd vss wl_driver
-xwl5 pa1 pa_off wl5 vdd vss wl_driver
-xwl6 pa_off pa_off wl6 vdd vss wl_driver
-xwl7 pa_off pa_off wl7 vdd vss wl_driver
-xwl8 pa0 pa_off wl8 vdd vss wl_driver
-xwl9 pa1 pa_off wl9 vdd vss wl_driver
-xwl10 pa_off pa_off wl10 vdd vss wl_driver
-xwl11 pa_off pa_off wl11 vdd vss wl_driver
-xwl12 pa0 pa_off wl12 vdd vss wl_driver
-xwl13 pa1 pa_off wl13 vdd vss wl_driver
-xwl14 pa_off pa_off wl14 vdd vss wl_driver
-xwl15 pa_off pa_off wl15 vdd vss wl_driver
-
 * COLUMN AND OUTPUT
 xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl rwwl pch_b tload wen wen_b d sae iso_b sat sac vdd vss column
 xdout sat sac dout vdd vss dout
 cdout dout 0 20f
 
-* BITLINE SOURCES
-vbls bl_src 0 pwl(0 {vdd} {tpre} {vdd} {tpre+tedge} {vdd - max(diff, 0)})
-rbls bl_src bl {rbench}
-vblbs blb_src 0 pwl(0 {vdd} {tpre} {vdd} {tpre+tedge} {vdd - max(-diff, 0)})
-rblbs blb_src blb {rbench}
+* MARGIN LEAKS
+* A bench copy of the cell's read path on the high-side bitline of each read: an access nfet
+* gated by the word line being read (a 17th access gate on that row) over a pull-down nfet
+* with its gate at VDD, both at the bitcell's sizes. The pull-down's source (vs0 in the read
+* of 0, vs1 in the read of 1) sets the strength. At VDD (the plain read) nothing flows and the
+* node between the two sits near VDD, so the opening word line shares no charge with the
+* bitline; at 0 V it reads like a cell, and below 0 V it draws more.
+xlka0 blb wl0 lk0 vss sky130_fd_pr__nfet_01v8 l=0.18 w=0.63 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xlkd0 lk0 vdd vs0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xlka1 bl wl1 lk1 vss sky130_fd_pr__nfet_01v8 l=0.18 w=0.63 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xlkd1 lk1 vdd vs1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+vs0 vs0_src 0 {vs0}
+rs0 vs0_src vs0 50
+vs1 vs1_src 0 {vs1}
+rs1 vs1_src vs1 50
 
 * STORED DATA
-* Rows alternate 0 and 1, so the unread rows leak onto both bitlines alike.
+* Rows alternate 0 and 1, so the unread rows leak onto both bitlines alike. DOUT starts at 1,
+* so that both reads move it.
 .ic v(xcol.xcell0.q)=0 v(xcol.xcell0.qb)={vdd} v(xcol.xcell1.q)={vdd} v(xcol.xcell1.qb)=0
 + v(xcol.xcell2.q)=0 v(xcol.xcell2.qb)={vdd} v(xcol.xcell3.q)={vdd} v(xcol.xcell3.qb)=0
 + v(xcol.xcell4.q)=0 v(xcol.xcell4.qb)={vdd} v(xcol.xcell5.q)={vdd} v(xcol.xcell5.qb)=0
@@ -124,56 +114,99 @@ rblbs blb_src blb {rbench}
 + v(xcol.xcell10.q)=0 v(xcol.xcell10.qb)={vdd} v(xcol.xcell11.q)={vdd} v(xcol.xcell11.qb)=0
 + v(xcol.xcell12.q)=0 v(xcol.xcell12.qb)={vdd} v(xcol.xcell13.q)={vdd} v(xcol.xcell13.qb)=0
 + v(xcol.xcell14.q)=0 v(xcol.xcell14.qb)={vdd} v(xcol.xcell15.q)={vdd} v(xcol.xcell15.qb)=0
++ v(xdout.q)={vdd} v(xdout.qb)=0
 
 .control
 save bl blb sat sac sae wl0 wl1 dout
 setplot const
 let half = vsupply/2
-let split0 = -9
-let split1 = -9
-let data0 = -9
-let data1 = -9
-let delay_wl_sae = -9
+let read_ok = 0
+let t_sae0 = 0
+let t_sae1 = 0
+let t_end0 = 0
+let t_end1 = 0
+let split0 = 0
+let split1 = 0
+let node_split0 = 0
+let node_split1 = 0
+let bl_low = 0
+let sae_dout0 = 0
+let sae_dout1 = 0
+let delay_wl_sae = 0
 
-* READ
+* PLAIN READ
 tran 10p 22n 0 50p
 let np = length(time)
 echo "sense read transient points $&np"
-meas tran t_wl0 when v(wl0)=$&half rise=1
-meas tran t_sae0 when v(sae)=$&half rise=1
-meas tran t_sae1 when v(sae)=$&half rise=2
-meas tran bl0 find v(bl) at=$&t_sae0
-meas tran blb0 find v(blb) at=$&t_sae0
-meas tran bl1 find v(bl) at=$&t_sae1
-meas tran blb1 find v(blb) at=$&t_sae1
+meas tran wl_rise0 when v(wl0)=$&half rise=1
+meas tran wl_rise1 when v(wl1)=$&half rise=1
+meas tran sae_rise0 when v(sae)=$&half rise=1
+meas tran sae_rise1 when v(sae)=$&half rise=2
+meas tran sae_fall0 when v(sae)=$&half fall=1
+meas tran sae_fall1 when v(sae)=$&half fall=2
+meas tran bl_at0 find v(bl) at=$&sae_rise0
+meas tran blb_at0 find v(blb) at=$&sae_rise0
+meas tran bl_at1 find v(bl) at=$&sae_rise1
+meas tran blb_at1 find v(blb) at=$&sae_rise1
+meas tran sat_at0 find v(sat) at=$&sae_rise0
+meas tran sac_at0 find v(sac) at=$&sae_rise0
+meas tran sat_at1 find v(sat) at=$&sae_rise1
+meas tran sac_at1 find v(sac) at=$&sae_rise1
+meas tran dout_fall when v(dout)=$&half fall=1 td=$&sae_rise0
+meas tran dout_rise when v(dout)=$&half rise=1 td=$&sae_rise1
 meas tran out0 find v(dout) at=$&tcheck0
 meas tran out1 find v(dout) at=$&tcheck1
-let split0 = blb0 - bl0
-let split1 = bl1 - blb1
-let data0 = out0/vsupply
-let data1 = out1/vsupply
-let delay_wl_sae = t_sae0 - t_wl0
+meas tran bl_floor min v(bl)
+meas tran blb_floor min v(blb)
+* Each line below fails, and leaves its figure at 0, if a measure above did not run.
+let t_sae0 = sae_rise0
+let t_sae1 = sae_rise1
+let t_end0 = sae_fall0
+let t_end1 = sae_fall1
+let split0 = blb_at0 - bl_at0
+let split1 = bl_at1 - blb_at1
+let node_split0 = sac_at0 - sat_at0
+let node_split1 = sat_at1 - sac_at1
+let bl_low = min(bl_floor, blb_floor)
+let sae_dout0 = dout_fall - sae_rise0
+let sae_dout1 = dout_rise - sae_rise1
+let delay_wl_sae = sae_rise0 - wl_rise0
+let read_ok = out0 lt 0.1*vsupply and out1 gt 0.9*vsupply and sae_dout0 gt 0 and sae_dout1 gt 0
+setplot const
 
-* OFFSET
+* MARGIN SEARCH
 .include benches/sense_search.inc
 
 * FIGURES
-* A figure is printed only if both reads were measured and returned their data, the search
-* saw both outcomes and every latch decision settled.
-let valid = split0 gt -1 and split1 gt -1 and data0 gt -0.1 and data0 lt 0.1 and data1 gt 0.9 and seen0 and seen1 and settled
-if valid
-  let margin0 = 1000*(split0 - offset)
-  let margin1 = 1000*(split1 + offset)
+* A figure is printed only if the plain read returned both data, every measure ran and the
+* search found a failing read for both polarities.
+if read_ok and split0 gt 0 and split1 gt 0 and found0 and found1
+  let margin0 = 1000*(split0 - fail_split0)
+  let margin1 = 1000*(split1 - fail_split1)
   let split0_mv = 1000*split0
   let split1_mv = 1000*split1
-  let offset_mv = 1000*offset
+  let node_split0_mv = 1000*node_split0
+  let node_split1_mv = 1000*node_split1
+  let fail_split0_mv = 1000*fail_split0
+  let fail_split1_mv = 1000*fail_split1
+  let bl_min = 1000*bl_low
+  let sae_dout0_ps = 1e12*sae_dout0
+  let sae_dout1_ps = 1e12*sae_dout1
   let delay_ps = 1e12*delay_wl_sae
-  echo "sense split at SAE mV: read 0 $&split0_mv, read 1 $&split1_mv; offset mV $&offset_mv"
-  echo "sense WL to SAE ps: $&delay_ps; read data $&data0 $&data1"
+  echo "sense WL to SAE ps: $&delay_ps"
+  echo "split_sae0_mv = $&split0_mv"
+  echo "split_sae1_mv = $&split1_mv"
+  echo "split_node0_mv = $&node_split0_mv"
+  echo "split_node1_mv = $&node_split1_mv"
+  echo "split_fail0_mv = $&fail_split0_mv"
+  echo "split_fail1_mv = $&fail_split1_mv"
+  echo "bl_min_mv = $&bl_min"
+  echo "sae_dout0_ps = $&sae_dout0_ps"
+  echo "sae_dout1_ps = $&sae_dout1_ps"
   echo "margin0_mv = $&margin0"
   echo "margin1_mv = $&margin1"
 else
-  echo "sense: split or offset not measured (search converged $&seen0 $&seen1, settled $&settled), no figure"
+  echo "sense: read or search not complete (read $&read_ok, failing read found $&found0 $&found1), no figure"
 end
 .endc
 .end
