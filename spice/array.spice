@@ -83,4 +83,24 @@ cw_wen WEN VSS {cwire_row}
 cw_wen_b WEN_B VSS {cwire_row}
 cw_sae SAE VSS {cwire_row}
 cw_iso_b ISO_B VSS {cwire_row}
+
+* NEIGHBOUR COUPLING
+* BL of each slice faces BLB of the next across the slice edge, 1.6 um apart on metal 2 over
+* the whole height, about 1.0 fF. The extraction of a single slice cannot see it.
+.param cwire_neighbour = 1.0f
+cn_bl0 BL0 BLB1 {cwire_neighbour}
+cn_bl1 BL1 BLB2 {cwire_neighbour}
+cn_bl2 BL2 BLB3 {cwire_neighbour}
+cn_bl3 BL3 BLB4 {cwire_neighbour}
+cn_bl4 BL4 BLB5 {cwire_neighbour}
+cn_bl5 BL5 BLB6 {cwire_neighbour}
+cn_bl6 BL6 BLB7 {cwire_neighbour}
+cn_bl7 BL7 BLB8 {cwire_neighbour}
+cn_bl8 BL8 BLB9 {cwire_neighbour}
+cn_bl9 BL9 BLB10 {cwire_neighbour}
+cn_bl10 BL10 BLB11 {cwire_neighbour}
+cn_bl11 BL11 BLB12 {cwire_neighbour}
+cn_bl12 BL12 BLB13 {cwire_neighbour}
+cn_bl13 BL13 BLB14 {cwire_neighbour}
+cn_bl14 BL14 BLB15 {cwire_neighbour}
 .ends
