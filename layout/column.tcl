@@ -324,6 +324,7 @@ proc periph_strip {type x0 y0 w items} {
         nlvt {set diff ndiff; set cont ndc; set fet nfetlvt}
         p    {set diff pdiff; set cont pdc; set fet ""}
         plvt {set diff pdiff; set cont pdc; set fet pfetlvt}
+        phvt {set diff pdiff; set cont pdc; set fet pfethvt}
     }
     set x $x0
     set prev ""
@@ -462,10 +463,20 @@ proc periph_sense_amp {} {
     # tail from the enable pair up to the latch
     slice_box li 3.915 1.00 4.085 2.50
 
-    # latch nfets MNT and MNC
-    periph_strip n 3.365 2.50 1.50 {c 0.20 c 0.20 c}
-    # latch pfets MPT and MPC
-    periph_strip p 3.415 5.20 0.84 {c 0.15 c 0.15 c}
+    # latch nfets MNT and MNC, and latch pfets MPT and MPC, each pair between two off
+    # dummies whose gate and both sides sit on SAT or SAC
+    periph_strip n 2.875 2.50 1.50 {c 0.20 c 0.20 c 0.20 c 0.20 c}
+    periph_strip p 2.975 5.20 0.84 {c 0.15 c 0.15 c 0.15 c 0.15 c}
+    foreach {x xl xr xg} {3.17 2.935 3.255 3.165 4.83 4.745 5.065 4.635} {
+        periph_pc $x 2.225
+        slice_box poly $xg 2.06 [expr {$xg + 0.20}] 2.50
+        slice_box li $xl 2.06 $xr 2.46
+    }
+    foreach {x x1 x2 xl xr} {3.05 3.05 3.415 2.965 3.205 4.95 4.585 4.95 4.795 5.035} {
+        slice_box poly $x1 6.12 $x2 6.33
+        periph_pc $x 6.37
+        slice_box li $xl 6.00 $xr 6.535
+    }
 
     # gate columns, cross-coupled between the nfets and the pfets; SAT's
     # column is contacted low and SAC's high, so the two wires are alike
@@ -473,28 +484,32 @@ proc periph_sense_amp {} {
     slice_box poly 4.145 4.00 4.295 5.20
     slice_box poly 3.655 4.00 3.855 4.21
     slice_box poly 4.145 4.00 4.345 4.21
-    slice_box poly 4.145 4.21 4.635 4.54
-    slice_box poly 3.365 4.66 3.855 4.99
-    periph_pc 4.50 4.375
-    periph_mcon 4.50 4.375
+    slice_box poly 4.105 4.21 4.375 4.54
+    slice_box poly 3.625 4.66 3.855 4.99
+    periph_pc 4.24 4.375
+    periph_mcon 4.24 4.375
     slice_box metal1 3.00 4.23 4.615 4.52
     periph_via1 3.15 4.375
-    periph_pc 3.50 4.825
-    periph_mcon 3.50 4.825
-    slice_box metal1 3.385 4.68 5.00 4.97
+    periph_pc 3.76 4.825
+    periph_mcon 3.76 4.825
+    slice_box metal1 3.645 4.68 5.00 4.97
     periph_via1 4.85 4.825
 
-    # latch drains to the SAT and SAC spines
+    # latch drains and the nfet dummies' outer sides to the SAT and SAC spines
     periph_mcon 3.51 3.25
-    slice_box metal1 3.00 3.105 3.625 3.395
+    periph_mcon 3.02 3.25
+    slice_box metal1 2.90 3.105 3.625 3.395
     periph_via1 3.15 3.25
     periph_mcon 4.49 3.25
-    slice_box metal1 4.375 3.105 5.00 3.395
+    periph_mcon 4.98 3.25
+    slice_box metal1 4.375 3.105 5.10 3.395
     periph_via1 4.85 3.25
     periph_mcon 3.56 5.62
+    periph_mcon 3.12 5.62
     slice_box metal1 3.00 5.475 3.675 5.765
     periph_via1 3.15 5.62
     periph_mcon 4.44 5.62
+    periph_mcon 4.88 5.62
     slice_box metal1 4.325 5.475 5.00 5.765
     periph_via1 4.85 5.62
     periph_mcon 4.00 5.62
@@ -519,41 +534,49 @@ proc periph_sense_amp {} {
     periph_mcon 4.00 7.895
     periph_via1 4.00 7.895
 
-    # isolation pfets MIT and MIC
-    periph_strip p 1.94 8.1 0.84 {c 0.25 c}
-    periph_strip p 5.23 8.1 0.84 {c 0.25 c}
-    periph_mcon 2.085 8.52
-    slice_box metal1 0.80 8.375 2.20 8.665
-    periph_via1 0.95 8.52
-    periph_mcon 2.625 8.52
-    slice_box metal1 2.51 8.375 3.30 8.665
-    periph_via1 3.15 8.52
-    periph_mcon 5.375 8.52
-    slice_box metal1 4.70 8.375 5.49 8.665
-    periph_via1 4.85 8.52
-    periph_mcon 5.915 8.52
-    slice_box metal1 5.80 8.375 7.20 8.665
-    periph_via1 7.05 8.52
-    slice_box poly 2.23 8.94 2.48 9.49
-    slice_box poly 5.52 8.94 5.77 9.49
-    periph_pc 2.355 9.33
-    periph_mcon 2.355 9.33
-    periph_pc 5.645 9.33
-    periph_mcon 5.645 9.33
+    # isolation pfets MIT and MIC, two hvt fingers each with the sense node in the middle, and
+    # an off dummy at each end whose gate and both sides sit on the bitline
+    periph_strip phvt 0.95 7.95 1.00 {c 0.15 c 0.15 c 0.15 c 0.15 c}
+    periph_strip phvt 5.00 7.95 1.00 {c 0.15 c 0.15 c 0.15 c 0.15 c}
+    foreach {xd xl xr} {1.315 1.01 1.62 2.635 2.33 2.94 5.365 5.06 5.67 6.685 6.38 6.99} {
+        periph_pc $xd 7.60
+        slice_box poly [expr {$xd - 0.075}] 7.60 [expr {$xd + 0.075}] 7.95
+        slice_box li $xl 7.435 $xr 7.95
+    }
+    foreach {x1 x2 xc} {1.68 2.27 1.975 5.73 6.32 6.025} {
+        slice_box poly $x1 9.08 $x2 9.495
+        periph_pc $xc 9.33
+        periph_mcon $xc 9.33
+    }
     periph_line ISO_B 9.18 9.48
+
+    # bitline contacts on a low strap, sense node contact on a high one
+    foreach x {1.535 2.415 5.585 6.465} {
+        periph_mcon $x 8.20
+    }
+    slice_box metal1 0.80 8.055 2.53 8.345
+    periph_via1 0.95 8.20
+    slice_box metal1 5.47 8.055 7.20 8.345
+    periph_via1 7.05 8.20
+    periph_mcon 1.975 8.70
+    slice_box metal1 1.86 8.555 3.30 8.845
+    periph_via1 3.15 8.70
+    periph_mcon 6.025 8.70
+    slice_box metal1 4.70 8.555 6.14 8.845
+    periph_via1 4.85 8.70
 
     # nwell tie between the isolation devices
     periph_tap n 3.65 8.1 4.35 8.94
     periph_mcon 4.00 8.52
     periph_via1 4.00 8.52
-    slice_box nwell 1.30 4.60 6.70 9.15
+    slice_box nwell 0.70 4.60 7.30 9.15
 
     # SAT and SAC spines leave the bottom edge; D only passes through
     lassign $periph_sat_x x1 x2
-    slice_box metal2 $x1 0 $x2 8.70
+    slice_box metal2 $x1 0 $x2 8.86
     periph_port SAT metal2 $x1 0 $x2 0.30
     lassign $periph_sac_x x1 x2
-    slice_box metal2 $x1 0 $x2 8.70
+    slice_box metal2 $x1 0 $x2 8.86
     periph_port SAC metal2 $x1 0 $x2 0.30
     lassign $periph_d_x x1 x2
     slice_box metal2 $x1 0 $x2 $h

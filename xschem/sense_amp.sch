@@ -13,18 +13,18 @@ C {opin.sym} -250 -100 0 0 {name=p_SAT lab=SAT}
 C {opin.sym} -250 -80 0 0 {name=p_SAC lab=SAC}
 C {iopin.sym} -250 -60 0 0 {name=p_VDD lab=VDD}
 C {iopin.sym} -250 -40 0 0 {name=p_VSS lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MIT L=0.25 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MIT L=0.15 W=2 nf=1 mult=1 ad=0.29 as=0.58 pd=0.58 ps=1.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l_MIT_d lab=SAT}
 C {lab_pin.sym} -20 0 0 0 {name=l_MIT_g lab=ISO_B}
 C {lab_pin.sym} 20 -30 0 1 {name=l_MIT_s lab=BL}
 C {lab_pin.sym} 20 0 0 1 {name=l_MIT_b lab=VDD}
-T {isolation, conducts only from WL rise to SAE; L 0.25 on a floating bitline} 50 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=MIC L=0.25 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {isolation, two fingers with SAT or SAC between them; W 2 so that most of the split reaches the latch by SAE; hvt on a floating bitline} 50 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 320 0 0 0 {name=MIC L=0.15 W=2 nf=1 mult=1 ad=0.29 as=0.58 pd=0.58 ps=1.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 340 30 0 1 {name=l_MIC_d lab=SAC}
 C {lab_pin.sym} 300 0 0 0 {name=l_MIC_g lab=ISO_B}
 C {lab_pin.sym} 340 -30 0 1 {name=l_MIC_s lab=BLB}
 C {lab_pin.sym} 340 0 0 1 {name=l_MIC_b lab=VDD}
-T {isolation, conducts only from WL rise to SAE; L 0.25 on a floating bitline} 370 40 0 0 0.2 0.2 {}
+T {isolation, two fingers with SAT or SAC between them; W 2 so that most of the split reaches the latch by SAE; hvt on a floating bitline} 370 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MNT L=0.2 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 1 {name=l_MNT_d lab=SAT}
 C {lab_pin.sym} 620 0 0 0 {name=l_MNT_g lab=SAC}
