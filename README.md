@@ -46,7 +46,7 @@ windows`, which is not part of CI.
 | standby, clock stopped (10 uA) | 0.36 uA | ff, 1.98 V, 125 C | extracted columns in the macro | CI run, macro bench |
 | screen_tt_healthy, whole macro (0 cells) | 0 cells | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
 | screen_tt_defect, whole macro (at least 1) | 1 (Q side 1, QB side 1) | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
-| sense_margin_read0 / read1, mean - 3 sigma (20 mV) | 209 mV / 172 mV; split at SAE 522 mV / 498 mV on average, 284 mV / 317 mV in the worst sample | ss, 40 samples | extracted column, schematic control and replica | CI run, sense bench |
+| sense_margin_read0 / read1, mean - 3 sigma (20 mV) | 135 mV / 152 mV, the split at SAE less the split at which the read fails in the real timing; split at SAE 407 mV / 359 mV on average, 239 mV / 240 mV in the worst sample, 211 mV / 191 mV of it across SAT and SAC | ss, 40 samples | extracted column, schematic control, replica and output stage | signoff sim on the wide-isolation sense amplifier, not a CI run (doc/notes/sense-margin-at-latch.md) |
 | read_snm, mean - 3 sigma (80 mV) | 296 mV at sf (worst) | 1.62 V, 125 C, 40 samples each | schematic bitcell | CI run, snm bench |
 | step_size (8 % of VDD) | 5.91 % at fs; first step 5.32 % at ss | all five | extracted column | CI run, steps bench |
 | step_monotonic (at least 0) | 2.85 % at ff | all five | extracted column | CI run, steps bench |
@@ -214,7 +214,7 @@ of its rows, one ngspice thread a run. Time points are for one run at tt.
 | column | the extracted column alone: 1 and 0 written beside opposite neighbours and read back | 5 | 738 | about 1 s | under 1 min |
 | macro | whole macro, march at 50 MHz (second phase even words, then odd), then a stopped clock | 5 | 11,893 | 33 to 40 min | 180 min |
 | wlpt | whole macro, one screening pass with planted opens | 1 | 8,282 | 22 min | 22 min |
-| sense | one column read at the control block's timing with the replica column, and the sense amplifier's offset | 40 | 486 read, 2,160 search (ss) | 18 to 26 s | 15 min |
+| sense | one column read at the control block's timing with the replica column, then eight with a bench leak on the high-side bitline | 40 | 477 read, 2,600 search (ss) | 32 to 34 s alone (signoff sim, not CI) | about 29 min on two shared slots (signoff sim, not CI) |
 | snm | read butterfly of the bitcell | 200 | 1,441 (DC) | 1 s | 2 min |
 | steps | two columns (both reference polarities), 63 pulses, then one 10 MHz cycle, and a second timer for the replica's flip level | 5 | 12,647 | 72 to 85 s | 7 min |
 | screen | one column, healthy cell, both backgrounds, stress from the stress path | 400 | 5,698 (ff, 1.62 V, one sample) | 18 to 33 s | 152 min |

@@ -36,7 +36,11 @@ VSS tracks.
 
 What is drawn alike:
 - The sense amplifier's latch pair, isolation pair and tail (two fingers) are mirror images
-  about the slice's centre line. SAT and SAC extract to 4.06 fF each.
+  about the slice's centre line. Each isolation device is two hvt fingers of W 1.0 um with the
+  sense node between them. The latch nfets, the latch pfets and each isolation pair sit between
+  two dummies, off devices whose gate and both sides are tied to the net beside them (SAT or
+  SAC on the latch strips, BL or BLB on the isolation strips). Netgen drops such shorted devices,
+  so the slice still matches its schematic. SAT and SAC extract to 4.72 fF each.
 - The precharge devices, the transmission gates and the hold devices of the two loads are mirror
   images, so BL and BLB see the same junctions.
 - The two MIM loads and their leads are one drawing turned by 180 degrees about the landing
@@ -53,10 +57,13 @@ What is not:
 - The reference cell's surroundings. The BL stack faces the RWL contact row and the BLB stack
   faces the storage cell, and a metal 1 strap joins the third read row to BLB. RWL couples
   0.32 fF to BL and 0.59 fF to BLB.
-- BL and BLB carry 17.47 and 18.52 fF of wiring in all. The 1.05 fF difference comes from the
+- BL and BLB carry 18.30 and 19.36 fF of wiring in all. The 1.06 fF difference comes from the
   reference cell, the write driver's WEN and WEN_B lines and the bitcell's VDD contacts.
-- No dummy devices are drawn in the sense amplifier. A dummy on the latch diffusion would be a
-  device that the schematic does not hold, so the mirror image and the shared tail stand in.
+- The reference cell's two read stacks are still placed AABB (BL stack in rows 1 and 2, BLB
+  stack in rows 3 and 4), not interleaved.
+- BL of each slice faces BLB of the next across the slice edge, about 1.0 fF, which the
+  extraction of one slice cannot see. The array netlist adds it as a capacitor from BL(i) to
+  BLB(i+1).
 
 ## Extraction
 
