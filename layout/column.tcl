@@ -217,9 +217,11 @@ proc array_column {} {
 
 # REFERENCE CELL
 # The storage cell sits at the top, its supply row shared with word 0.  Below
-# it the two read stacks lie under one RWL gate 4 um long: rows from the
-# bottom are BL-RQ, RQ-Q, BLB-RQB and RQB-QB, so the second stack is the
-# first moved up by two rows.
+# it the two read stacks lie under one RWL gate 4 um long, in the rows BL-RQ,
+# BLB-RQB, QB-RQB and Q-RQ from the bottom.  Each stack's centroid is the
+# middle of the four rows, so a linear gradient across them moves both stacks
+# alike.  Every row has its outer terminal at the left and its inner node at
+# the right, so all eight current paths run the same way.
 
 proc array_read_row {centre} {
     set left $::array_ref_read_left
@@ -228,20 +230,14 @@ proc array_read_row {centre} {
     slice_box ndc [expr {$left + 0.06}] [expr {$centre - 0.17}] [expr {$left + 0.23}] [expr {$centre + 0.17}]
     slice_box ndc [expr {$right - 0.23}] [expr {$centre - 0.17}] [expr {$right - 0.06}] [expr {$centre + 0.17}]
     slice_box locali [expr {$left - 0.02}] [expr {$centre - 0.17}] [expr {$left + 0.31}] [expr {$centre + 0.17}]
-}
-
-proc array_read_stack {bottom} {
-    set right [expr {$::array_ref_read_left + 4.57}]
-    set top [expr {$bottom + $::array_ref_row_pitch}]
-    array_read_row $bottom
-    array_read_row $top
-    slice_box locali [expr {$right - 0.31}] [expr {$bottom - 0.17}] [expr {$right + 0.02}] [expr {$top + 0.17}]
+    slice_box locali [expr {$right - 0.31}] [expr {$centre - 0.17}] [expr {$right + 0.02}] [expr {$centre + 0.17}]
 }
 
 proc array_refcell {} {
     set h $::array_height
     set pitch $::array_ref_row_pitch
     set left $::array_ref_read_left
+    set right [expr {$left + 4.57}]
     set row1 $::array_ref_row_bottom
     set row2 [expr {$row1 + $pitch}]
     set row3 [expr {$row1 + 2 * $pitch}]
@@ -252,30 +248,37 @@ proc array_refcell {} {
     array_new_cell refcell
     array_storage $storage 0.42 0.15 0.135
 
-    # read stacks and their gate
-    array_read_stack $row1
-    array_read_stack $row3
+    # read rows and their gate
+    foreach row [list $row1 $row2 $row3 $row4] {
+        array_read_row $row
+    }
     slice_box poly [expr {$left + 0.285}] [expr {$row1 - 0.62}] [expr {$left + 4.285}] [expr {$row4 + 0.34}]
     slice_box locali [expr {$left + 0.285}] [expr {$row1 - 0.57}] [expr {$left + 4.285}] [expr {$row1 - 0.40}]
     slice_box pc [expr {$left + 0.365}] [expr {$row1 - 0.57}] [expr {$left + 4.205}] [expr {$row1 - 0.40}]
     slice_box mcon [expr {$left + 0.365}] [expr {$row1 - 0.57}] [expr {$left + 4.205}] [expr {$row1 - 0.40}]
     slice_box metal1 0.00 [expr {$row1 - 0.60}] $::array_width [expr {$row1 - 0.37}]
 
-    # Q down the left edge to the second row, QB across to the fourth row
+    # RQB joins the two middle rows, RQ goes round them on the right
+    slice_box locali [expr {$right - 0.31}] [expr {$row2 - 0.17}] [expr {$right + 0.02}] [expr {$row3 + 0.17}]
+    slice_box locali [expr {$right - 0.31}] [expr {$row1 - 0.085}] 5.72 [expr {$row1 + 0.085}]
+    slice_box locali [expr {$right - 0.31}] [expr {$row4 - 0.085}] 5.72 [expr {$row4 + 0.085}]
+    slice_box locali 5.55 [expr {$row1 - 0.085}] 5.72 [expr {$row4 + 0.085}]
+
+    # Q down the left edge to the top row, QB down the middle to the third row
     slice_box locali 2.32 [expr {$storage - 0.425}] 2.49 [expr {$storage + 0.545}]
     slice_box locali 0.30 [expr {$storage - 0.425}] 2.49 [expr {$storage - 0.255}]
-    slice_box locali 0.30 [expr {$row2 - 0.085}] 0.47 [expr {$storage - 0.255}]
-    slice_box locali 0.30 [expr {$row2 - 0.085}] [expr {$left + 0.31}] [expr {$row2 + 0.085}]
-    slice_box locali 4.34 [expr {$row4 - 0.085}] 4.59 [expr {$storage + 0.545}]
-    slice_box locali [expr {$left - 0.02}] [expr {$row4 - 0.085}] 4.59 [expr {$row4 + 0.085}]
+    slice_box locali 0.30 [expr {$row4 - 0.085}] 0.47 [expr {$storage - 0.255}]
+    slice_box locali 0.30 [expr {$row4 - 0.085}] [expr {$left + 0.31}] [expr {$row4 + 0.085}]
+    slice_box locali 4.34 [expr {$row3 - 0.085}] 4.59 [expr {$storage + 0.545}]
+    slice_box locali [expr {$left - 0.02}] [expr {$row3 - 0.085}] 4.59 [expr {$row3 + 0.085}]
 
-    # first row to BL, third row to BLB
+    # first row to BL, second row to BLB
     slice_box mcon [expr {$left + 0.06}] [expr {$row1 - 0.085}] [expr {$left + 0.23}] [expr {$row1 + 0.085}]
     slice_box metal1 [expr {$left}] [expr {$row1 - 0.13}] 1.11 [expr {$row1 + 0.13}]
     slice_box via1 0.82 [expr {$row1 - 0.13}] 1.08 [expr {$row1 + 0.13}]
-    slice_box mcon [expr {$left + 0.06}] [expr {$row3 - 0.085}] [expr {$left + 0.23}] [expr {$row3 + 0.085}]
-    slice_box metal1 [expr {$left}] [expr {$row3 - 0.13}] 7.21 [expr {$row3 + 0.13}]
-    slice_box via1 6.92 [expr {$row3 - 0.13}] 7.18 [expr {$row3 + 0.13}]
+    slice_box mcon [expr {$left + 0.06}] [expr {$row2 - 0.085}] [expr {$left + 0.23}] [expr {$row2 + 0.085}]
+    slice_box metal1 [expr {$left}] [expr {$row2 - 0.13}] 7.21 [expr {$row2 + 0.13}]
+    slice_box via1 6.92 [expr {$row2 - 0.13}] 7.18 [expr {$row2 + 0.13}]
 
     array_tracks 0 [expr {$top + 0.16}]
     set y [expr {$storage / 2}]
