@@ -32,6 +32,30 @@ capm spacing to the next slice's load, and the length follows from the area, so 
 at the top of the precharge. The bottom plate is one VSS sheet across the slice, tied to both
 VSS tracks.
 
+## Reference cell
+
+The reference cell holds a storage cell drawn like the bitcell, whose supply row is shared with
+word 0, and below it four read rows under one RWL gate 4 um long. Each row is one read unit of
+W 0.42 um. Its outer terminal is contacted at the left end and its inner node at the right, so
+the current runs the same way in all four rows. From the bottom the rows are:
+
+| Row | Device | Left end | Right end |
+|---|---|---|---|
+| 1 | MRQ | BL | RQ |
+| 2 | MRQB | BLB | RQB |
+| 3 | MRQB2 | QB | RQB |
+| 4 | MRQ2 | Q | RQ |
+
+In this ABBA order the BL stack (rows 1 and 4) and the BLB stack (rows 2 and 3) share one
+centroid, so a linear gradient across the rows moves both stacks' currents alike and the step
+on BL stays matched to the step on BLB. A gradient along the rows is common already, because
+every row spans the same gate. We chose ABBA over ABAB because ABAB leaves the two centroids a
+row pitch (0.69 um) apart, which halves the gradient's effect instead of cancelling it. ABBA
+also routes with one crossing. RQB joins the two middle rows directly in local interconnect,
+and RQ goes round them in a local interconnect loop beside the rows' right ends (x 5.55 to
+5.72), under the VSS track and across nothing but the metal 1 strap from row 2 to BLB. No
+metal 2 jumper is needed, and the cell keeps its height of 4.72 um.
+
 ## Matching
 
 What is drawn alike:
@@ -46,21 +70,23 @@ What is drawn alike:
 - The two MIM loads and their leads are one drawing turned by 180 degrees about the landing
   row. CTL and CTLB extract to 20.89 and 20.91 fF of wiring.
 - In the bitcell, every device and contact is a mirror image except the cross-coupling.
-- The reference cell's two read stacks are one drawing moved by two rows, with the same
-  orientation and current direction.
-- The PCH_B straps are placed at both edges, so each bitline sees 1.85 fF to PCH_B.
+- The reference cell's two read stacks share one centroid (rows ABBA), and every read row has
+  the same orientation and current direction.
+- The PCH_B straps are placed at both edges, so each bitline sees 1.90 fF to PCH_B.
 
 What is not:
 - The bitcell's cross-coupling. Q reaches the right gate through a poly tab in the centre, QB
   the left gate over a metal 1 jumper. Q carries 1.11 fF and QB 1.56 fF of wiring, and couples
   0.14 fF and 0.42 fF to WL.
-- The reference cell's surroundings. The BL stack faces the RWL contact row and the BLB stack
-  faces the storage cell, and a metal 1 strap joins the third read row to BLB. RWL couples
-  0.32 fF to BL and 0.59 fF to BLB.
-- BL and BLB carry 18.30 and 19.36 fF of wiring in all. The 1.06 fF difference comes from the
+- The reference cell's surroundings. Both outer read rows belong to the BL stack, so it alone
+  faces the RWL contact row and the storage cell, while the BLB stack has read rows on both
+  sides. The strap from row 2 to BLB crosses the whole gate. RWL couples 0.33 fF to BL and
+  0.68 fF to BLB. RQ carries 0.51 fF of wiring and RQB 0.25 fF. In the steps bench at tt on
+  the extracted column, the stepped BL sits 4.5 mV below the stepped BLB after 12 pulses,
+  against 1.8 mV with the rows in AABB order, mostly because of the RQ loop (see the note
+  "Wiring of the reference cell's interleaved read rows").
+- BL and BLB carry 18.30 and 19.40 fF of wiring in all. The 1.10 fF difference comes from the
   reference cell, the write driver's WEN and WEN_B lines and the bitcell's VDD contacts.
-- The reference cell's two read stacks are still placed AABB (BL stack in rows 1 and 2, BLB
-  stack in rows 3 and 4), not interleaved.
 - BL of each slice faces BLB of the next across the slice edge, about 1.0 fF, which the
   extraction of one slice cannot see. The array netlist adds it as a capacitor from BL(i) to
   BLB(i+1).
