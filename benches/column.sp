@@ -35,26 +35,27 @@ xdout SAT SAC DOUT VDD 0 dout
 cdout DOUT 0 20f
 
 * WORD LINES
-* Each word line comes from its own driver; the predecoded inputs come from the bench.
+* Each word line comes from its own driver, opened by its row enable from the bench with the
+* predecoded inputs held high.
 vpb pb_src 0 pwl(0 0 {tramp} {vdd})
 rpb pb_src PB 50
-vpa7 pa7_src 0 pwl(0 0
+ven7 en7_src 0 pwl(0 0
 + {tc(0)+ton} 0 {tc(0)+ton+tedge} {vdd} {tc(0)+toff} {vdd} {tc(0)+toff+tedge} 0
 + {tc(4)+ton} 0 {tc(4)+ton+tedge} {vdd} {tc(4)+toff} {vdd} {tc(4)+toff+tedge} 0)
-rpa7 pa7_src PA7 50
-vpa9 pa9_src 0 pwl(0 0
+ren7 en7_src EN7 50
+ven9 en9_src 0 pwl(0 0
 + {tc(1)+ton} 0 {tc(1)+ton+tedge} {vdd} {tc(1)+toff} {vdd} {tc(1)+toff+tedge} 0
 + {tc(5)+ton} 0 {tc(5)+ton+tedge} {vdd} {tc(5)+toff} {vdd} {tc(5)+toff+tedge} 0)
-rpa9 pa9_src PA9 50
-vpa8 pa8_src 0 pwl(0 0
+ren9 en9_src EN9 50
+ven8 en8_src 0 pwl(0 0
 + {tc(2)+ton} 0 {tc(2)+ton+tedge} {vdd} {tc(2)+toff} {vdd} {tc(2)+toff+tedge} 0
 + {tc(3)+ton} 0 {tc(3)+ton+tedge} {vdd} {tc(3)+toff} {vdd} {tc(3)+toff+tedge} 0
 + {tc(6)+ton} 0 {tc(6)+ton+tedge} {vdd} {tc(6)+toff} {vdd} {tc(6)+toff+tedge} 0
 + {tc(7)+ton} 0 {tc(7)+ton+tedge} {vdd} {tc(7)+toff} {vdd} {tc(7)+toff+tedge} 0)
-rpa8 pa8_src PA8 50
-xrow7 PA7 PB WL7 VDD 0 wl_driver
-xrow8 PA8 PB WL8 VDD 0 wl_driver
-xrow9 PA9 PB WL9 VDD 0 wl_driver
+ren8 en8_src EN8 50
+xrow7 PB PB EN7 WL7 VDD 0 wl_driver
+xrow8 PB PB EN8 WL8 VDD 0 wl_driver
+xrow9 PB PB EN9 WL9 VDD 0 wl_driver
 
 * PRECHARGE
 * Off in every cycle from tpoff to tpon.

@@ -1,4 +1,4 @@
-Fenmark input setup and hold at the control block's capture flops
+Fenmark input setup and hold at the control block's input latches and capture flops
 
 .include spice/control.spice
 .include spice/stress.spice
@@ -43,17 +43,19 @@ xtm tm vss input_pin vhigh={vdd} rise={rise_tm} fall={fall_tm} tedge={tedge}
 xa0 a0 vss input_pin vhigh={vdd} rise={rise_a0} fall={fall_a0} tedge={tedge}
 xdin0 din0 vss input_pin vhigh={vdd} rise={rise_din0} fall={fall_din0} tedge={tedge}
 rdone vdd done_b 50
+rsae vss sae 50
 
 * CONTROL
 xctl clk ce we ref tm a0 vss vss vss
 + din0 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 pr rwl_in rwwl_in done_b
++ pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 row_en sae rwl_in rwwl_in done_b
 + pch_b tload wen wen_b read_b
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vdd vss control
 
 * LOADS
 * The macro's loads, estimated: 16 slices of precharge, write driver and sense gates with the
-* extracted wiring of the sense bench, word-line driver inputs, and the data lines.
+* extracted wiring of the sense bench, row driver inputs (four on each predecoded line, 20 on
+* ROW_EN with its wire), and the data lines.
 cpch pch_b 0 400f
 ctload tload 0 100f
 cwen wen 0 120f
@@ -67,13 +69,13 @@ cpb0 pb0 0 20f
 cpb1 pb1 0 20f
 cpb2 pb2 0 20f
 cpb3 pb3 0 20f
-cpr pr 0 20f
+crow_en row_en 0 90f
 crwl rwl_in 0 20f
 crwwl rwwl_in 0 20f
 cd0 d0 0 10f
 
 .control
-save clk xctl.a0_q d0 xctl.xtime.go rwl_in xctl.xstress.go
+save clk pa0 pa1 row_en xctl.wr_l xctl.rd_l d0 xctl.go rwl_in xctl.xstress.go
 setplot const
 let half = vsupply/2
 let tclk = tsecondval
@@ -89,14 +91,35 @@ let complete = 1
 * edge that brings the enabling level, for hold the edge that takes it away. A pin whose
 * enabling level is low (WE, REF into the stress and pulse decode) starts high and falls.
 
+* ROW ENABLE
+* A read with A0 early: the time from CLK to ROW_EN, by which the predecoded lines must settle.
+alterparam rise_ce = $&tstaticval
+alterparam rise_a0 = $&tstaticval
+reset
+tran 10p $&tstop 0 20p
+let from = tclk - 0.1n
+meas tran t_row_en when v(row_en)=$&half rise=1 td=$&from
+set row_en_value = "$&t_row_en"
+setplot const
+let row_en_at = $row_en_value - tclk
+let row_en_ps = 1e12*row_en_at
+echo "CLK to ROW_EN ps: $&row_en_ps"
+alterparam rise_a0 = $&neverval
+
 * CASE A0
-set probe = xctl.a0_q
+* The address latch closes on CLK, and the predecoded line must reach half supply before
+* ROW_EN does (setup); after the edge, a change of A0 must not reach PA0 (hold). CE is high,
+* so the cycle runs and holds the latch as in a read.
+let tcheck = row_en_at
+set probe = pa1
 set edge_param = rise_a0
 .include benches/input_case.inc
 let a0_setup_ps = -1e12*boundary
 let worst_setup = max(worst_setup, -boundary)
 echo "a0_setup_ps = $&a0_setup_ps"
 alterparam rise_a0 = $&tstaticval
+let tcheck = 1.5n
+set probe = pa0
 set edge_param = fall_a0
 .include benches/input_case.inc
 let a0_hold_ps = 1e12*boundary
@@ -104,6 +127,29 @@ let worst_hold = max(worst_hold, boundary)
 echo "a0_hold_ps = $&a0_hold_ps"
 alterparam rise_a0 = $&neverval
 alterparam fall_a0 = $&never2
+
+* CASE WE INTO THE WRITE DECODE
+* The latched write decode must be high before ROW_EN rises, since WEN follows the cycle flop
+* (setup); after the edge, WE falling must not turn the cycle into a read (hold).
+let tcheck = row_en_at
+set probe = xctl.wr_l
+set edge_param = rise_we
+.include benches/input_case.inc
+let we_write_setup_ps = -1e12*boundary
+let worst_setup = max(worst_setup, -boundary)
+echo "we_write_setup_ps = $&we_write_setup_ps"
+alterparam rise_we = $&tstaticval
+let tcheck = 1.5n
+set probe = xctl.rd_l
+set edge_param = fall_we
+.include benches/input_case.inc
+let we_write_hold_ps = 1e12*boundary
+let worst_hold = max(worst_hold, boundary)
+echo "we_write_hold_ps = $&we_write_hold_ps"
+alterparam rise_we = $&neverval
+alterparam fall_we = $&never2
+alterparam rise_ce = $&neverval
+alterparam fall_ce = $&never2
 
 * CASE DIN0
 set probe = d0
@@ -122,7 +168,7 @@ alterparam rise_din0 = $&neverval
 alterparam fall_din0 = $&never2
 
 * CASE CE INTO CYCLE
-set probe = xctl.xtime.go
+set probe = xctl.go
 set edge_param = rise_ce
 .include benches/input_case.inc
 let ce_cycle_setup_ps = -1e12*boundary

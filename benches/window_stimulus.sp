@@ -56,10 +56,10 @@ xp NODE SET_B LEVEL VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.
 vpa pa_src 0 pwl(0 0 {twrite} 0 {twrite+tedge} {vdd} {twrite+4n} {vdd} {twrite+4n+tedge} 0)
 rpa pa_src PA_WRITE 50
 xstresspath CLK STRESS_D STRESS_EN VDD 0 stress_path
-xpa PA_WRITE STRESS_EN 0 0 VDD VDD PA sky130_fd_sc_hd__or2_1
+xen PA_WRITE STRESS_EN 0 0 VDD VDD EN sky130_fd_sc_hd__or2_1
 vpb pb_src 0 pwl(0 0 {tramp} {vdd})
 rpb pb_src PB 50
-xrow PA PB WL0 VDD 0 wl_driver
+xrow PB PB EN WL0 VDD 0 wl_driver
 
 .csparam tstressval = {tstress}
 .csparam tendval = {tend}

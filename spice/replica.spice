@@ -6,14 +6,16 @@
 * from the drivers to the first slice.
 .param cwire_replica_wl = 42f
 
-.subckt replica_column PR READ_B PCH_B SAE ISO_B VDD_ARRAY VDD_PERIPH VSS
+.subckt replica_column ROW_EN READ_B PCH_B SAE ISO_B VDD_ARRAY VDD_PERIPH VSS
 
 * WORD LINE
-* PR drives four word-line drivers, as each PA line does; three are held off by PB at VSS.
-xwl PR VDD_PERIPH RWL_R VDD_PERIPH VSS wl_driver
-xwl_load1 PR VSS wl_off1 VDD_PERIPH VSS wl_driver
-xwl_load2 PR VSS wl_off2 VDD_PERIPH VSS wl_driver
-xwl_load3 PR VSS wl_off3 VDD_PERIPH VSS wl_driver
+* The replica row driver takes ROW_EN as the real rows do, with its PA and PB inputs held
+* high. It therefore also opens in writes and stress cycles, where READ_B stays high and SAE
+* cannot rise. Three more drivers held off by PB give ROW_EN the replica's four-driver load.
+xwl VDD_PERIPH VDD_PERIPH ROW_EN RWL_R VDD_PERIPH VSS wl_driver
+xwl_load1 VDD_PERIPH VSS ROW_EN wl_off1 VDD_PERIPH VSS wl_driver
+xwl_load2 VDD_PERIPH VSS ROW_EN wl_off2 VDD_PERIPH VSS wl_driver
+xwl_load3 VDD_PERIPH VSS ROW_EN wl_off3 VDD_PERIPH VSS wl_driver
 cw_rwl_r RWL_R VSS {cwire_replica_wl}
 
 * BITLINE

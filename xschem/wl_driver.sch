@@ -6,6 +6,7 @@ S {}
 E {}
 C {ipin.sym} -400 -200 0 0 {name=p_PA lab=PA}
 C {ipin.sym} -400 -180 0 0 {name=p_PB lab=PB}
+C {ipin.sym} -400 -160 0 0 {name=p_EN lab=EN}
 C {opin.sym} -250 -160 0 0 {name=p_WL lab=WL}
 C {iopin.sym} -250 -140 0 0 {name=p_VDD lab=VDD}
 C {iopin.sym} -250 -120 0 0 {name=p_VSS lab=VSS}
@@ -14,34 +15,46 @@ C {lab_pin.sym} 20 30 0 1 {name=l_MPA_d lab=WLB}
 C {lab_pin.sym} -20 0 0 0 {name=l_MPA_g lab=PA}
 C {lab_pin.sym} 20 -30 0 1 {name=l_MPA_s lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l_MPA_b lab=VDD}
-T {NAND of the predecoded lines} 50 40 0 0 0.2 0.2 {}
+T {hvt: PA and PB hold the selected row high in standby} 50 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 320 0 0 0 {name=MPB L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 340 30 0 1 {name=l_MPB_d lab=WLB}
 C {lab_pin.sym} 300 0 0 0 {name=l_MPB_g lab=PB}
 C {lab_pin.sym} 340 -30 0 1 {name=l_MPB_s lab=VDD}
 C {lab_pin.sym} 340 0 0 1 {name=l_MPB_b lab=VDD}
-T {NAND of the predecoded lines} 370 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MNA L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 -30 0 1 {name=l_MNA_d lab=WLB}
-C {lab_pin.sym} 620 0 0 0 {name=l_MNA_g lab=PA}
-C {lab_pin.sym} 660 30 0 1 {name=l_MNA_s lab=N1}
-C {lab_pin.sym} 660 0 0 1 {name=l_MNA_b lab=VSS}
-T {NAND stack} 690 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=MNB L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 -30 0 1 {name=l_MNB_d lab=N1}
-C {lab_pin.sym} 940 0 0 0 {name=l_MNB_g lab=PB}
-C {lab_pin.sym} 980 30 0 1 {name=l_MNB_s lab=VSS}
-C {lab_pin.sym} 980 0 0 1 {name=l_MNB_b lab=VSS}
-T {NAND stack} 1010 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 200 0 0 {name=MPW L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 20 230 0 1 {name=l_MPW_d lab=WL}
-C {lab_pin.sym} -20 200 0 0 {name=l_MPW_g lab=WLB}
-C {lab_pin.sym} 20 170 0 1 {name=l_MPW_s lab=VDD}
-C {lab_pin.sym} 20 200 0 1 {name=l_MPW_b lab=VDD}
-T {20 fF of word line in 0.15 ns; hvt, off in standby} 50 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 200 0 0 {name=MNW L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 170 0 1 {name=l_MNW_d lab=WL}
-C {lab_pin.sym} 300 200 0 0 {name=l_MNW_g lab=WLB}
-C {lab_pin.sym} 340 230 0 1 {name=l_MNW_s lab=VSS}
-C {lab_pin.sym} 340 200 0 1 {name=l_MNW_b lab=VSS}
-T {word-line pull-down} 370 240 0 0 0.2 0.2 {}
+T {hvt, as MPA} 370 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 0 0 0 {name=MPE L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 30 0 1 {name=l_MPE_d lab=WLB}
+C {lab_pin.sym} 620 0 0 0 {name=l_MPE_g lab=EN}
+C {lab_pin.sym} 660 -30 0 1 {name=l_MPE_s lab=VDD}
+C {lab_pin.sym} 660 0 0 1 {name=l_MPE_b lab=VDD}
+T {closes the row as EN falls; on in standby, so standard Vt} 690 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNE L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=l_MNE_d lab=WLB}
+C {lab_pin.sym} -20 200 0 0 {name=l_MNE_g lab=EN}
+C {lab_pin.sym} 20 230 0 1 {name=l_MNE_s lab=N1}
+C {lab_pin.sym} 20 200 0 1 {name=l_MNE_b lab=VSS}
+T {EN arrives last, so it sits at the output} 50 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 200 0 0 {name=MNA L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 170 0 1 {name=l_MNA_d lab=N1}
+C {lab_pin.sym} 300 200 0 0 {name=l_MNA_g lab=PA}
+C {lab_pin.sym} 340 230 0 1 {name=l_MNA_s lab=N2}
+C {lab_pin.sym} 340 200 0 1 {name=l_MNA_b lab=VSS}
+T {stack of three at W 1.5 pulls WLB down in about 60 ps} 370 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 200 0 0 {name=MNB L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 170 0 1 {name=l_MNB_d lab=N2}
+C {lab_pin.sym} 620 200 0 0 {name=l_MNB_g lab=PB}
+C {lab_pin.sym} 660 230 0 1 {name=l_MNB_s lab=VSS}
+C {lab_pin.sym} 660 200 0 1 {name=l_MNB_b lab=VSS}
+T {as MNA} 690 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 400 0 0 {name=MPW L=0.15 W=6 nf=2 mult=1 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 430 0 1 {name=l_MPW_d lab=WL}
+C {lab_pin.sym} -20 400 0 0 {name=l_MPW_g lab=WLB}
+C {lab_pin.sym} 20 370 0 1 {name=l_MPW_s lab=VDD}
+C {lab_pin.sym} 20 400 0 1 {name=l_MPW_b lab=VDD}
+T {about 80 fF of row (16 access gates and the wiring) in 0.15 ns at ss; hvt, off in standby} 50 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 400 0 0 {name=MNW L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 370 0 1 {name=l_MNW_d lab=WL}
+C {lab_pin.sym} 300 400 0 0 {name=l_MNW_g lab=WLB}
+C {lab_pin.sym} 340 430 0 1 {name=l_MNW_s lab=VSS}
+C {lab_pin.sym} 340 400 0 1 {name=l_MNW_b lab=VSS}
+T {closes the row in about 0.1 ns at ss} 370 440 0 0 0.2 0.2 {}
