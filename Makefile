@@ -43,13 +43,17 @@ clean:
 	rm -rf build
 
 # STIMULUS
-stimulus: build/stim/march.spice build/stim/screen.spice
+stimulus: build/stim/march.spice build/stim/screen.spice build/stim/read_path.spice \
+	build/stim/recover.spice build/stim/powerup.spice
 
 build/stim/march.spice: scripts/stimulus.tcl scripts/cycles.tcl
 	tclsh scripts/stimulus.tcl march $@
 
 build/stim/screen.spice: scripts/stimulus.tcl scripts/cycles.tcl spice/wlpt_codes.spice
 	tclsh scripts/stimulus.tcl screen $@
+
+build/stim/%.spice: scripts/stimulus.tcl scripts/cycles.tcl
+	tclsh scripts/stimulus.tcl $* $@
 
 # SCREENING MACRO
 build/netlist/macro_screen.spice: scripts/plant_open.tcl scripts/cycles.tcl spice/column.spice spice/array.spice spice/macro.spice benches/column_open.sp

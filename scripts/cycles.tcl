@@ -5,6 +5,7 @@ namespace eval cycles {
     variable period 20e-9
     variable edge 100e-12
     variable first_edge 10e-9
+    variable powerup_idles 2
     variable pins {CLK CE WE REF TM A0 A1 A2 A3
         DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15}
 }
@@ -73,6 +74,62 @@ proc cycles::screen {word k} {
         lappend list [list read $neighbour 0]
     }
     return $list
+}
+
+# Short read-path deck (one column, bit 0): words 0 and 1 take 0 and 1 in bit 0, then reads
+# alternate between them, so that DOUT rises and falls, and the first read follows a write of
+# the opposite data.
+proc cycles::read_path {} {
+    set list {{idle 0 0} {idle 0 0}}
+    lappend list [list write 0 [checkerboard 0]] [list write 1 [checkerboard 1]]
+    foreach word {0 1 0 1} {lappend list [list read $word 0]}
+    return $list
+}
+
+# Reads straight after test cycles: after 12 pulse cycles, and after a stress cycle of word 5
+# that followed 12 more. Word 4 is read each time, then word 5, which the stress must leave.
+# Each run of pulses starts after an idle cycle with TM = 1, as the screening procedure asks:
+# it charges the MIM loads, which the keepers alone do not bring back to VDD within a cycle
+# after a read, and without it the stress at ss flipped word 5.
+proc cycles::recover {} {
+    set list {{idle 0 0} {idle 0 0}}
+    lappend list [list write 4 [checkerboard 4]] [list write 5 [checkerboard 5]]
+    lappend list [list refw 0 [invert [checkerboard 5]]] {tidle 0 0}
+    for {set pulse 0} {$pulse < 12} {incr pulse} {lappend list {pulse 0 0}}
+    lappend list {read 4 0} {tidle 0 0}
+    for {set pulse 0} {$pulse < 12} {incr pulse} {lappend list {pulse 0 0}}
+    lappend list {stress 5 0} {read 4 0} {read 5 0}
+    return $list
+}
+
+# First access after power-up: idle cycles, a write of word 3, a read of word 12, which holds
+# whatever the cells came up with, and a read of word 3.
+proc cycles::powerup {idles} {
+    set list {}
+    for {set cycle 0} {$cycle < $idles} {incr cycle} {lappend list {idle 0 0}}
+    lappend list [list write 3 [checkerboard 3]] {read 12 0} {read 3 0}
+    return $list
+}
+
+# NAMED SCHEDULES
+# The benches' schedules by name, with the time of the first CLK edge and the DOUT bits that
+# the bench holds. The power-up bench ramps the supply over 1 us before its first edge.
+proc cycles::schedule {name} {
+    variable first_edge
+    variable powerup_idles
+    set first_edge 10e-9
+    switch -- $name {
+        march     {return [march]}
+        screen    {return [screen 5 [code 1.80]]}
+        read_path {return [read_path]}
+        recover   {return [recover]}
+        powerup   {set first_edge 1.1e-6; return [powerup $powerup_idles]}
+        default   {error "unknown schedule '$name'"}
+    }
+}
+
+proc cycles::bits {name} {
+    return [expr {$name in {march screen} ? 16 : 1}]
 }
 
 proc cycles::code {supply} {

@@ -11,7 +11,8 @@ file mkdir $scratch
 # Each DOUT ramps over 0.2 ns to the value read, starting a set delay after the CLK edge.
 # overrides: list of {cycle bit kind value}; kind is delay (ns), wrong (read returns the
 # inverse), stale (a read returns the data of the write just before it, if the cycle before
-# is a write), or glitch (a 0.3 ns pulse to the other rail in that cycle).
+# is a write), glitch (a 0.3 ns pulse to the other rail in that cycle) or half (the read
+# settles at half the supply). A word never written reads 1.
 proc synthesize {schedule overrides path} {
     global vdd
     set period $cycles::period
@@ -33,7 +34,7 @@ proc synthesize {schedule overrides path} {
         lappend clk $edge 0 [expr {$edge + 1e-10}] $vdd [expr {$edge + $period / 2}] $vdd [expr {$edge + $period / 2 + 1e-10}] 0
         for {set bit 0} {$bit < 16} {incr bit} {
             if {$op eq "read"} {
-                set value [expr {($memory($addr) >> $bit) & 1}]
+                set value [expr {[info exists memory($addr)] ? ($memory($addr) >> $bit) & 1 : 1}]
                 if {[info exists override($index,$bit,wrong)]} {set value [expr {1 - $value}]}
                 if {[info exists override($index,$bit,stale)] && [lindex $previous 0] eq "write"} {
                     set value [expr {([lindex $previous 2] >> $bit) & 1}]
@@ -41,6 +42,7 @@ proc synthesize {schedule overrides path} {
                 set delay 1.3e-9
                 if {[info exists override($index,$bit,delay)]} {set delay [expr {$override($index,$bit,delay) * 1e-9}]}
                 set start [expr {$edge + $delay}]
+                if {[info exists override($index,$bit,half)]} {set value 0.5}
                 lappend wave($bit) $start [expr {$level($bit) * $vdd}] [expr {$start + 2e-10}] [expr {$value * $vdd}]
                 set level($bit) $value
             } elseif {[info exists override($index,$bit,glitch)]} {
@@ -127,6 +129,28 @@ synthesize $march [list [list $first_read 1 delay 2.3]] $scratch/slow_bit1.txt
 lassign [check march $scratch/slow_bit1.txt] status figures
 expect "a slow bit sets access" {$status eq "ok" && abs([dict get $figures access_ns] - 2.43) < 0.005}
 
+expect "a slow rising bit sets the access of a read of 1 only" {$status eq "ok" && abs([dict get $figures access_read1_ns] - 2.43) < 0.005 && abs([dict get $figures access_read0_ns] - 1.43) < 0.005}
+
+# The first later read that takes a bit to 0, and one that takes it to 1.
+proc changing_read {reads want} {
+    for {set i 1} {$i < [llength $reads]} {incr i} {
+        lassign [lindex $reads [expr {$i - 1}]] -> before
+        lassign [lindex $reads $i] index after
+        for {set bit 0} {$bit < 16} {incr bit} {
+            if {(($before >> $bit) & 1) != $want && (($after >> $bit) & 1) == $want} {return [list $index $bit]}
+        }
+    }
+    error "no read takes a bit to $want"
+}
+lassign [changing_read $reads 0] fall_read fall_bit
+lassign [changing_read $reads 1] rise_read rise_bit
+synthesize $march [list [list $fall_read $fall_bit delay 2.3] [list $rise_read $rise_bit delay 1.9]] $scratch/slow_fall.txt
+lassign [check march $scratch/slow_fall.txt] status figures
+expect "slow fall and faster rise are told apart" {$status eq "ok" && abs([dict get $figures access_read0_ns] - 2.43) < 0.005 && abs([dict get $figures access_read1_ns] - 2.03) < 0.005 && abs([dict get $figures access_ns] - 2.43) < 0.005}
+synthesize $march [list [list $fall_read $fall_bit delay 1.9] [list $rise_read $rise_bit delay 2.3]] $scratch/slow_rise.txt
+lassign [check march $scratch/slow_rise.txt] status figures
+expect "slow rise and faster fall are told apart" {$status eq "ok" && abs([dict get $figures access_read1_ns] - 2.43) < 0.005 && abs([dict get $figures access_read0_ns] - 2.03) < 0.005}
+
 synthesize $march [list [list $later_read 15 delay 2.3] [list $first_read 1 delay 1.8]] $scratch/slow_bit15.txt
 lassign [check march $scratch/slow_bit15.txt] status figures
 expect "slowest of two, later and higher bit" {$status eq "ok" && abs([dict get $figures access_ns] - 2.43) < 0.005}
@@ -189,6 +213,48 @@ expect "both sides flipped in either pass" {$status eq "ok" && [dict get $figure
 synthesize $screen [list [list $pass2 11 wrong 1]] $scratch/screen_healthy.txt
 lassign [check screen $scratch/screen_healthy.txt] status figures
 expect "a healthy flip is counted" {$status eq "ok" && [dict get $figures healthy_flips] == 1}
+
+# SHORT DECKS
+# One column: only bit 0 is judged, so a wrong bit 3 is no error and a wrong bit 0 is one.
+set read_path [cycles::schedule read_path]
+synthesize $read_path {} $scratch/read_path.txt
+lassign [check read_path $scratch/read_path.txt] status figures
+expect "clean read path" {$status eq "ok" && [dict get $figures errors] == 0 && abs([dict get $figures access_read0_ns] - 1.43) < 0.005 && abs([dict get $figures access_read1_ns] - 1.43) < 0.005}
+set read_path_reads [lsearch -all -index 0 $read_path read]
+synthesize $read_path [list [list [lindex $read_path_reads 2] 3 wrong 1]] $scratch/read_path_bit3.txt
+lassign [check read_path $scratch/read_path_bit3.txt] status figures
+expect "read path judges bit 0 only" {$status eq "ok" && [dict get $figures errors] == 0}
+synthesize $read_path [list [list [lindex $read_path_reads 0] 0 wrong 1]] $scratch/read_path_bit0.txt
+lassign [check read_path $scratch/read_path_bit0.txt] status figures
+expect "read path wrong bit 0" {$status eq "ok" && [dict get $figures errors] == 1}
+synthesize $read_path [list [list [lindex $read_path_reads 1] 0 delay 2.6] [list [lindex $read_path_reads 2] 0 delay 2.2]] $scratch/read_path_slow.txt
+lassign [check read_path $scratch/read_path_slow.txt] status figures
+expect "read path: read of 1 slower than read of 0" {$status eq "ok" && abs([dict get $figures access_read1_ns] - 2.73) < 0.005 && abs([dict get $figures access_read0_ns] - 2.33) < 0.005}
+
+set recover [cycles::schedule recover]
+set recover_reads [lsearch -all -index 0 $recover read]
+synthesize $recover {} $scratch/recover.txt
+lassign [check recover $scratch/recover.txt] status figures
+expect "clean recovery reads" {$status eq "ok" && [dict get $figures errors] == 0 && [dict get $figures reads_checked] == 3}
+synthesize $recover [list [list [lindex $recover_reads 1] 0 wrong 1]] $scratch/recover_stale.txt
+lassign [check recover $scratch/recover_stale.txt] status figures
+expect "a read after the stress that returns the stressed word fails" {$status eq "ok" && [dict get $figures errors] == 1}
+
+# Power-up: the unwritten word may read either rail, but not half the supply.
+set powerup [cycles::schedule powerup]
+set powerup_reads [lsearch -all -index 0 $powerup read]
+synthesize $powerup {} $scratch/powerup.txt
+lassign [check powerup $scratch/powerup.txt] status figures
+expect "power-up with the unwritten word at a rail" {$status eq "ok" && [dict get $figures powerup_errors] == 0}
+synthesize $powerup [list [list [lindex $powerup_reads 0] 0 half 1]] $scratch/powerup_half.txt
+lassign [check powerup $scratch/powerup_half.txt] status figures
+expect "power-up read at half supply is an error" {$status eq "ok" && [dict get $figures powerup_errors] == 1}
+synthesize $powerup [list [list [lindex $powerup_reads 1] 0 wrong 1]] $scratch/powerup_wrong.txt
+lassign [check powerup $scratch/powerup_wrong.txt] status figures
+expect "power-up written word read wrong" {$status eq "ok" && [dict get $figures powerup_errors] == 1}
+lassign [check march $scratch/powerup.txt] status figures
+expect "a power-up waveform judged as the march fails" {$status eq "failed"}
+cycles::schedule march
 
 lassign [check march $scratch/absent.txt] status figures
 expect "missing file fails" {$status eq "failed"}
