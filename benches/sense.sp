@@ -1,6 +1,7 @@
 Fenmark read path of one column: bitline split at SAE, split at the sense nodes and read margin
 
 .include spice/control.spice
+.include spice/stress.spice
 .include spice/replica.spice
 
 * PARAMETERS
@@ -10,60 +11,65 @@ Fenmark read path of one column: bitline split at SAE, split at the sense nodes 
 .param tcycle = 10n
 .param tclk = 1n
 .param tedge = 0.1n
+.param tidle = 4n
+.param tstart = {tclk + tidle}
 .param vs0 = {vdd}
 .param vs1 = {vdd}
 .csparam vsupply = {vdd}
-.csparam tcheck0 = {tcycle + tclk - 0.2n}
-.csparam tcheck1 = {2*tcycle + tclk - 0.2n}
+.csparam tcheck0 = {tcycle + tstart - 0.2n}
+.csparam tcheck1 = {2*tcycle + tstart - 0.2n}
+.csparam tplain = {2*tcycle + tstart + 1n}
 
 * SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0
 
 * TIMING FRONT-END
-* Clock, address register, the control block's self-timed cycle, the predecoder of rows 0 and
-* 1, the row decoder's word-line drivers and the replica column that times SAE and ISO_B.
-* Everything the column sees from control comes out of this block: wl0, wl1, pch_b, sae,
-* iso_b, wen and wen_b.
-vclk clk_src 0 pwl(0 0 {tclk} 0 {tclk+tedge} {vdd} {tclk+tcycle/2} {vdd}
-+ {tclk+tcycle/2+tedge} 0 {tclk+tcycle} 0 {tclk+tcycle+tedge} {vdd}
-+ {tclk+1.5*tcycle} {vdd} {tclk+1.5*tcycle+tedge} 0)
+* The control block, the row decoder's drivers and the replica column, as in the macro; reads
+* only. Everything the column sees from control comes out of this block: the word lines, PCH_B,
+* SAE, ISO_B, WEN, WEN_B, TLOAD and D. One idle cycle (CE low) comes first, because the mode
+* registers power up either way and a test state left in them would start a recovery
+* precharge in the first read. Row 0 is read at tstart and row 1 one cycle later.
+vclk clk_src 0 pwl(0 0 {tclk} 0 {tclk+tedge} {vdd} {tclk+tidle/2} {vdd} {tclk+tidle/2+tedge} 0
++ {tstart} 0 {tstart+tedge} {vdd} {tstart+tcycle/2} {vdd}
++ {tstart+tcycle/2+tedge} 0 {tstart+tcycle} 0 {tstart+tcycle+tedge} {vdd}
++ {tstart+1.5*tcycle} {vdd} {tstart+1.5*tcycle+tedge} 0)
 rclk clk_src clk 50
-va0 a0_src 0 pwl(0 0 {tclk+tcycle/2} 0 {tclk+tcycle/2+tedge} {vdd})
+vce ce_src 0 pwl(0 0 {tclk+tidle/2} 0 {tclk+tidle/2+tedge} {vdd})
+rce ce_src ce 50
+va0 a0_src 0 pwl(0 0 {tstart+tcycle/2} 0 {tstart+tcycle/2+tedge} {vdd})
 ra0 a0_src a0 50
-xck clk vss vss vdd vdd ck sky130_fd_sc_hd__clkbuf_4
-xra0 ck a0 vss vss vdd vdd a0_q sky130_fd_sc_hd__dfxtp_1
-xtime ck vdd vdd vss vss vss go_late wl_act wen wen_b read_b pch_b vdd vss self_timer
-xpa0 vss a0_q wl_act vdd vss vss vdd vdd pa0 sky130_fd_sc_hd__and4bb_1
-xpa1 vss a0_q wl_act vdd vss vss vdd vdd pa1 sky130_fd_sc_hd__and4b_1
-xpr vss vss wl_act vdd vss vss vdd vdd pr sky130_fd_sc_hd__and4bb_1
-xrep pr read_b pch_b sae iso_b vdd vdd vss replica_column
-* WL(4j+i) from PA(i) and PB(j); only PB0 is high
-vpb pb_src 0 {vdd}
-rpb pb_src pb0 50
-vpoff pa_off 0 0
-xwl0 pa0 pb0 wl0 vdd vss wl_driver
-xwl1 pa1 pb0 wl1 vdd vss wl_driver
-xwl2 pa_off pb0 wl2 vdd vss wl_driver
-xwl3 pa_off pb0 wl3 vdd vss wl_driver
-xwl4 pa0 pa_off wl4 vdd vss wl_driver
-xwl5 pa1 pa_off wl5 vdd vss wl_driver
-xwl6 pa_off pa_off wl6 vdd vss wl_driver
-xwl7 pa_off pa_off wl7 vdd vss wl_driver
-xwl8 pa0 pa_off wl8 vdd vss wl_driver
-xwl9 pa1 pa_off wl9 vdd vss wl_driver
-xwl10 pa_off pa_off wl10 vdd vss wl_driver
-xwl11 pa_off pa_off wl11 vdd vss wl_driver
-xwl12 pa0 pa_off wl12 vdd vss wl_driver
-xwl13 pa1 pa_off wl13 vdd vss wl_driver
-xwl14 pa_off pa_off wl14 vdd vss wl_driver
-xwl15 pa_off pa_off wl15 vdd vss wl_driver
+* WE, REF, TM, A1 to A3 and every DIN stay low.
+vlow low_src 0 0
+rlow low_src low 50
+vdone done_src 0 {vdd}
+rdone done_src done_b 50
+xctl clk ce low low low a0 low low low
++ low low low low low low low low low low low low low low low low
++ pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 row_en sae rwl_in rwwl_in done_b
++ pch_b tload wen wen_b read_b
++ d d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vdd vss control
+xrep row_en read_b pch_b sae iso_b vdd vdd vss replica_column
+cw_row_en row_en 0 {cwire_row_en}
+xwl0 pa0 pb0 row_en wl0 vdd vss wl_driver
+xwl1 pa1 pb0 row_en wl1 vdd vss wl_driver
+xwl2 pa2 pb0 row_en wl2 vdd vss wl_driver
+xwl3 pa3 pb0 row_en wl3 vdd vss wl_driver
+xwl4 pa0 pb1 row_en wl4 vdd vss wl_driver
+xwl5 pa1 pb1 row_en wl5 vdd vss wl_driver
+xwl6 pa2 pb1 row_en wl6 vdd vss wl_driver
+xwl7 pa3 pb1 row_en wl7 vdd vss wl_driver
+xwl8 pa0 pb2 row_en wl8 vdd vss wl_driver
+xwl9 pa1 pb2 row_en wl9 vdd vss wl_driver
+xwl10 pa2 pb2 row_en wl10 vdd vss wl_driver
+xwl11 pa3 pb2 row_en wl11 vdd vss wl_driver
+xwl12 pa0 pb3 row_en wl12 vdd vss wl_driver
+xwl13 pa1 pb3 row_en wl13 vdd vss wl_driver
+xwl14 pa2 pb3 row_en wl14 vdd vss wl_driver
+xwl15 pa3 pb3 row_en wl15 vdd vss wl_driver
 
-* IDLE INPUTS
-vd d_src 0 0
-rd d_src d 50
-vtload tload_src 0 0
-rtload tload_src tload 50
+* REFERENCE ROW
+* Held low through the bench, as in a read; the pulse timer is not in this deck.
 vrwl rwl_src 0 0
 rrwl rwl_src rwl 50
 vrwwl rwwl_src 0 0
@@ -135,7 +141,7 @@ let sae_dout1 = 0
 let delay_wl_sae = 0
 
 * PLAIN READ
-tran 10p 22n 0 50p
+tran 10p $&tplain 0 50p
 let np = length(time)
 echo "sense read transient points $&np"
 meas tran wl_rise0 when v(wl0)=$&half rise=1
