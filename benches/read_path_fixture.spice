@@ -52,10 +52,11 @@ cdout DOUT0 0 20f
 * LOADS OF THE OTHER 15 COLUMNS
 * Gate area of 15 more columns with the wiring of these lines in 15 more slices, from the
 * slice's extraction (SAE 1.8, ISO_B 2.1, PCH_B 11.3, WEN 2.3, WEN_B 2.3 and a word line
-* 2.4 fF), and 3 fF of row wire from the drivers to the first slice. TLOAD is estimated: the
+* 2.4 fF), and 3 fF of row wire from the drivers to the first slice. ISO_B carries two isolation
+* gates of W 2 um hvt a column, about 4 fF. TLOAD is estimated: the
 * gates of the MIM switches and their keepers, about 11 fF a column, and 2 fF of wire.
 csae_l SAE 0 87f
-ciso_l ISO_B 0 103f
+ciso_l ISO_B 0 150f
 cpch_l PCH_B 0 307f
 cwen_l WEN 0 85f
 cwenb_l WEN_B 0 55f

@@ -78,9 +78,10 @@ rrwwl rwwl_src rwwl 50
 * LOADS OF THE OTHER 15 COLUMNS
 * Gate area of 15 more columns, the wiring of these lines in 15 more slices (from the slice's
 * extraction: SAE 1.8, ISO_B 2.1, PCH_B 11.3, WEN 2.3, WEN_B 2.3 and a word line 2.4 fF), and
-* 3 fF of row wire from the drivers to the first slice.
+* 3 fF of row wire from the drivers to the first slice. ISO_B carries two isolation gates of
+* W 2 um hvt a column, about 4 fF.
 csae_l sae 0 87f
-ciso_l iso_b 0 103f
+ciso_l iso_b 0 150f
 cpch_l pch_b 0 307f
 cwen_l wen 0 85f
 cwenb_l wen_b 0 55f

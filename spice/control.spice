@@ -113,7 +113,9 @@ xrcl1 TEST_Q test_late1 VDD VSS delay_cell
 xrcl2 test_late1 test_late VDD VSS delay_cell
 xrcr TEST_L TEST_Q test_late VSS VSS VDD VDD recover_rst_b sky130_fd_sc_hd__or3_1
 xrcv CLK recover_d recover_rst_b VSS VSS VDD VDD recover sky130_fd_sc_hd__dfrtp_1
-xen recover GO VSS VSS VDD VDD en sky130_fd_sc_hd__and2b_1
+* en releases precharge and opens the read window: a strong gate, so that PCH_B and ISO_B have
+* moved before the row, which GO opens through two gates of its own, rises.
+xen recover GO VSS VSS VDD VDD en sky130_fd_sc_hd__and2b_4
 
 * ROW ENABLE
 * ROW_EN = GO and not recover and not SAE, or the stress enable. GO enters last; recover is
@@ -144,7 +146,7 @@ xrww en REFW VSS VSS VDD VDD RWWL_IN sky130_fd_sc_hd__and2_1
 
 * READ WINDOW
 * The sense timer opens isolation and allows SAE only while READ_B is low.
-xrdw en RD VSS VSS VDD VDD READ_B sky130_fd_sc_hd__nand2_1
+xrdw en RD VSS VSS VDD VDD READ_B sky130_fd_sc_hd__nand2_4
 
 * PRECHARGE
 * Precharge stops as the cycle starts and waits for pch_late, which falls after the word line

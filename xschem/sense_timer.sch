@@ -22,18 +22,18 @@ C {lab_pin.sym} 300 0 0 0 {name=l_MND_g lab=RBL}
 C {lab_pin.sym} 340 30 0 1 {name=l_MND_s lab=VSS}
 C {lab_pin.sym} 340 0 0 1 {name=l_MND_b lab=VSS}
 T {long and weak to raise the trip; its edge comes at precharge and is not timed} 370 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 640 0 0 0 {name=MPW L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 640 0 0 0 {name=MPW L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 660 30 0 1 {name=l_MPW_d lab=WIN}
 C {lab_pin.sym} 620 0 0 0 {name=l_MPW_g lab=READ_B}
 C {lab_pin.sym} 660 -30 0 1 {name=l_MPW_s lab=VDD}
 C {lab_pin.sym} 660 0 0 1 {name=l_MPW_b lab=VDD}
-T {read window} 690 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=MNW L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {read window; W 3 so WIN drives the wide isolation pull-down at once} 690 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=MNW L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 1 {name=l_MNW_d lab=WIN}
 C {lab_pin.sym} 940 0 0 0 {name=l_MNW_g lab=READ_B}
 C {lab_pin.sym} 980 30 0 1 {name=l_MNW_s lab=VSS}
 C {lab_pin.sym} 980 0 0 1 {name=l_MNW_b lab=VSS}
-T {read window} 1010 40 0 0 0.2 0.2 {}
+T {read window; W 1.5 for a quick WIN fall at the end of the read} 1010 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 200 0 0 {name=MPF L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l_MPF_d lab=FIRED_B}
 C {lab_pin.sym} -20 200 0 0 {name=l_MPF_g lab=FIRED}
@@ -94,15 +94,15 @@ C {lab_pin.sym} 300 600 0 0 {name=l_MPI2_g lab=WIN}
 C {lab_pin.sym} 340 570 0 1 {name=l_MPI2_s lab=VDD}
 C {lab_pin.sym} 340 600 0 1 {name=l_MPI2_b lab=VDD}
 T {holds isolation closed outside reads} 370 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 600 0 0 {name=MNI1 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 600 0 0 {name=MNI1 L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 570 0 1 {name=l_MNI1_d lab=ISO_B}
 C {lab_pin.sym} 620 600 0 0 {name=l_MNI1_g lab=FIRED_B}
 C {lab_pin.sym} 660 630 0 1 {name=l_MNI1_s lab=NI}
 C {lab_pin.sym} 660 600 0 1 {name=l_MNI1_b lab=VSS}
-T {opens isolation as the read window opens} 690 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 600 0 0 {name=MNI2 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {opens isolation as the read window opens; W 8 brings about 150 fF of ISO_B down before the row rises at ss} 690 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 600 0 0 {name=MNI2 L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 570 0 1 {name=l_MNI2_d lab=NI}
 C {lab_pin.sym} 940 600 0 0 {name=l_MNI2_g lab=WIN}
 C {lab_pin.sym} 980 630 0 1 {name=l_MNI2_s lab=VSS}
 C {lab_pin.sym} 980 600 0 1 {name=l_MNI2_b lab=VSS}
-T {opens isolation as the read window opens} 1010 640 0 0 0.2 0.2 {}
+T {opens isolation as the read window opens; W 8, in series with MNI1} 1010 640 0 0 0.2 0.2 {}
