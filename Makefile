@@ -108,8 +108,13 @@ unit-tests: netlists
 	tclsh tests/flow_reports_test.tcl
 	tclsh tests/edge_search_test.tcl
 
+# A whole-macro run holds about 2.7 GB (1 MB a kit transistor), and fenmark has six of them
+# (five macro corners and wlpt), so at most five runs start together: 13.5 GB of macro runs
+# at most, under 16 GB. Fewer cores than that set the limit on a smaller machine.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 5 ? n : 5 )))
+
 check: netlists stimulus layout unit-tests
-	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # SCREEN WINDOW AND CODE TABLE
