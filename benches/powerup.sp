@@ -5,8 +5,8 @@ Fenmark first access after power-up, one column through the control and row deco
 
 * SUPPLY
 * The supply ramps over 1 us with CLK and every input low. The first CLK edge comes 100 ns
-* after the ramp; the schedule (scripts/cycles.tcl, powerup) then gives the idle cycles that the
-* datasheet asks for before the first access.
+* after the ramp, and the schedule (scripts/cycles.tcl, powerup) then gives the idle cycles that
+* the datasheet asks for before the first access.
 vsup vdd 0 pwl(0 0 1u {vdd})
 
 .options trtol=1

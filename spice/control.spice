@@ -94,10 +94,10 @@ xtl tm_q VSS VSS VDD VDD TLOAD sky130_fd_sc_hd__buf_4
 
 * SELF-TIMED CYCLE
 * The cycle flop starts a read or write on the CLK edge and opens the row at once, because the
-* predecoder settled while CLK was low. The word line stays open for two delay cells and three
-* buffers, after which done clears go; go_late trails go by a delay cell and holds the input
-* latches until every row has closed. In reads the row closes at SAE, which comes back from the
-* replica column. Sense is timed by the replica column, not by this chain.
+* predecoder settled while CLK was low. Three delay cells and three buffers after en, done
+* clears go, which ends a write's word line and WEN. A read's word line has closed at SAE.
+* go_late trails en by a delay cell and holds the input latches until every row has closed.
+* Sense is timed by the replica column, not by this chain.
 .subckt self_timer CLK GO_D TEST_L TEST_Q RD WR REFW SAE STRESS_EN GO GO_LATE ROW_EN RWWL_IN
 + WEN WEN_B READ_B PCH_B VDD VSS
 xgo CLK GO_D go_rst_b VSS VSS VDD VDD GO sky130_fd_sc_hd__dfrtp_2
@@ -106,18 +106,18 @@ xgo CLK GO_D go_rst_b VSS VSS VDD VDD GO sky130_fd_sc_hd__dfrtp_2
 * A pulse or stress cycle leaves the bitlines stepped and floating. The recovery flop is set in
 * every test cycle and stays set across the edge of the read or write that follows, so the row
 * stays shut from the edge on. It is cleared two delay cells after test_q falls, while
-* precharge runs. TEST_L releases its reset before the edge into a test cycle; it comes from a
+* precharge runs. TEST_L releases its reset before the edge into a test cycle. It comes from a
 * latch, so it cannot move while a cycle runs.
 xrcd TEST_L TEST_Q VSS VSS VDD VDD recover_d sky130_fd_sc_hd__or2_1
 xrcl1 TEST_Q test_late1 VDD VSS delay_cell
 xrcl2 test_late1 test_late VDD VSS delay_cell
 xrcr TEST_L TEST_Q test_late VSS VSS VDD VDD recover_rst_b sky130_fd_sc_hd__or3_1
 xrcv CLK recover_d recover_rst_b VSS VSS VDD VDD recover sky130_fd_sc_hd__dfrtp_1
-xen recover GO VSS VSS VDD VDD en sky130_fd_sc_hd__and2b_1
+xen recover GO VSS VSS VDD VDD en sky130_fd_sc_hd__and2b_4
 
 * ROW ENABLE
-* ROW_EN = GO and not recover and not SAE, or the stress enable. GO enters last; recover is
-* settled before the edge. Both edges of a read pass two gates that switch the fast way, so
+* ROW_EN = GO and not recover and not SAE, or the stress enable. GO enters last, and recover
+* has settled before the edge. Both edges of a read pass two gates that switch the fast way, so
 * the row opens two gates after GO and closes three after SAE. SAE falls only after READ_B
 * has risen, which follows GO, so the row never reopens. ROW_EN drives 20 row drivers (16
 * rows and the replica's four) and about 70 um of wire.
@@ -150,5 +150,6 @@ xrdw en RD VSS VSS VDD VDD READ_B sky130_fd_sc_hd__nand2_1
 * Precharge stops as the cycle starts and waits for pch_late, which falls after the word line
 * and WEN are low. In a test cycle it stays off.
 xpch en GO_LATE pch_late TEST_Q VSS VSS VDD VDD pch_n sky130_fd_sc_hd__nor4_4
-xpchb pch_n VSS VSS VDD VDD PCH_B sky130_fd_sc_hd__inv_16
+xpchb1 pch_n VSS VSS VDD VDD PCH_B sky130_fd_sc_hd__inv_16
+xpchb2 pch_n VSS VSS VDD VDD PCH_B sky130_fd_sc_hd__inv_16
 .ends
