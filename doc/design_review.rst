@@ -259,3 +259,51 @@ and were then fixed or recorded.
        samples, schematic); the earlier failure needed a bitline already at 0 V.
      - ``sense_margin`` at ss over 40 samples, and ``pattern`` at every corner.
      - shown in the CI run
+
+Findings of the review of the built macro: read path and power-up
+------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - State
+   * - B1
+     - A read straight after a pulse or stress cycle started on the stepped or stressed
+       bitlines, because precharge stayed off from the test cycle into the read.
+     - serious
+     - A recovery flop, set in every test cycle, holds the rows, WEN and the read window off in
+       the next read or write while precharge runs for two delay cells
+       (doc/notes/recovery-precharge.md).
+     - recover bench: reads of another word after 12 pulses and after a stress, then the
+       stressed word.
+     - shown at ss and ff on the short deck; the whole-macro screening pass not run
+   * - B5
+     - The word line stayed open 2.75 ns after SAE at ss, so every read swung the bitline fully.
+     - minor
+     - ROW_EN is the cycle enable and not SAE, so a read's row closes when SAE fires
+       (doc/notes/row-close-at-sae.md).
+     - read_path bench: word line fall after SAE and the lowest bitline.
+     - partly shown: the row closes 0.52 ns after SAE at ss, but the bitline still reaches 0 V;
+       the macro's supply current not run
+   * - B6
+     - CLK to word line was 2.3 ns at ss, and the access 3.36 ns against the 2.5 ns stretch.
+     - serious
+     - Address, REF and operation latched and predecoded while CLK is low; the cycle flop gates
+       the rows through ROW_EN; the row driver sized for its 80 fF row.
+     - read_path bench at every corner (access and its parts).
+     - shown on the short deck: 2.00 ns at ss, 0.99 ns of it CLK to word line, and at most
+       1.55 ns at the other corners; the macro bench not run
+   * - B7
+     - The mode registers came up 1, with the MIM loads on the bitlines, and power-up was not
+       specified.
+     - minor
+     - The datasheet states the power-up state and asks for two idle cycles before the first
+       access.
+     - powerup bench (power_up row) at ss and ff.
+     - shown at ss and ff

@@ -8,10 +8,14 @@ switchable MIM load, so that production test can find cells with weak pull-ups a
 without a long high-temperature retention test.
 
 The macro runs from 1.62 to 1.98 V and from -40 to 125 C. All inputs are registered on the
-rising CLK edge, and the rest of the cycle is self-timed. A delay chain sets the word-line
-width, the write pulse and the start of precharge. The sense amplifiers fire from a replica
-column beside the array, whose 16 cells read 0 onto a bitline with a real bitline's load, so
-the sense enable follows the bitline over corners (doc/notes/replica-sense-timing.md).
+rising CLK edge, and the rest of the cycle is self-timed. The address, REF and the operation
+are latched and predecoded while CLK is low, so the edge opens the word line through the cycle
+flop and the row enable alone. A delay chain sets the word-line width, the write pulse and the
+start of precharge. The sense amplifiers fire from a replica column beside the array, whose 16
+cells read 0 onto a bitline with a real bitline's load, so the sense enable follows the bitline
+over corners (doc/notes/replica-sense-timing.md), and in a read the word line closes when they
+fire. A read or write straight after a pulse or stress cycle precharges before its word line
+opens (doc/notes/recovery-precharge.md).
 
 ```
              +---------+ WL[15:0] RWL RWWL +-----------------------------------------+
@@ -214,6 +218,9 @@ of its rows, one ngspice thread a run. Time points are for one run at tt.
 | column | the extracted column alone: 1 and 0 written beside opposite neighbours and read back | 5 | 738 | about 1 s | under 1 min |
 | macro | whole macro, march at 50 MHz (second phase even words, then odd), then a stopped clock | 5 | 11,893 | 33 to 40 min | 180 min |
 | wlpt | whole macro, one screening pass with planted opens | 1 | 8,282 | 22 min | 22 min |
+| read_path | control, row decoder, replica column and one extracted column, the other 15 columns as loads: reads of 0 and 1 at 50 MHz, access and its parts | 0 | 1,767 | not run in CI | |
+| recover | the read_path deck: reads straight after 12 pulse cycles and after a stress cycle | 0 | 6,700 (ss) | not run in CI | |
+| powerup | the read_path deck: 1 us supply ramp, two idle cycles, a write and two reads | 2 | 1,600 (ss) | not run in CI | |
 | sense | one column read at the control block's timing with the replica column, and the sense amplifier's offset | 40 | 486 read, 2,160 search (ss) | 18 to 26 s | 15 min |
 | snm | read butterfly of the bitcell | 200 | 1,441 (DC) | 1 s | 2 min |
 | steps | two columns (both reference polarities), 63 pulses, then one 10 MHz cycle, and a second timer for the replica's flip level | 5 | 12,647 | 72 to 85 s | 7 min |

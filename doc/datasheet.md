@@ -8,8 +8,10 @@ and a stress cycle then shows whether the cell under test can hold its data agai
 Production test runs the screen at 25 C and finds cells with weak pull-ups without a
 high-temperature retention test.
 
-Every input is registered on the rising CLK edge. The rest of the cycle is self-timed, and the
-sense amplifiers fire from a replica column. A self-test sequencer in sky130_fd_sc_hd logic
+Every input is registered on the rising CLK edge. The address, REF and the operation are
+latched and decoded while CLK is low, so the edge opens the word line without a delay. The rest
+of the cycle is self-timed, the sense amplifiers fire from a replica column, and in a read the
+word line closes when they fire. A self-test sequencer in sky130_fd_sc_hd logic
 (rtl/wlpt_sequencer.sv) runs the whole screen from one start pulse.
 
 Every figure below names the run that made it and says whether it comes from the extracted
@@ -50,31 +52,56 @@ high for 50 ns, steps bench, every corner, extracted column).
 
 ## Timing
 
-| Corner | Setup (ns) | Hold (ns) | CLK to DOUT (ns) | Cycle shown (ns) |
-|---|---|---|---|---|
-| tt | 0.08 (REF into stress) | 0.07 (DIN0) | 2.04 | 20 |
-| ss | 0.15 (REF into stress) | 0.09 (DIN0) | 3.36 | 20 |
-| ff | 0.05 (REF into stress) | 0.07 (DIN0) | 1.65 | 20 |
-| sf | 0.10 (REF into stress) | 0.05 (DIN0) | 2.55 | 20 |
-| fs | 0.11 (REF into stress) | 0.11 (DIN0) | 2.47 | 20 |
+| Corner | Setup (ns) | Hold (ns) | CLK to DOUT, short deck (ns) | CLK to DOUT, macro bench (ns) | Cycle shown (ns) |
+|---|---|---|---|---|---|
+| tt | 0.17 (A0 into the predecoder) | 0.07 (DIN0) | 1.25 | not run | 20 |
+| ss | not run | not run | 2.00 | not run | 20 |
+| ff | not run | not run | 1.04 | not run | 20 |
+| sf | not run | not run | 1.55 | not run | 20 |
+| fs | not run | not run | 1.50 | not run | 20 |
 
-- Setup and hold are the latest data edge before CLK, and the earliest after it, at which every
-  capture flop still takes the right value within 1.5 ns of the edge. Each is the worst over A0,
-  DIN0 and the decoded paths of CE, WE, REF and TM into the cycle, pulse and stress flops, and the
-  path that sets it is named. They are measured between the 50 % points of 100 ps edges driven
-  through 50 ohm (`make datasheet-runs`, input timing sweep, schematic control block with
-  estimated loads, 3 ps resolution). The same sweep at tt with a 5 ps in place of a 20 ps
-  maximum time step moved no figure by more than one search step.
+- Setup and hold are the latest data edge before CLK, and the earliest after it, at which the
+  inputs still take effect correctly. For A0 that is the predecoded line at half supply before
+  ROW_EN reaches half supply (setup), and the other predecoded line never reaching half supply
+  in the 1.5 ns after the edge (hold). For WE it is the latched write decode before ROW_EN, and
+  no read decode after the edge. For DIN0 and for CE, WE, REF and TM into the cycle, pulse and
+  stress flops it is the flop taking the right value within 1.5 ns. Each is the worst over these
+  paths, and the path that sets it is named. They are measured between the 50 % points of 100 ps
+  edges driven through 50 ohm (input timing sweep, schematic control block with estimated loads,
+  3 ps resolution). Only tt has been run with the input latches; the figures of the other corners
+  belonged to the registered address and were removed.
 - At the pins we specify a setup of 0.5 ns and a hold of 0.5 ns, which leaves room for skew
   between CLK and the inputs in the system.
+- The input latches stay closed while a cycle runs or a row is open, so inputs that change
+  early for the next cycle never reach an open row, and the CLK duty cycle does not matter.
 - CLK to DOUT runs from the 50 % point of CLK until the last DOUT pin that changes has passed
-  90 % (rising) or 10 % (falling) of VDD, the worst over every read of the march, with 20 fF on
-  each DOUT (CI run, macro bench, extracted columns in the
-  macro). The specification's limit is 4.0 ns at every corner.
-- The macro is verified at a 20 ns cycle (50 MHz) with a 50 % duty cycle and inputs changing in
-  the middle of the cycle (macro bench, every corner). The sense bench reads two words back to
+  90 % (rising) or 10 % (falling) of VDD, the worst over the reads of the bench, with 20 fF on
+  each DOUT. The short deck (read_path bench) holds the control, the row decoder, the replica
+  column and one extracted column with the other 15 columns as loads. The macro bench has not
+  been run on this control. The specification's limit is 4.0 ns at every corner.
+- A read or write that follows a pulse or stress cycle first precharges the bitlines, which
+  the test cycle left stepped or split. Its word line opens 4.1 ns after CLK at ss, and a read's
+  DOUT is valid 4.8 ns after CLK (recover bench, ss). Give such a cycle an idle cycle in front
+  of it where the 4.0 ns access is needed.
+- The macro was verified at a 20 ns cycle (50 MHz) with a 50 % duty cycle and inputs changing
+  in the middle of the cycle (macro bench, every corner, on the registered address), and the
+  short decks run at the same cycle on the present control. The sense bench reads two words back to
   back at a 10 ns cycle (ss with 40 mismatch samples in CI, and the crossings), but writes and the
   test-mode cycles have not been run faster than 20 ns, so 20 ns is the minimum cycle.
+
+## Power-up
+
+The mode registers, the cycle flops and the input latches have no reset. In simulation the four
+mode registers come up 1 (CE = WE = REF = TM = 1), which switches the MIM loads onto the
+bitlines, and DOUT comes up at either rail. Hold CLK and CE low while the supply ramps, then
+give two idle cycles (CE = 0) before the first access. The first edge clears every register, and
+the bitlines are precharged by the end of the first idle cycle. DOUT is undefined until the
+first read.
+
+This is shown by the power-up bench (`powerup_errors`, ss and ff, schematic control with the
+extracted column): a 1 us supply ramp, two idle cycles, a write of word 3, then reads of word 12
+and of word 3 with no wrong bit. Word 12 holds whatever its cells came up with, so its read is
+only checked for a valid level.
 
 The corners are those of the specification: tt at 1.80 V and 25 C, ss at 1.62 V and -40 C, ff at
 1.98 V and 125 C, sf at 1.62 V and 125 C and fs at 1.62 V and -40 C. In the kit's models fs is

@@ -9,3 +9,7 @@ the march is its inverse.
 
 go_late is again a full delay cell behind the cycle flop, so the predecoder inputs settle
 before the enable arrives.
+
+The address, REF and the operation decode are now latched while CLK is low and predecoded
+before the edge, and the input latches stay closed while a cycle runs or a row is open. The
+cycle flop then gates the row at once, with no delay cell in front of the word line.
