@@ -1,7 +1,6 @@
 Fenmark read path of one column: bitline split at SAE, split at the sense nodes and read margin
 
 .include spice/control.spice
-.include spice/stress.spice
 .include spice/replica.spice
 
 * PARAMETERS
@@ -11,62 +10,66 @@ Fenmark read path of one column: bitline split at SAE, split at the sense nodes 
 .param tcycle = 10n
 .param tclk = 1n
 .param tedge = 0.1n
-.param tidle = 4n
-.param tstart = {tclk + tidle}
 .param vs0 = {vdd}
 .param vs1 = {vdd}
 .csparam vsupply = {vdd}
-.csparam tcheck0 = {tcycle + tstart - 0.2n}
-.csparam tcheck1 = {2*tcycle + tstart - 0.2n}
-.csparam tplain = {2*tcycle + tstart + 1n}
+.csparam tcheck0 = {tcycle + tclk - 0.2n}
+.csparam tcheck1 = {2*tcycle + tclk - 0.2n}
+.csparam tplain = {2*tcycle + tclk + 1n}
 
 * SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0
 
 * TIMING FRONT-END
-* The control block, the row decoder's drivers and the replica column, as in the macro; reads
-* only. Everything the column sees from control comes out of this block: the word lines, PCH_B,
-* SAE, ISO_B, WEN, WEN_B, TLOAD and D. One idle cycle (CE low) comes first, because the mode
-* registers power up either way and a test state left in them would start a recovery
-* precharge in the first read. Row 0 is read at tstart and row 1 one cycle later.
-vclk clk_src 0 pwl(0 0 {tclk} 0 {tclk+tedge} {vdd} {tclk+tidle/2} {vdd} {tclk+tidle/2+tedge} 0
-+ {tstart} 0 {tstart+tedge} {vdd} {tstart+tcycle/2} {vdd}
-+ {tstart+tcycle/2+tedge} 0 {tstart+tcycle} 0 {tstart+tcycle+tedge} {vdd}
-+ {tstart+1.5*tcycle} {vdd} {tstart+1.5*tcycle+tedge} 0)
+* The read path of the control block, cut from it as instances of the same cells: the address
+* latch and its hold gate, the predecoder of rows 0 and 1 and the self-timed cycle, with the
+* operation decode held at a read (RD and GO_D high, WR, REFW, the test inputs and the stress
+* enable low). The mode and data registers and the stress path do not act in a read; they are
+* left out to keep the 40 samples short (about 700 transistors). Row 0 is read in the first
+* cycle and row 1 in the second. Everything the column sees from control comes out of this
+* block: the word lines, PCH_B, SAE, ISO_B, WEN and WEN_B.
+vclk clk_src 0 pwl(0 0 {tclk} 0 {tclk+tedge} {vdd} {tclk+tcycle/2} {vdd}
++ {tclk+tcycle/2+tedge} 0 {tclk+tcycle} 0 {tclk+tcycle+tedge} {vdd}
++ {tclk+1.5*tcycle} {vdd} {tclk+1.5*tcycle+tedge} 0)
 rclk clk_src clk 50
-vce ce_src 0 pwl(0 0 {tclk+tidle/2} 0 {tclk+tidle/2+tedge} {vdd})
-rce ce_src ce 50
-va0 a0_src 0 pwl(0 0 {tstart+tcycle/2} 0 {tstart+tcycle/2+tedge} {vdd})
+va0 a0_src 0 pwl(0 0 {tclk+tcycle/2} 0 {tclk+tcycle/2+tedge} {vdd})
 ra0 a0_src a0 50
-* WE, REF, TM, A1 to A3 and every DIN stay low.
+vhigh high_src 0 {vdd}
+rhigh high_src high 50
 vlow low_src 0 0
 rlow low_src low 50
-vdone done_src 0 {vdd}
-rdone done_src done_b 50
-xctl clk ce low low low a0 low low low
-+ low low low low low low low low low low low low low low low low
-+ pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 row_en sae rwl_in rwwl_in done_b
-+ pch_b tload wen wen_b read_b
-+ d d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vdd vss control
+xlhold clk go go_late row_en vss vss vdd vdd lat_n sky130_fd_sc_hd__or4_1
+xla0 a0 lat_n vss vss vdd vdd a0_l a0_lb sky130_fd_sc_hd__dlxbn_1
+xpa0 low a0_l low vss vss vdd vdd pa0 sky130_fd_sc_hd__nor3_2
+xpa1 low a0_lb low vss vss vdd vdd pa1 sky130_fd_sc_hd__nor3_2
+xtime clk high low low high low low sae low go go_late row_en rwwl_in
++ wen wen_b read_b pch_b vdd vss self_timer
 xrep row_en read_b pch_b sae iso_b vdd vdd vss replica_column
 cw_row_en row_en 0 {cwire_row_en}
-xwl0 pa0 pb0 row_en wl0 vdd vss wl_driver
-xwl1 pa1 pb0 row_en wl1 vdd vss wl_driver
-xwl2 pa2 pb0 row_en wl2 vdd vss wl_driver
-xwl3 pa3 pb0 row_en wl3 vdd vss wl_driver
-xwl4 pa0 pb1 row_en wl4 vdd vss wl_driver
-xwl5 pa1 pb1 row_en wl5 vdd vss wl_driver
-xwl6 pa2 pb1 row_en wl6 vdd vss wl_driver
-xwl7 pa3 pb1 row_en wl7 vdd vss wl_driver
-xwl8 pa0 pb2 row_en wl8 vdd vss wl_driver
-xwl9 pa1 pb2 row_en wl9 vdd vss wl_driver
-xwl10 pa2 pb2 row_en wl10 vdd vss wl_driver
-xwl11 pa3 pb2 row_en wl11 vdd vss wl_driver
-xwl12 pa0 pb3 row_en wl12 vdd vss wl_driver
-xwl13 pa1 pb3 row_en wl13 vdd vss wl_driver
-xwl14 pa2 pb3 row_en wl14 vdd vss wl_driver
-xwl15 pa3 pb3 row_en wl15 vdd vss wl_driver
+* WL(4j+i) from PA(i) and PB(j); only PB0 is high
+xwl0 pa0 high row_en wl0 vdd vss wl_driver
+xwl1 pa1 high row_en wl1 vdd vss wl_driver
+xwl2 low high row_en wl2 vdd vss wl_driver
+xwl3 low high row_en wl3 vdd vss wl_driver
+xwl4 pa0 low row_en wl4 vdd vss wl_driver
+xwl5 pa1 low row_en wl5 vdd vss wl_driver
+xwl6 low low row_en wl6 vdd vss wl_driver
+xwl7 low low row_en wl7 vdd vss wl_driver
+xwl8 pa0 low row_en wl8 vdd vss wl_driver
+xwl9 pa1 low row_en wl9 vdd vss wl_driver
+xwl10 low low row_en wl10 vdd vss wl_driver
+xwl11 low low row_en wl11 vdd vss wl_driver
+xwl12 pa0 low row_en wl12 vdd vss wl_driver
+xwl13 pa1 low row_en wl13 vdd vss wl_driver
+xwl14 low low row_en wl14 vdd vss wl_driver
+xwl15 low low row_en wl15 vdd vss wl_driver
+
+* IDLE INPUTS
+vd d_src 0 0
+rd d_src d 50
+vtload tload_src 0 0
+rtload tload_src tload 50
 
 * REFERENCE ROW
 * Held low through the bench, as in a read; the pulse timer is not in this deck.
