@@ -108,13 +108,19 @@ unit-tests: netlists
 	tclsh tests/flow_reports_test.tcl
 	tclsh tests/edge_search_test.tcl
 
-# A whole-macro run holds about 2.7 GB (1 MB a kit transistor), and fenmark has six of them
-# (five macro corners and wlpt), so at most five runs start together: 13.5 GB of macro runs
-# at most, under 16 GB. Fewer cores than that set the limit on a smaller machine.
+# A whole-macro run holds about 3 GB (1 MB a kit transistor), and fenmark has six of them (five
+# macro corners and wlpt), so at most five of its runs start together: 15 GB of macro runs at
+# most, under 16 GB. Fewer cores than that set the limit on a smaller machine. The other
+# configurations (the drawn column) are small, so they run beside fenmark on two more cores.
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 5 ? n : 5 )))
+SIDE_CONFIGS := $(filter-out signoff/fenmark.toml,$(SIGNOFF_CONFIGS))
 
 check: netlists stimulus layout unit-tests
-	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; \
+	@mkdir -p build; \
+	( status=0; for config in $(SIDE_CONFIGS); do signoff run -j 2 $$config || status=1; done; exit $$status ) \
+	    > build/side-configs.log 2>&1 & side=$$!; \
+	status=0; signoff run -j $(SIGNOFF_JOBS) signoff/fenmark.toml || status=1; \
+	wait $$side || status=1; cat build/side-configs.log; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # SCREEN WINDOW AND CODE TABLE

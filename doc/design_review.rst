@@ -283,6 +283,36 @@ Findings of the review of the built macro
      - recover bench: reads of another word after 12 pulses and after a stress, then the
        stressed word.
      - shown at ss and ff on the short deck; the whole-macro screening pass not run
+   * - B2
+     - The code table counts samples, not sigma: at sf and 1.62 V a healthy cell sits 4.1 sigma
+       from the stepped level at code 12, and one code off fails at 1.62 V.
+     - serious
+     - Not yet built: the window sweep in sigma and the tracking change belong to the screen
+       work that follows this one, on the final read path.
+     - ``make windows`` with the margin in sigma; samples 41 to 80 at the worst corner.
+     - open
+   * - B3
+     - CT is extracted about 5 % high (metal 4 over the capm) and CR is not drawn, so the step's
+       ratio carries the error.
+     - serious
+     - Not yet built: the pulse timer and RWL driver are still schematic (their locked rows
+       stand in signoff/pending).
+     - the pulse_timer and rwl_driver configurations; the stepped level with and without the
+       sheet's capacitance.
+     - open
+   * - B4
+     - The isolation PMOS passed about a third of a fast bitline split into the sense nodes, and
+       the sense bench compared the bitline split with an offset found on static bitlines.
+     - serious
+     - The margin is now the bitline split at SAE in the plain read less the split at SAE at
+       which the read fails, searched in the real read timing with a bench copy of the cell's
+       read path on the high-side bitline (doc/notes/sense-margin-at-latch.md). Isolation is
+       W 2 um hvt; the read window (en, READ_B and the sense timer's isolation pull-down) opens
+       ahead of the row, because with the row opened straight from the cycle flop the isolation
+       at first opened only as SAE fired and the latch saw 13 mV.
+     - ``sense_margin_read0`` and ``read1`` at ss over 40 samples; the split across SAT and SAC
+       printed beside the bitline split.
+     - SENSE_STATE
    * - B5
      - The word line stayed open 2.75 ns after SAE at ss, so every read swung the bitline fully.
      - minor
@@ -307,6 +337,13 @@ Findings of the review of the built macro
        access.
      - powerup bench (power_up row) at ss and ff.
      - shown at ss and ff
+   * - B8
+     - The model is 13.6 mV low from code 1 (precharge release lifts the floating bitline) and
+       26 mV high at the floor (RWL's rise lifts it).
+     - minor
+     - Not yet built: both block decks belong to the screen work that follows.
+     - ``model_agreement`` at every corner.
+     - open; the row itself is met at every corner (README)
    * - B9
      - The reset test checked only for unknown outputs. With the phase register left out of the
        reset it passed, yet after a reset in the middle of a screen the sequencer kept issuing
@@ -329,3 +366,23 @@ Findings of the review of the built macro
        nothing is written; the SDC holds the outputs 0.5 ns.
      - ``logic_bench`` (no-op before each read of the march's last pass); ``flow_hold``.
      - shown: 0 checks failed; hold slack 0.098 ns at ff_n40C_1v95 (signoff sim on 5fa69fe)
+   * - B10
+     - Each macro run holds about 2.7 GB and CI started five macro runs and wlpt together,
+       16.4 GB of the 24 GB machine.
+     - serious
+     - ``make check`` runs signoff with at most five runs together (``-j 5``, fewer on a smaller
+       machine), so at most five macro-sized runs stand at once; the README's bench table gives
+       each bench's peak memory.
+     - peak memory of each bench (``/usr/bin/time`` around ``signoff sim``) and the CI run.
+     - MEM_STATE
+   * - Minor
+     - The sense amplifier's pairs had no dummies, the reference cell's two read stacks were
+       placed AABB, and the 1.0 fF between BL of one slice and BLB of the next was not simulated.
+     - minor
+     - Off dummies at both ends of the latch and isolation strips; the read rows in ABBA order,
+       so a linear gradient moves both stacks alike; a 1.0 fF capacitor from BL(i) to BLB(i+1) in
+       spice/array.spice.
+     - DRC and LVS of the slice (column configuration); the layout note.
+     - shown: DRC clean, LVS matched, column_write_read met at every corner (signoff run of the
+       column configuration); the ABBA rows add about 4.5 mV between the BL and BLB steps after
+       12 pulses at tt against 1.8 mV before (doc/notes/refcell-read-rows.md)
