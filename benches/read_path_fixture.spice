@@ -6,47 +6,55 @@
 .include spice/replica.spice
 .include build/netlist/refcell_row_load.spice
 
+* SUPPLY SPLIT
+* Zero-volt ammeters from the deck's vdd, by block as in the macro testbenches. The array block
+* holds this one column and the replica's bitline, the periphery the row drivers, the replica's
+* word line and sense timer, the reference-row driver, the pulse timer and DOUT.
+vam_array vdd vdd_array 0
+vam_periph vdd vdd_periph 0
+vam_ctrl vdd vdd_ctrl 0
+
 * CONTROL
 xctl CLK CE WE REF TM A0 A1 A2 A3
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
 + PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 ROW_EN SAE RWL_IN RWWL_IN DONE_B
 + PCH_B TLOAD WEN WEN_B READ_B
-+ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 vdd 0 control
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 vdd_ctrl 0 control
 
 * ROW DECODER
-xwl0 PA0 PB0 ROW_EN WL0 vdd 0 wl_driver
-xwl1 PA1 PB0 ROW_EN WL1 vdd 0 wl_driver
-xwl2 PA2 PB0 ROW_EN WL2 vdd 0 wl_driver
-xwl3 PA3 PB0 ROW_EN WL3 vdd 0 wl_driver
-xwl4 PA0 PB1 ROW_EN WL4 vdd 0 wl_driver
-xwl5 PA1 PB1 ROW_EN WL5 vdd 0 wl_driver
-xwl6 PA2 PB1 ROW_EN WL6 vdd 0 wl_driver
-xwl7 PA3 PB1 ROW_EN WL7 vdd 0 wl_driver
-xwl8 PA0 PB2 ROW_EN WL8 vdd 0 wl_driver
-xwl9 PA1 PB2 ROW_EN WL9 vdd 0 wl_driver
-xwl10 PA2 PB2 ROW_EN WL10 vdd 0 wl_driver
-xwl11 PA3 PB2 ROW_EN WL11 vdd 0 wl_driver
-xwl12 PA0 PB3 ROW_EN WL12 vdd 0 wl_driver
-xwl13 PA1 PB3 ROW_EN WL13 vdd 0 wl_driver
-xwl14 PA2 PB3 ROW_EN WL14 vdd 0 wl_driver
-xwl15 PA3 PB3 ROW_EN WL15 vdd 0 wl_driver
+xwl0 PA0 PB0 ROW_EN WL0 vdd_periph 0 wl_driver
+xwl1 PA1 PB0 ROW_EN WL1 vdd_periph 0 wl_driver
+xwl2 PA2 PB0 ROW_EN WL2 vdd_periph 0 wl_driver
+xwl3 PA3 PB0 ROW_EN WL3 vdd_periph 0 wl_driver
+xwl4 PA0 PB1 ROW_EN WL4 vdd_periph 0 wl_driver
+xwl5 PA1 PB1 ROW_EN WL5 vdd_periph 0 wl_driver
+xwl6 PA2 PB1 ROW_EN WL6 vdd_periph 0 wl_driver
+xwl7 PA3 PB1 ROW_EN WL7 vdd_periph 0 wl_driver
+xwl8 PA0 PB2 ROW_EN WL8 vdd_periph 0 wl_driver
+xwl9 PA1 PB2 ROW_EN WL9 vdd_periph 0 wl_driver
+xwl10 PA2 PB2 ROW_EN WL10 vdd_periph 0 wl_driver
+xwl11 PA3 PB2 ROW_EN WL11 vdd_periph 0 wl_driver
+xwl12 PA0 PB3 ROW_EN WL12 vdd_periph 0 wl_driver
+xwl13 PA1 PB3 ROW_EN WL13 vdd_periph 0 wl_driver
+xwl14 PA2 PB3 ROW_EN WL14 vdd_periph 0 wl_driver
+xwl15 PA3 PB3 ROW_EN WL15 vdd_periph 0 wl_driver
 cw_row_en ROW_EN 0 {cwire_row_en}
 
 * REFERENCE ROW
-xrwl RWL_IN RWWL_IN RWL RWWL vdd 0 rwl_driver
+xrwl RWL_IN RWWL_IN RWL RWWL vdd_periph 0 rwl_driver
 rrwl1 RWL RWL_MID 30
 rrwl2 RWL_MID RWL_FAR 30
 crwl1 RWL_MID 0 5f
 crwl2 RWL_FAR 0 5f
-xtimer RWL_FAR DONE_B vdd 0 pulse_timer
+xtimer RWL_FAR DONE_B vdd_periph 0 pulse_timer
 
 * SENSE TIMING
-xrep ROW_EN READ_B PCH_B SAE ISO_B vdd vdd 0 replica_column
+xrep ROW_EN READ_B PCH_B SAE ISO_B vdd_array vdd_periph 0 replica_column
 
 * COLUMN AND OUTPUT
 xcol BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ RWL_MID RWWL PCH_B TLOAD WEN WEN_B D0 SAE ISO_B SAT SAC vdd 0 column
-xdout SAT SAC DOUT0 vdd 0 dout
++ RWL_MID RWWL PCH_B TLOAD WEN WEN_B D0 SAE ISO_B SAT SAC vdd_array 0 column
+xdout SAT SAC DOUT0 vdd_periph 0 dout
 cdout DOUT0 0 20f
 
 * LOADS OF THE OTHER 15 COLUMNS
@@ -77,4 +85,5 @@ cwl12_l WL12 0 63f
 cwl13_l WL13 0 63f
 cwl14_l WL14 0 63f
 cwl15_l WL15 0 63f
+* The other columns' reference cells stay on vdd, outside the three blocks.
 xload vdd vdd RWL_MID RWWL vdd 0 refcell_row_load copies=15

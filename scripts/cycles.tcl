@@ -93,13 +93,17 @@ proc cycles::screen {word k} {
     return $list
 }
 
-# Short read-path deck (one column, bit 0): words 0 and 1 take 0 and 1 in bit 0, then reads
-# alternate between them, so that DOUT rises and falls, and the first read follows a write of
-# the opposite data.
+# Short read-path deck (one column, bit 0): words 0 to 3 take their checkerboard, which is 0, 1,
+# 0, 1 in bit 0. Reads and writes then alternate as in the march, and each write flips a word
+# to the value just read, so that every read follows a write of the opposite data and DOUT
+# rises and falls in turn.
 proc cycles::read_path {} {
     set list {{idle 0 0} {idle 0 0}}
-    lappend list [list write 0 [checkerboard 0]] [list write 1 [checkerboard 1]]
-    foreach word {0 1 0 1} {lappend list [list read $word 0]}
+    foreach word {0 1 2 3} {lappend list [list write $word [checkerboard $word]]}
+    foreach read {0 3 2 0} flip {1 0 3 2} {
+        lappend list [list read $read 0] [list write $flip [invert [checkerboard $flip]]]
+    }
+    lappend list {read 1 0}
     return $list
 }
 

@@ -253,6 +253,9 @@ expect "read path wrong bit 0" {$status eq "ok" && [dict get $figures errors] ==
 synthesize $read_path [list [list [lindex $read_path_reads 1] 0 delay 2.6] [list [lindex $read_path_reads 2] 0 delay 2.2]] $scratch/read_path_slow.txt
 lassign [check read_path $scratch/read_path_slow.txt] status figures
 expect "read path: read of 1 slower than read of 0" {$status eq "ok" && abs([dict get $figures access_read1_ns] - 2.73) < 0.005 && abs([dict get $figures access_read0_ns] - 2.33) < 0.005}
+synthesize $read_path [list [list [lindex $read_path_reads 1] 0 delay 2.2] [list [lindex $read_path_reads 2] 0 delay 2.6]] $scratch/read_path_slow0.txt
+lassign [check read_path $scratch/read_path_slow0.txt] status figures
+expect "read path: read of 0 slower than read of 1" {$status eq "ok" && abs([dict get $figures access_read1_ns] - 2.33) < 0.005 && abs([dict get $figures access_read0_ns] - 2.73) < 0.005 && abs([dict get $figures access_ns] - 2.73) < 0.005}
 
 set recover [cycles::schedule recover]
 set recover_reads [lsearch -all -index 0 $recover read]
