@@ -49,18 +49,19 @@ rsae vss sae 50
 xctl clk ce we ref tm a0 vss vss vss
 + din0 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 row_en sae rwl_in rwwl_in done_b
-+ pch_b tload wen wen_b read_b
++ pch_b tload wen wen_b read_b rd_sel
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vdd vss control
 
 * LOADS
 * The macro's loads, estimated: 16 slices of precharge, write driver and sense gates with the
 * extracted wiring of the sense bench, row driver inputs (four on each predecoded line, 20 on
-* ROW_EN with its wire), and the data lines.
+* ROW_EN with its wire, one on RD_SEL), and the data lines.
 cpch pch_b 0 400f
 ctload tload 0 100f
 cwen wen 0 120f
 cwenb wen_b 0 90f
 cread read_b 0 20f
+crdsel rd_sel 0 8f
 cpa0 pa0 0 20f
 cpa1 pa1 0 20f
 cpa2 pa2 0 20f

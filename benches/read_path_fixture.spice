@@ -18,7 +18,7 @@ vam_ctrl vdd vdd_ctrl 0
 xctl CLK CE WE REF TM A0 A1 A2 A3
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
 + PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 ROW_EN SAE RWL_IN RWWL_IN DONE_B
-+ PCH_B TLOAD WEN WEN_B READ_B
++ PCH_B TLOAD WEN WEN_B READ_B RD_SEL
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 vdd_ctrl 0 control
 
 * ROW DECODER
@@ -39,6 +39,7 @@ xwl13 PA1 PB3 ROW_EN WL13 vdd_periph 0 wl_driver
 xwl14 PA2 PB3 ROW_EN WL14 vdd_periph 0 wl_driver
 xwl15 PA3 PB3 ROW_EN WL15 vdd_periph 0 wl_driver
 cw_row_en ROW_EN 0 {cwire_row_en}
+cw_rd_sel RD_SEL 0 {cwire_rd_sel}
 
 * REFERENCE ROW
 xrwl RWL_IN RWWL_IN RWL RWWL vdd_periph 0 rwl_driver
@@ -49,7 +50,7 @@ crwl2 RWL_FAR 0 5f
 xtimer RWL_FAR DONE_B vdd_periph 0 pulse_timer
 
 * SENSE TIMING
-xrep ROW_EN READ_B PCH_B SAE ISO_B vdd_array vdd_periph 0 replica_column
+xrep RD_SEL ROW_EN READ_B PCH_B SAE ISO_B vdd_array vdd_periph 0 replica_column
 
 * COLUMN AND OUTPUT
 xcol BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15

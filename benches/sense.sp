@@ -45,7 +45,7 @@ xpa0 low a0_l low vss vss vdd vdd pa0 sky130_fd_sc_hd__nor3_2
 xpa1 low a0_lb low vss vss vdd vdd pa1 sky130_fd_sc_hd__nor3_2
 xtime clk high low low high low low sae low go go_late row_en rwwl_in
 + wen wen_b read_b pch_b vdd vss self_timer
-xrep row_en read_b pch_b sae iso_b vdd vdd vss replica_column
+xrep high row_en read_b pch_b sae iso_b vdd vdd vss replica_column
 cw_row_en row_en 0 {cwire_row_en}
 * WL(4j+i) from PA(i) and PB(j); only PB0 is high
 xwl0 pa0 high row_en wl0 vdd vss wl_driver

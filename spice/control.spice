@@ -2,13 +2,14 @@
 
 * WIRE LOADS
 * ROW_EN runs past the 16 row drivers and the replica's four, about 70 um of metal 1 at
-* 0.15 fF/um.
+* 0.15 fF/um, and RD_SEL beside it to the replica's driver.
 .param cwire_row_en = 10.5f
+.param cwire_rd_sel = 10.5f
 
 .subckt control CLK CE WE REF TM A0 A1 A2 A3
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
 + PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 ROW_EN SAE RWL_IN RWWL_IN DONE_B
-+ PCH_B TLOAD WEN WEN_B READ_B
++ PCH_B TLOAD WEN WEN_B READ_B RD_SEL
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 VDD VSS
 
 * CLOCK TREE
@@ -36,6 +37,8 @@ xdrd ce_lb we_l ref_l tm_l VSS VSS VDD VDD rd_l sky130_fd_sc_hd__nor4_1
 xdwr tm_l ce_l we_l VSS VSS VDD VDD wr_l sky130_fd_sc_hd__and3b_1
 xdtst we_l ce_l tm_l VSS VSS VDD VDD test_l sky130_fd_sc_hd__and3b_1
 xdrww ref_l wr_l VSS VSS VDD VDD refw_l sky130_fd_sc_hd__and2_1
+* RD_SEL selects the replica row. A buffer keeps its wire off the decode of READ_B.
+xrsel rd_l VSS VSS VDD VDD RD_SEL sky130_fd_sc_hd__buf_2
 
 * PREDECODER
 * REF comes from its latch, as the address does, so a reference-row write never opens a word.

@@ -13,7 +13,7 @@
 xctl CLK CE WE REF TM A0 A1 A2 A3
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
 + PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 ROW_EN SAE RWL_IN RWWL_IN DONE_B
-+ PCH_B TLOAD WEN WEN_B READ_B
++ PCH_B TLOAD WEN WEN_B READ_B RD_SEL
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 VDD_CTRL VSS control
 
 * ROW DECODER
@@ -34,6 +34,7 @@ xwl13 PA1 PB3 ROW_EN WL13 VDD_PERIPH VSS wl_driver
 xwl14 PA2 PB3 ROW_EN WL14 VDD_PERIPH VSS wl_driver
 xwl15 PA3 PB3 ROW_EN WL15 VDD_PERIPH VSS wl_driver
 cw_row_en ROW_EN VSS {cwire_row_en}
+cw_rd_sel RD_SEL VSS {cwire_rd_sel}
 
 * REFERENCE ROW
 * RWL runs across the 16 columns, about 70 um of metal 1 at 0.9 ohm/um and 0.15 fF/um. The
@@ -48,7 +49,7 @@ xtimer RWL_FAR DONE_B VDD_PERIPH VSS pulse_timer
 
 * SENSE TIMING
 * The replica column stands beside the array and drives SAE and ISO_B of all 16 columns.
-xrep ROW_EN READ_B PCH_B SAE ISO_B VDD_ARRAY VDD_PERIPH VSS replica_column
+xrep RD_SEL ROW_EN READ_B PCH_B SAE ISO_B VDD_ARRAY VDD_PERIPH VSS replica_column
 
 xarr WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + RWL_MID RWWL PCH_B TLOAD WEN WEN_B SAE ISO_B

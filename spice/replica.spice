@@ -6,13 +6,14 @@
 * from the drivers to the first slice.
 .param cwire_replica_wl = 42f
 
-.subckt replica_column ROW_EN READ_B PCH_B SAE ISO_B VDD_ARRAY VDD_PERIPH VSS
+.subckt replica_column RD_SEL ROW_EN READ_B PCH_B SAE ISO_B VDD_ARRAY VDD_PERIPH VSS
 
 * WORD LINE
-* The replica row driver takes ROW_EN as the real rows do, with its PA and PB inputs held
-* high. It therefore also opens in writes and stress cycles, where READ_B stays high and SAE
-* cannot rise. Three more drivers held off by PB give ROW_EN the replica's four-driver load.
-xwl VDD_PERIPH VDD_PERIPH ROW_EN RWL_R VDD_PERIPH VSS wl_driver
+* The replica row driver takes ROW_EN as the real rows do, with RD_SEL, the latched read
+* decode, in place of PA. It settles while CLK is low, so the replica row opens with the real
+* one in reads and stays shut in writes and stress cycles, where SAE cannot rise. Three more
+* drivers held off by PB give ROW_EN the replica's four-driver load.
+xwl RD_SEL VDD_PERIPH ROW_EN RWL_R VDD_PERIPH VSS wl_driver
 xwl_load1 VDD_PERIPH VSS ROW_EN wl_off1 VDD_PERIPH VSS wl_driver
 xwl_load2 VDD_PERIPH VSS ROW_EN wl_off2 VDD_PERIPH VSS wl_driver
 xwl_load3 VDD_PERIPH VSS ROW_EN wl_off3 VDD_PERIPH VSS wl_driver
