@@ -116,8 +116,8 @@ xrcl1 TEST_Q test_late1 VDD VSS delay_cell
 xrcl2 test_late1 test_late VDD VSS delay_cell
 xrcr TEST_L TEST_Q test_late VSS VSS VDD VDD recover_rst_b sky130_fd_sc_hd__or3_1
 xrcv CLK recover_d recover_rst_b VSS VSS VDD VDD recover sky130_fd_sc_hd__dfrtp_1
-* en releases precharge and opens the read window: a strong gate, so that PCH_B and ISO_B have
-* moved before the row, which GO opens through two gates of its own, rises.
+* en opens the read window: a strong gate, so that ISO_B has moved before the row, which GO
+* opens through two gates of its own, rises.
 xen recover GO VSS VSS VDD VDD en sky130_fd_sc_hd__and2b_4
 
 * ROW ENABLE
@@ -153,8 +153,9 @@ xrdw en RD VSS VSS VDD VDD READ_B sky130_fd_sc_hd__nand2_4
 
 * PRECHARGE
 * Precharge stops as the cycle starts and waits for pch_late, which falls after the word line
-* and WEN are low. In a test cycle it stays off.
-xpch en GO_LATE pch_late TEST_Q VSS VSS VDD VDD pch_n sky130_fd_sc_hd__nor4_4
-xpchb1 pch_n VSS VSS VDD VDD PCH_B sky130_fd_sc_hd__inv_16
-xpchb2 pch_n VSS VSS VDD VDD PCH_B sky130_fd_sc_hd__inv_16
+* and WEN are low. In a test cycle it stays off. GO and recover_n enter the AOI themselves
+* rather than through en, so that PCH_B rises a gate ahead of the row at every corner, with
+* one inv_16 on about 350 fF.
+xpch GO recover_n GO_LATE pch_late TEST_Q VSS VSS VDD VDD pch_n sky130_fd_sc_hd__a2111oi_4
+xpchb pch_n VSS VSS VDD VDD PCH_B sky130_fd_sc_hd__inv_16
 .ends
