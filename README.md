@@ -233,7 +233,7 @@ of its rows, one ngspice thread a run. Time points are for one run at tt.
 | column | the extracted column alone: 1 and 0 written beside opposite neighbours and read back | 5 | 738 | about 1 s | under 1 min |
 | macro | whole macro, march at 50 MHz (second phase even words, then odd), then a stopped clock | 5 | 11,893 | 33 to 40 min | 180 min |
 | wlpt | whole macro, one screening pass with planted opens | 1 | 8,282 | 22 min | 22 min |
-| read_path | control, row decoder, replica column and one extracted column, the other 15 columns as loads: reads of 0 and 1 at 50 MHz, access and its parts | 0 | 1,767 | not run in CI | |
+| read_path | control, row decoder, replica column and one extracted column, the other 15 columns as loads: four words written, then reads alternating with writes of the opposite data at 50 MHz; access and its parts, supply current by block | 0 | 3,521 | not run in CI | |
 | recover | the read_path deck: reads straight after 12 pulse cycles and after a stress cycle | 0 | 6,700 (ss) | not run in CI | |
 | powerup | the read_path deck: 1 us supply ramp, two idle cycles, a write and two reads | 2 | 1,600 (ss) | not run in CI | |
 | sense | one column read at the control block's timing with the replica column, then eight with a bench leak on the high-side bitline | 40 | 477 read, 2,600 search (ss) | 32 to 34 s alone (signoff sim, not CI) | about 29 min on two shared slots (signoff sim, not CI) |

@@ -55,11 +55,11 @@ high for 50 ns, steps bench, every corner, extracted column).
 
 | Corner | Setup (ns) | Hold (ns) | CLK to DOUT, short deck (ns) | CLK to DOUT, macro bench (ns) | Cycle shown (ns) |
 |---|---|---|---|---|---|
-| tt | 0.17 (A0 into the predecoder) | 0.07 (DIN0) | 1.25 | not run | 20 |
-| ss | not run | not run | 2.00 | not run | 20 |
-| ff | not run | not run | 1.04 | not run | 20 |
-| sf | not run | not run | 1.55 | not run | 20 |
-| fs | not run | not run | 1.50 | not run | 20 |
+| tt | 0.17 (A0 into the predecoder) | 0.07 (DIN0) | 1.13 | not run | 20 |
+| ss | not run | not run | 1.83 | not run | 20 |
+| ff | not run | not run | 0.96 | not run | 20 |
+| sf | not run | not run | 1.43 | not run | 20 |
+| fs | not run | not run | 1.35 | not run | 20 |
 
 - Setup and hold are the latest data edge before CLK, and the earliest after it, at which the
   inputs still take effect correctly. For A0 that is the predecoded line at half supply before
@@ -78,7 +78,8 @@ high for 50 ns, steps bench, every corner, extracted column).
 - CLK to DOUT runs from the 50 % point of CLK until the last DOUT pin that changes has passed
   90 % (rising) or 10 % (falling) of VDD, the worst over the reads of the bench, with 20 fF on
   each DOUT. The short deck (read_path bench) holds the control, the row decoder, the replica
-  column and one extracted column with the other 15 columns as loads. The macro bench has not
+  column and one extracted column with the other 15 columns as loads, and each of its reads
+  follows a write of the opposite data. The macro bench has not
   been run on this control. The specification's limit is 4.0 ns at every corner.
 - A read or write that follows a pulse or stress cycle first precharges the bitlines, which
   the test cycle left stepped or split. Its word line opens 4.1 ns after CLK at ss, and a read's

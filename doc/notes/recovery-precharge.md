@@ -14,8 +14,9 @@ Two faults were met on the way:
 - PCH_B was driven by a nor4_2 and an inv_8, which took 1.5 ns at ss to release precharge into
   about 350 fF, so the row opened with precharge still on. With a nor4_4 and one inv_16 a word
   line was still above half supply for about 0.22 ns a cycle while PCH_B was below half (read
-  path bench, ss). Two inv_16 in parallel now drive PCH_B, and en comes from an and2b_4, so no
-  word line is above half supply while PCH_B is below it.
+  path bench, ss). GO and recover_n now enter an a2111oi_4 straight, a gate ahead of the row,
+  and one inv_16 drives PCH_B. As a word line passes half supply PCH_B is at 1.02 V of 1.62 V
+  at ss and 1.30 V of 1.98 V at ff (read_path bench, doc/notes/read-path-current.md).
 - The first recover schedule started the second run of 12 pulses straight after a read. The
   keepers of the MIM loads (W 0.42, L 0.25 um) had not brought the loads back to VDD in one
   cycle, so the pulses stepped BL to 0.33 V instead of 0.52 V at ss and the stress flipped the
