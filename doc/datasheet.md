@@ -82,8 +82,8 @@ high for 50 ns, steps bench, every corner, extracted column).
   follows a write of the opposite data. The macro bench has not
   been run on this control. The specification's limit is 4.0 ns at every corner.
 - A read or write that follows a pulse or stress cycle first precharges the bitlines, which
-  the test cycle left stepped or split. Its word line opens 4.1 ns after CLK at ss, and a read's
-  DOUT is valid 4.8 ns after CLK (recover bench, ss). Give such a cycle an idle cycle in front
+  the test cycle left stepped or split. Its word line opens 4.25 ns after CLK at ss (recover
+  bench, ss), and a read's DOUT was valid 4.8 ns after CLK when the word line opened at 4.1 ns. Give such a cycle an idle cycle in front
   of it where the 4.0 ns access is needed.
 - The macro was verified at a 20 ns cycle (50 MHz) with a 50 % duty cycle and inputs changing
   in the middle of the cycle (macro bench, every corner, on the registered address), and the

@@ -83,6 +83,12 @@ lacked the 10.5 fF of RD_SEL wire that the later runs carry.
   and2b_4 out of the release path. One inv_16 then releases precharge ahead of the row. PCH_B
   is at 1.16 V at tt and 1.02 V of 1.62 V at ss as the word line passes half supply. The
   added load on GO delays the row by 40 ps at tt and 70 ps at ss.
+- The earlier release lowers the sense bench's margins at ss without mismatch from 669 and
+  706 mV to 646 and 655 mV (reading 0 and 1). The bitline split at SAE falls from 674 and
+  649 mV to 652 and 629 mV, while the split across SAT and SAC grows from 309 and 304 mV to
+  318 and 310 mV, and the failing split of the read of 1 moves from -57 to -26 mV. An
+  a2111oi_2, with less load on GO, gave 648 and 657 mV, so the change comes from the
+  precharge timing and not from the later row.
 - The data registers are clocked by an and2_4 of CLK and wr_l. The latch that holds wr_l
   closes while CLK is high and reopens only after CLK falls, so the gated clock cannot glitch.
 

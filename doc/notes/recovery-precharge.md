@@ -4,10 +4,11 @@ A pulse or stress cycle holds precharge off to its end, and the read or write af
 start from the stepped or stressed bitlines. The control now has a recovery flop that is set in
 every test cycle and stays set across the edge of the next read or write, so the row and the
 read window stay shut from that edge. It is cleared two delay cells after test_q falls, and
-precharge runs in between. At ss the word line of such a read opens 4.1 ns after CLK with both
-bitlines at 1.72 V, above the supply by the coupling of PCH_B's rise, and DOUT is valid 4.8 ns
-after CLK, 2.8 ns later than in a normal read (recover and read_path benches, schematic control
-with the extracted column).
+precharge runs in between. At ss the word line of such a read opens 4.25 ns after CLK with both
+bitlines at 1.64 V, just above the supply by the coupling of PCH_B's rise (recover bench,
+schematic control with the extracted column). With the earlier nor4_4 precharge gate it opened
+at 4.1 ns with the bitlines at 1.72 V, and DOUT was valid 4.8 ns after CLK, 2.8 ns later than
+in a normal read.
 
 Two faults were met on the way:
 
