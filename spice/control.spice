@@ -13,10 +13,10 @@
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 VDD VSS
 
 * CLOCK TREE
-* The data registers are clocked in writes only. wr_l comes from a latch that closes while CLK
-* is high and reopens only after CLK has fallen, so the AND passes whole CLK pulses.
+* The data registers are not clocked in reads. rd_l comes from a latch that closes while CLK is
+* high and reopens only after CLK has fallen, so the gate passes whole CLK pulses.
 xck0 CLK VSS VSS VDD VDD ckc sky130_fd_sc_hd__clkbuf_4
-xck1 CLK wr_l VSS VSS VDD VDD ckd sky130_fd_sc_hd__and2_4
+xck1 rd_l CLK VSS VSS VDD VDD ckd sky130_fd_sc_hd__and2b_4
 
 * INPUT LATCHES
 * The latches are transparent while CLK is low, so the predecoder and the operation decode

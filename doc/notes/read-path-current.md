@@ -16,7 +16,8 @@ and its loads are the same in both.
 We split the supply further in a copy of the deck's netlist, with one zero-volt source for
 each group of gates below, and integrated each over the four read and the four write cycles
 (tt, schematic control, replica and row drivers with the extracted column). The charge is per
-cycle, before the changes and after the last of them.
+cycle, before the changes and after them, with the data registers' clock then gated by wr_l,
+which clocks the same cycles of this deck as the final rd_l gate.
 
 | Group | Read before (fC) | Write before (fC) | Read after (fC) | Write after (fC) |
 |---|---|---|---|---|
@@ -69,7 +70,8 @@ included.
 | Before | 101.43 | 35.03 | 10.67 | 147.13 | 3,612 (read 273, write 249) | 1.095 |
 | Replica row only in reads | 101.81 | 29.71 | 8.85 | 140.38 | 3,528 (275, 240) | 1.095 |
 | Precharge from an a2111oi_4 and one inv_16 | 97.96 | 29.83 | 8.62 | 136.42 | 3,538 (278, 241) | 1.135 |
-| Data registers clocked in writes only | 92.96 | 29.83 | 8.63 | 131.42 | 3,521 (275, 241) | 1.135 |
+| Data registers clocked in writes only (wr_l, and2_4) | 92.96 | 29.83 | 8.63 | 131.42 | 3,521 (275, 241) | 1.135 |
+| Data registers not clocked in reads (rd_l, and2b_4) | 93.07 | 29.83 | 8.63 | 131.53 | 3,534 (275, 242) | 1.135 |
 
 Figures are from `signoff sim signoff/fenmark.toml read_path --corner tt --samples 0`
 (schematic control, replica and row drivers, extracted column). The total includes the 15
@@ -89,8 +91,11 @@ lacked the 10.5 fF of RD_SEL wire that the later runs carry.
   318 and 310 mV, and the failing split of the read of 1 moves from -57 to -26 mV. An
   a2111oi_2, with less load on GO, gave 648 and 657 mV, so the change comes from the
   precharge timing and not from the later row.
-- The data registers are clocked by an and2_4 of CLK and wr_l. The latch that holds wr_l
-  closes while CLK is high and reopens only after CLK falls, so the gated clock cannot glitch.
+- The data registers are clocked by an and2b_4 of CLK and rd_l, so they rest in reads. The
+  latch that holds rd_l closes while CLK is high and reopens only after CLK falls, so the
+  gated clock cannot glitch. Gating on wr_l instead, which saves the same charge in the
+  march, left the registers unclocked in the input timing bench's DIN0 case, which holds CE
+  and WE low, so that case could no longer find its edge.
 
 In the macro the control and replica save the same charge as here (about 16 uA), and each
 of the 16 columns about 8 fC less a write, so we expect roughly 16 to 20 uA less than the
