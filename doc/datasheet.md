@@ -70,7 +70,9 @@ high for 50 ns, steps bench, every corner, extracted column).
   paths, and the path that sets it is named. They are measured between the 50 % points of 100 ps
   edges driven through 50 ohm (input timing sweep, schematic control block with estimated loads,
   3 ps resolution). Only tt has been run with the input latches; the figures of the other corners
-  belonged to the registered address and were removed.
+  belonged to the registered address and were removed. Since the data registers' clock was
+  gated off in reads, DIN0 needs a hold of 0.10 ns and a setup of -0.12 ns at tt (the sweep was
+  stopped after the DIN0 case, so the other paths of the tt row were not run again).
 - At the pins we specify a setup of 0.5 ns and a hold of 0.5 ns, which leaves room for skew
   between CLK and the inputs in the system.
 - The input latches stay closed while a cycle runs or a row is open, so inputs that change
