@@ -63,3 +63,18 @@ The macro at ss was stopped after 57 minutes, unfinished, and the other corners 
   (more cycles in the screening pass, and about 1.8 times the time points in a write cycle).
   With at most five runs together for memory, the six macro-sized runs alone need at least
   108 minutes, which leaves no room in CI's 120 minutes.
+
+## Follow-up on the branch
+The short read_path deck was split into array, periphery and control like the macro, with reads
+that follow writes of opposite data (read_path, tt, no mismatch). Three changes on the branch
+took its supply current from 147.1 to 131.5 uA (control 101.4 to 93.1, periphery 35.0 to 29.8,
+array 10.7 to 8.6 uA; one column simulated): the replica word line opens only in reads, the
+precharge is released by one a2111oi_4 and one inv_16 in place of a nor4_4 and two inv_16, and
+the data registers are not clocked in reads. The largest part left is the full bitline swing,
+about 82 fC a column in every read, since the row closes 0.35 ns after SAE at tt and 0.53 ns at
+ss. From these figures the macro would come down by 16 to 20 uA from 239.9 uA, still over
+200 uA; the macro was not run on them. After the changes the short deck's access is 1.14 ns at tt,
+1.83 ns at ss, 0.96 ns at ff, 1.43 ns at sf and 1.35 ns at fs with 0 wrong bits, the recover and
+powerup decks give 0 wrong bits at ss and ff, and the sense margins at ss without mismatch fell
+from 669 and 706 mV to 646 and 655 mV. The short deck does not show the rise in time points that
+the macro's write cycles had.
