@@ -375,7 +375,8 @@ doc/notes/read-path-redesign.md. The states below are those of the macro as it s
        so at most five macro-sized runs stand at once, and the drawn column's configuration
        beside it on two cores; the README's bench table gives each bench's peak memory.
      - the CI run, with the machine's memory sampled every 20 s.
-     - MEM_STATE
+     - shown: the CI run's processes held at most 13.5 GB at any 20 s sample, each macro-sized
+       run 2.75 GB; CI takes longer with the limit (README)
    * - Minor
      - The sense amplifier's pairs have no dummies, the reference cell's two read stacks are
        placed AABB, and the 1.0 fF between BL of one slice and BLB of the next is not simulated.
