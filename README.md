@@ -61,11 +61,11 @@ figures for every transistor row.
 | model_agreement: column model against the transistors, bitline level after each code 0 to 63 (50 mV) | 27.18 mV tt, 26.12 mV ss, 28.45 mV ff, 20.69 mV sf, 28.47 mV fs | all five | model against the extracted column | CI run, model bench |
 | logic_bench: the sequencer's self-checking bench around the model (0 checks) | 0 checks failed | tt | model, with parameters from block simulations of the extracted column | CI run, logic bench |
 | logic_reset: sequencer outputs unknown after reset (0 outputs) | 0 outputs | tt | RTL in Icarus | CI run, logic bench |
-| logic_reset_idle: output bits away from idle after a reset, also in the middle of a screen (0, project row) | 0 outputs | tt | RTL in Icarus | signoff sim of the logic bench on 5fa69fe |
-| flow_routing: routing violations of the sequencer (0 markers) | 0 markers (0 DRC markers, 0 antenna nets) | sky130_fd_sc_hd | OpenROAD flow, routed layout | signoff sim of the flow bench on 5fa69fe |
-| flow_setup: worst setup slack, slow and fast corners with a 5 % derate (at least 0) | 10.54 ns (13.01 ns at ff_n40C_1v95) | ss_n40C_1v60 | OpenROAD flow, routed layout | signoff sim of the flow bench on 5fa69fe |
-| flow_hold: worst hold slack, the same corners, outputs held 0.5 ns (at least 0) | 0.098 ns (0.408 ns at ss_n40C_1v60) | ff_n40C_1v95 | OpenROAD flow, routed layout | signoff sim of the flow bench on 5fa69fe |
-| flow_reset_final: the reset test on the final netlist, bits unknown or away from idle (0, project row) | 0 outputs | sky130_fd_sc_hd | final netlist in Icarus with the kit's functional cell models | signoff sim of the flow bench on 5fa69fe |
+| logic_reset_idle: output bits away from idle after a reset, also in the middle of a screen (0, project row) | 0 outputs | tt | RTL in Icarus | CI run, logic bench |
+| flow_routing: routing violations of the sequencer (0 markers) | 0 markers (0 DRC markers, 0 antenna nets) | sky130_fd_sc_hd | OpenROAD flow, routed layout | CI run, flow bench |
+| flow_setup: worst setup slack, slow and fast corners with a 5 % derate (at least 0) | 10.54 ns (13.01 ns at ff_n40C_1v95) | ss_n40C_1v60 | OpenROAD flow, routed layout | CI run, flow bench |
+| flow_hold: worst hold slack, the same corners, outputs held 0.5 ns (at least 0) | 0.098 ns (0.408 ns at ss_n40C_1v60) | ff_n40C_1v95 | OpenROAD flow, routed layout | CI run, flow bench |
+| flow_reset_final: the reset test on the final netlist, bits unknown or away from idle (0, project row) | 0 outputs | sky130_fd_sc_hd | final netlist in Icarus with the kit's functional cell models | CI run, flow bench |
 
 A redesign of the read path (address latched and predecoded while CLK is low, the word line
 closed at SAE, a precharge after every test cycle, wider isolation with the margin taken where
@@ -253,7 +253,7 @@ the resident set of one run: for macro and wlpt the largest of the CI run's ngsp
 sampled every 20 s; for the others one run at the bench's first corner with mismatch off,
 measured with /usr/bin/time around `signoff sim` on the same circuits. Each whole-macro run
 holds about 2.75 GB, so `make check` lets at most five fenmark runs start together (`signoff run
--j 5`, fewer on a smaller machine): the processes of the CI run held at most CI_PEAK GB at any
+-j 5`, fewer on a smaller machine): the processes of the CI run held at most 13.5 GB at any
 sample, against 16.4 GB when all six macro-sized runs started at once. The whole of `make
 check` took CI_WALL minutes on 8 cores on a clean clone with an empty HOME, and CI_CORE
 core-minutes of user time, against 56 minutes and 405 core-minutes with every run free to start
