@@ -32,9 +32,15 @@ only) replaces the schematic column in every bench that holds a column. The rest
 decoder, replica column, output latches, RWL driver and pulse timer) is still schematic, with
 estimated wire loads. "CI run" is one `.ci/run` on a clean clone of commit ddddbf1, with an empty
 HOME (`signoff run` on signoff/column.toml, which ended SIGNOFF PASS, and on
-signoff/fenmark.toml, which ended FENMARK_VERDICT); "window sweep" is `make windows`, which is not
+signoff/fenmark.toml, where all 29 rows were met and the check of planted faults failed, see below); "window sweep" is `make windows`, which is not
 part of CI. The circuits of ddddbf1 are those of commit 40323d0, whose CI run gave the same
-figures for every transistor row.
+figures for every transistor row. In that run the planted fault pulse_counter_short was not
+judged: the reset test stopped at a fixed edge where the faulted sequencer was no longer in its
+screen, so the logic command exited with an error instead of printing its failures. Commit
+da1be9c lets the reset test look a few edges on; signoff sim of the logic bench at tt then gave
+0 failures on the design, 251 with that fault and 22 idle errors with phase_not_reset. The
+whole of .ci/run was not run again on da1be9c, nor the flow bench, whose reset test uses the
+same file.
 
 | Row (limit) | Figure | Corner | Source | Run |
 |---|---|---|---|---|
@@ -255,7 +261,7 @@ measured with /usr/bin/time around `signoff sim` on the same circuits. Each whol
 holds about 2.75 GB, so `make check` lets at most five fenmark runs start together (`signoff run
 -j 5`, fewer on a smaller machine): the processes of the CI run held at most 13.5 GB at any
 sample, against 16.4 GB when all six macro-sized runs started at once. The whole of `make
-check` took CI_WALL minutes on 8 cores on a clean clone with an empty HOME, and CI_CORE
+check` took 106 minutes on 8 cores on a clean clone with an empty HOME, and 491
 core-minutes of user time, against 56 minutes and 405 core-minutes with every run free to start
 (the run on commit 40323d0). That is far over the aim of 30 minutes and 120 core-minutes, which
 a machine with two cores needs, and the item stays open in `signoff/pending`

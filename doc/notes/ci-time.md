@@ -70,3 +70,8 @@ the time within the run-to-run spread; Gear at trtol=0.6 and at trtol=1 took mor
 and 6,575) and more time. The cost sits in the BSIM4 evaluations of the kit's devices, so the
 screen's share can only shrink with fewer devices or fewer time points, and neither is open
 without dropping part of the column or of the screening sequence that the rows hold.
+
+With at most five fenmark runs together (the memory limit, 2.75 GB a macro-sized run), the
+clean-clone run on commit ddddbf1 took 106 minutes and 491 core-minutes: the five macro runs
+41 to 51 minutes each, then wlpt, then the 400 screen runs on five cores. Memory stayed at or
+under 13.5 GB at every 20 s sample. This leaves about 14 minutes of CI's 120.
