@@ -47,6 +47,10 @@ module logic_reset;
     end
   endtask
 
+  function automatic logic in_screen();
+    return busy === 1'b1 && (ce === 1'b1 || tm === 1'b1);
+  endfunction
+
   // One screen, reset after the given number of edges. A sequencer that has already left
   // idle after a reset may never take the start, and its errors are already counted, so the
   // case is skipped. Without that, a screen that does not run is a broken test.
@@ -63,11 +67,11 @@ module logic_reset;
     // screen: the next edges are searched, a bounded number of them.
     repeat (edges) @(posedge clk);
     #2;
-    for (int extra = 0; extra < 8 && !(busy === 1'b1 && (ce === 1'b1 || tm === 1'b1)); extra++) begin
+    for (int extra = 0; extra < 8 && !in_screen(); extra++) begin
       @(posedge clk);
       #2;
     end
-    if (!(busy === 1'b1 && (ce === 1'b1 || tm === 1'b1)))
+    if (!in_screen())
       $fatal(1, "logic_reset: no screen running before the reset %s", when);
     #2 rst_n = 1'b0;
     #3 check_known($sformatf("reset %s", when));
