@@ -1,7 +1,8 @@
 # Reads the DOUT waveforms that a macro testbench wrote and judges them against its cycle list.
-# usage: tclsh benches/march_check.tcl march|screen [FILE]
+# usage: tclsh benches/march_check.tcl march|screen|powerup [FILE]
 # FILE defaults to NAME_dout.txt in $SIGNOFF_DIR, where signoff runs the deck.
-# march prints errors and access_ns; screen prints healthy_flips and defect_flips.
+# march prints errors and access_ns; screen prints healthy_flips and defect_flips; powerup
+# prints powerup_errors, judging bit 0 of the one column that its deck holds.
 source [file join [file dirname [info script]] .. scripts cycles.tcl]
 
 proc fail {message} {
@@ -111,15 +112,16 @@ proc extremes {times values from to} {
 }
 
 # JUDGING
-# A read sample must be within 10 % of a rail; an output that holds must stay there.
-proc judge {schedule waves defects} {
+# A read sample must be within 10 % of a rail; an output that holds must stay there. A word
+# never written reads as an error, unless unwritten is "any", when either rail will do.
+proc judge {schedule waves defects bits {unwritten error}} {
     set times [column $waves time]
     set clk [column $waves clk]
     set vdd [lindex [column $waves vdd] end]
     if {$vdd < 1.0} {fail "supply is [format %.3g $vdd] V at the end of the run"}
     set high [expr {0.9 * $vdd}]
     set low [expr {0.1 * $vdd}]
-    for {set bit 0} {$bit < 16} {incr bit} {set dout($bit) [column $waves dout$bit]}
+    for {set bit 0} {$bit < $bits} {incr bit} {set dout($bit) [column $waves dout$bit]}
 
     set period $cycles::period
     set errors 0
@@ -138,10 +140,11 @@ proc judge {schedule waves defects} {
             set tclk [first_crossing $times $clk [expr {$vdd / 2}] rise [expr {$edge - 1e-9}] [expr {$edge + 1e-9}]]
             if {$tclk eq ""} {fail "no CLK edge near [format %.4g $edge] s"}
             set expected [expr {[info exists memory($addr)] ? $memory($addr) : -1}]
-            for {set bit 0} {$bit < 16} {incr bit} {
+            for {set bit 0} {$bit < $bits} {incr bit} {
                 set v [value_at $times $dout($bit) $sample]
                 if {$v >= $high} {set got 1} elseif {$v <= $low} {set got 0} else {set got x}
                 set want [expr {$expected < 0 ? "x" : ($expected >> $bit) & 1}]
+                if {$expected < 0 && $unwritten eq "any" && $got ne "x"} {set want $got}
                 if {[info exists flipped([list $addr $bit])]} {
                     if {$got ne $want} {set flipped([list $addr $bit]) 1}
                 } elseif {$got ne $want || $got eq "x"} {
@@ -160,7 +163,7 @@ proc judge {schedule waves defects} {
             incr reads
             set checking 1
         } elseif {$checking} {
-            for {set bit 0} {$bit < 16} {incr bit} {
+            for {set bit 0} {$bit < $bits} {incr bit} {
                 set held [value_at $times $dout($bit) $edge]
                 lassign [extremes $times $dout($bit) $edge $sample] lowest highest
                 if {($held >= $high && $lowest < $high) || ($held <= $low && $highest > $low) ||
@@ -182,18 +185,19 @@ proc judge {schedule waves defects} {
 }
 
 lassign $argv name path
-switch -- $name {
-    march  {set schedule [cycles::march]; set defects {}}
-    screen {set schedule [cycles::screen 5 [cycles::code 1.80]]; set defects [cycles::defects]}
-    default {fail "unknown schedule '$name'"}
-}
+if {[catch {cycles::schedule $name} schedule]} {fail $schedule}
+set defects [expr {$name eq "screen" ? [cycles::defects] : {}}]
+set unwritten [expr {$name eq "powerup" ? "any" : "error"}]
 if {$path eq ""} {
     if {![info exists env(SIGNOFF_DIR)]} {fail "no waveform file named and no SIGNOFF_DIR"}
     set path [file join $env(SIGNOFF_DIR) ${name}_dout.txt]
 }
-set result [judge $schedule [load $path] $defects]
+set result [judge $schedule [load $path] $defects [cycles::bits $name] $unwritten]
 
-if {$name eq "march"} {
+if {$name eq "powerup"} {
+    puts "powerup_errors = [expr {[dict get $result errors] + [dict get $result disturbs]}]"
+    puts "reads_checked = [dict get $result reads]"
+} elseif {$name eq "march"} {
     set access [dict get $result access]
     if {[llength $access] == 0} {fail "no output changed in any read, so access cannot be measured"}
     puts "errors = [expr {[dict get $result errors] + [dict get $result disturbs]}]"

@@ -153,6 +153,12 @@ let split1 = bl1 - blb1
 let data0 = out0/vsupply
 let data1 = out1/vsupply
 let delay_wl_sae = t_sae0 - t_wl0
+* Lowest bitline in the two reads, precharge's return included: the word line stays open past
+* SAE, so the low-side bitline runs on toward 0 V and undershoots as precharge starts.
+meas tran bl_low min v(bl) from=0 to=22n
+meas tran blb_low min v(blb) from=0 to=22n
+let bl_min_mv = 1000*min(bl_low, blb_low)
+echo "bl_min_mv = $&bl_min_mv"
 
 * OFFSET
 .include benches/sense_search.inc

@@ -320,8 +320,9 @@ doc/notes/read-path-redesign.md. The states below are those of the macro as it s
      - minor
      - Not in the macro. In the redesign the row closes 0.3 to 0.5 ns after SAE, which still
        lets the bitline reach 0 V.
-     - supply current (macro bench) and the lowest bitline (sense bench).
-     - open
+     - supply current (macro bench) and the lowest bitline (sense bench, ``bl_min_mv``).
+     - open: the sense bench at ss without mismatch prints a lowest bitline of -90.5 mV in the
+       macro's read path (signoff sim), against an aim of -20 mV
    * - B6
      - CLK to word line is 2.3 ns at ss, and the access 3.36 ns against the 2.5 ns stretch.
      - serious
@@ -334,10 +335,13 @@ doc/notes/read-path-redesign.md. The states below are those of the macro as it s
      - The mode registers come up 1, with the MIM loads on the bitlines, and power-up is not
        specified.
      - minor
-     - Not in the macro. The redesign's datasheet states the power-up state and asks for two
-       idle cycles before the first access, shown by a power-up deck at ss and ff.
-     - a power-up bench at ss and ff.
-     - open
+     - The datasheet states the power-up state (mode registers in no set state, TLOAD high
+       until the first edge, DOUT undefined until the first read) and asks for two idle cycles
+       before the first access. A power-up bench ramps the supply over 1 us and runs the idle
+       cycles, a write, a read of an unwritten word and a read of the written word.
+     - ``power_up`` (powerup bench, project row) at ss and ff.
+     - shown: 0 wrong bits at ss and ff, TLOAD low by the first write (signoff sim of the
+       powerup bench at ss and at ff, schematic periphery with the extracted column)
    * - B8
      - The model is 13.6 mV low from code 1 (precharge release lifts the floating bitline) and
        26 mV high at the floor (RWL's rise lifts it).

@@ -5,6 +5,7 @@ namespace eval cycles {
     variable period 20e-9
     variable edge 100e-12
     variable first_edge 10e-9
+    variable powerup_idles 2
     variable pins {CLK CE WE REF TM A0 A1 A2 A3
         DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15}
 }
@@ -73,6 +74,34 @@ proc cycles::screen {word k} {
         lappend list [list read $neighbour 0]
     }
     return $list
+}
+
+# First access after power-up: idle cycles, a write of word 3, a read of word 12, which holds
+# whatever the cells came up with, and a read of word 3.
+proc cycles::powerup {idles} {
+    set list {}
+    for {set cycle 0} {$cycle < $idles} {incr cycle} {lappend list {idle 0 0}}
+    lappend list [list write 3 [checkerboard 3]] {read 12 0} {read 3 0}
+    return $list
+}
+
+# NAMED SCHEDULES
+# The benches' schedules by name, with the time of the first CLK edge and the DOUT bits that
+# the bench holds. The power-up bench ramps the supply over 1 us before its first edge.
+proc cycles::schedule {name} {
+    variable first_edge
+    variable powerup_idles
+    set first_edge 10e-9
+    switch -- $name {
+        march   {return [march]}
+        screen  {return [screen 5 [code 1.80]]}
+        powerup {set first_edge 1.1e-6; return [powerup $powerup_idles]}
+        default {error "unknown schedule '$name'"}
+    }
+}
+
+proc cycles::bits {name} {
+    return [expr {$name in {march screen} ? 16 : 1}]
 }
 
 proc cycles::code {supply} {

@@ -1,11 +1,10 @@
-# Writes the PWL stimulus of a macro testbench: tclsh scripts/stimulus.tcl march|screen FILE
+# Writes the PWL stimulus of a macro testbench: tclsh scripts/stimulus.tcl SCHEDULE FILE
 source [file join [file dirname [info script]] cycles.tcl]
 
 lassign $argv schedule target
-switch -- $schedule {
-    march  {set list [cycles::march]}
-    screen {set list [cycles::screen 5 [cycles::code 1.80]]}
-    default {puts stderr "stimulus: unknown schedule $schedule"; exit 1}
+if {[catch {cycles::schedule $schedule} list]} {
+    puts stderr "stimulus: $list"
+    exit 1
 }
 file mkdir [file dirname $target]
 set fh [open $target w]

@@ -11,7 +11,8 @@ file mkdir $scratch
 # Each DOUT ramps over 0.2 ns to the value read, starting a set delay after the CLK edge.
 # overrides: list of {cycle bit kind value}; kind is delay (ns), wrong (read returns the
 # inverse), stale (a read returns the data of the write just before it, if the cycle before
-# is a write), or glitch (a 0.3 ns pulse to the other rail in that cycle).
+# is a write), glitch (a 0.3 ns pulse to the other rail in that cycle) or half (the read
+# settles at half the supply). A word never written reads 1.
 proc synthesize {schedule overrides path} {
     global vdd
     set period $cycles::period
@@ -33,7 +34,7 @@ proc synthesize {schedule overrides path} {
         lappend clk $edge 0 [expr {$edge + 1e-10}] $vdd [expr {$edge + $period / 2}] $vdd [expr {$edge + $period / 2 + 1e-10}] 0
         for {set bit 0} {$bit < 16} {incr bit} {
             if {$op eq "read"} {
-                set value [expr {($memory($addr) >> $bit) & 1}]
+                set value [expr {[info exists memory($addr)] ? ($memory($addr) >> $bit) & 1 : 1}]
                 if {[info exists override($index,$bit,wrong)]} {set value [expr {1 - $value}]}
                 if {[info exists override($index,$bit,stale)] && [lindex $previous 0] eq "write"} {
                     set value [expr {([lindex $previous 2] >> $bit) & 1}]
@@ -41,6 +42,7 @@ proc synthesize {schedule overrides path} {
                 set delay 1.3e-9
                 if {[info exists override($index,$bit,delay)]} {set delay [expr {$override($index,$bit,delay) * 1e-9}]}
                 set start [expr {$edge + $delay}]
+                if {[info exists override($index,$bit,half)]} {set value 0.5}
                 lappend wave($bit) $start [expr {$level($bit) * $vdd}] [expr {$start + 2e-10}] [expr {$value * $vdd}]
                 set level($bit) $value
             } elseif {[info exists override($index,$bit,glitch)]} {
@@ -189,6 +191,31 @@ expect "both sides flipped in either pass" {$status eq "ok" && [dict get $figure
 synthesize $screen [list [list $pass2 11 wrong 1]] $scratch/screen_healthy.txt
 lassign [check screen $scratch/screen_healthy.txt] status figures
 expect "a healthy flip is counted" {$status eq "ok" && [dict get $figures healthy_flips] == 1}
+
+# POWER-UP
+# One column: only bit 0 is judged. The unwritten word may read either rail, but not half the
+# supply.
+set powerup [cycles::schedule powerup]
+set powerup_reads [lsearch -all -index 0 $powerup read]
+expect "power-up reads an unwritten word, then the written one" {[llength $powerup_reads] == 2 && [lindex $powerup [lindex $powerup_reads 1] 1] == 3}
+synthesize $powerup {} $scratch/powerup.txt
+lassign [check powerup $scratch/powerup.txt] status figures
+expect "power-up with the unwritten word at a rail" {$status eq "ok" && [dict get $figures powerup_errors] == 0 && [dict get $figures reads_checked] == 2}
+synthesize $powerup [list [list [lindex $powerup_reads 0] 0 wrong 1]] $scratch/powerup_other_rail.txt
+lassign [check powerup $scratch/powerup_other_rail.txt] status figures
+expect "power-up with the unwritten word at the other rail" {$status eq "ok" && [dict get $figures powerup_errors] == 0}
+synthesize $powerup [list [list [lindex $powerup_reads 0] 0 half 1]] $scratch/powerup_half.txt
+lassign [check powerup $scratch/powerup_half.txt] status figures
+expect "power-up read at half supply is an error" {$status eq "ok" && [dict get $figures powerup_errors] == 1}
+synthesize $powerup [list [list [lindex $powerup_reads 1] 0 wrong 1]] $scratch/powerup_wrong.txt
+lassign [check powerup $scratch/powerup_wrong.txt] status figures
+expect "power-up written word read wrong" {$status eq "ok" && [dict get $figures powerup_errors] == 1}
+synthesize $powerup [list [list [lindex $powerup_reads 1] 3 wrong 1]] $scratch/powerup_bit3.txt
+lassign [check powerup $scratch/powerup_bit3.txt] status figures
+expect "power-up judges bit 0 only" {$status eq "ok" && [dict get $figures powerup_errors] == 0}
+lassign [check march $scratch/powerup.txt] status figures
+expect "a power-up waveform judged as the march fails" {$status eq "failed"}
+cycles::schedule march
 
 lassign [check march $scratch/absent.txt] status figures
 expect "missing file fails" {$status eq "failed"}

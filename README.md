@@ -72,6 +72,7 @@ same file.
 | flow_setup: worst setup slack, slow and fast corners with a 5 % derate (at least 0) | 10.54 ns (13.01 ns at ff_n40C_1v95) | ss_n40C_1v60 | OpenROAD flow, routed layout | CI run, flow bench |
 | flow_hold: worst hold slack, the same corners, outputs held 0.5 ns (at least 0) | 0.098 ns (0.408 ns at ss_n40C_1v60) | ff_n40C_1v95 | OpenROAD flow, routed layout | CI run, flow bench |
 | flow_reset_final: the reset test on the final netlist, bits unknown or away from idle (0, project row) | 0 outputs | sky130_fd_sc_hd | final netlist in Icarus with the kit's functional cell models | CI run, flow bench |
+| power_up: after a 1 us supply ramp and two idle cycles, a write and reads of an unwritten and of the written word (0, project row) | 0 bits | ss and ff | one extracted column behind the schematic control, row decoder and replica column | signoff sim of the powerup bench at ss and at ff |
 
 A redesign of the read path (address latched and predecoded while CLK is low, the word line
 closed at SAE, a precharge after every test cycle, wider isolation with the margin taken where
@@ -244,7 +245,8 @@ of its rows, one ngspice thread a run. Time points are for one run at tt.
 | column | the extracted column alone: 1 and 0 written beside opposite neighbours and read back | 5 | 738 | about 1 s | under 1 min | 0.16 GB |
 | macro | whole macro, march at 50 MHz (second phase even words, then odd), then a stopped clock | 5 | 11,893 | 33 to 40 min | 180 min | 2.75 GB |
 | wlpt | whole macro, one screening pass with planted opens | 1 | 8,282 | 22 min | 22 min | 2.74 GB |
-| sense | one column read at the control block's timing with the replica column, and the sense amplifier's offset | 40 | 486 read, 2,160 search (ss) | 18 to 26 s | 15 min | 0.47 GB |
+| powerup | one extracted column behind the control, row decoder and replica column, the other columns as loads: a 1 us supply ramp, two idle cycles, a write and two reads | 2 | 1,463 (ss) | about 75 s (alone) | about 3 min | 0.96 GB |
+| sense | one column read at the control block's timing with the replica column, the sense amplifier's offset, and the lowest bitline in the two reads | 40 | 486 read, 2,160 search (ss) | 18 to 26 s | 15 min | 0.47 GB |
 | snm | read butterfly of the bitcell | 200 | 1,441 (DC) | 1 s | 2 min | 0.10 GB |
 | steps | two columns (both reference polarities), 63 pulses, then one 10 MHz cycle, and a second timer for the replica's flip level | 5 | 12,647 | 72 to 85 s | 7 min | 0.36 GB |
 | screen | one column, healthy cell, both backgrounds, stress from the stress path | 400 | 5,698 (ff, 1.62 V, one sample) | 18 to 33 s | 152 min | 0.24 GB |

@@ -49,6 +49,26 @@ reference cell holds 0. The pulse is held by a latch that is set by CLK and clea
 timer, so a pulse cycle gives exactly one pulse whatever the CLK duty cycle (one pulse with CLK
 high for 50 ns, steps bench, every corner, extracted column).
 
+## Power-up
+
+Hold CLK and the inputs low while the supply ramps, then give two idle cycles (CE = 0) before
+the first access. The mode registers, the cycle flop and the pulse latch have no reset and come
+up in no set state: in the power-up runs below the test-mode register came up 1, so TLOAD was
+high and the MIM loads were on the bitlines until the first CLK edge, and DOUT came up at the
+supply. The first edge clears the mode registers (TLOAD low) and the idle cycles precharge the
+bitlines. DOUT holds no defined value until the first read.
+
+| Run | Ramp | First edge | At the first edge | After two idle cycles, a write of word 3, a read of the unwritten word 12 (either rail), a read of word 3 |
+|---|---|---|---|---|
+| powerup bench, ss (1.62 V, -40 C) | 0 to VDD in 1 us | 100 ns after the ramp | BL and BLB 1.62 V, TLOAD high, DOUT 1.62 V | 0 wrong bits; TLOAD low by the write |
+| powerup bench, ff (1.98 V, 125 C) | 0 to VDD in 1 us | 100 ns after the ramp | BL and BLB 1.98 V, TLOAD high, DOUT 1.98 V | 0 wrong bits; TLOAD low by the write |
+| macro bench, every corner | 0 to VDD in 1 ns | 10 ns | not measured | the march from two idle cycles: 0 wrong bits (CI run) |
+
+The powerup bench holds one extracted column behind the schematic control, row decoder, replica
+column and reference-row driver, with the other 15 columns as loads (`signoff sim
+signoff/fenmark.toml powerup --corner ss`, and ff; the project's row power_up). A ramp faster
+than 1 ns, a CLK edge during the ramp and fewer than two idle cycles have not been run.
+
 ## Timing
 
 | Corner | Setup (ns) | Hold (ns) | CLK to DOUT (ns) | Cycle shown (ns) |
