@@ -148,8 +148,17 @@ meas tran bl1 find v(bl) at=$&t_sae1
 meas tran blb1 find v(blb) at=$&t_sae1
 meas tran out0 find v(dout) at=$&tcheck0
 meas tran out1 find v(dout) at=$&tcheck1
+* The split that the isolation devices have passed to the sense nodes as SAE fires.
+meas tran sat0 find v(sat) at=$&t_sae0
+meas tran sac0 find v(sac) at=$&t_sae0
+meas tran sat1 find v(sat) at=$&t_sae1
+meas tran sac1 find v(sac) at=$&t_sae1
 let split0 = blb0 - bl0
 let split1 = bl1 - blb1
+let node_split0_mv = 1000*(sac0 - sat0)
+let node_split1_mv = 1000*(sat1 - sac1)
+echo "node_split0_mv = $&node_split0_mv"
+echo "node_split1_mv = $&node_split1_mv"
 let data0 = out0/vsupply
 let data1 = out1/vsupply
 let delay_wl_sae = t_sae0 - t_wl0

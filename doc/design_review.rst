@@ -312,8 +312,12 @@ doc/notes/read-path-redesign.md. The states below are those of the macro as it s
      - serious
      - Not in the macro. The redesign's sense bench searches the bitline split at which the read
        fails in the real read timing, with wider hvt isolation.
-     - ``sense_margin_read0`` and ``read1`` at ss over 40 samples under that definition.
-     - open: 430.8 and 402.6 mV (mean - 3 sigma) in the redesign, not in the macro
+     - ``sense_margin_read0`` and ``read1`` at ss over 40 samples under that definition; the
+       macro's sense bench prints the split across SAT and SAC beside the bitline split
+       (``node_split0_mv``, ``node_split1_mv``).
+     - open: 430.8 and 402.6 mV (mean - 3 sigma) in the redesign, not in the macro; in the
+       macro's read path at ss without mismatch a bitline split of 498 and 479 mV at SAE is
+       192 and 180 mV across SAT and SAC (signoff sim of the sense bench)
    * - B5
      - The word line stays open 2.75 ns after SAE at ss, so every read swings the bitline
        fully and costs about 100 fC a column.

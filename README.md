@@ -246,7 +246,7 @@ of its rows, one ngspice thread a run. Time points are for one run at tt.
 | macro | whole macro, march at 50 MHz (second phase even words, then odd), then a stopped clock | 5 | 11,893 | 33 to 40 min | 180 min | 2.75 GB |
 | wlpt | whole macro, one screening pass with planted opens | 1 | 8,282 | 22 min | 22 min | 2.74 GB |
 | powerup | one extracted column behind the control, row decoder and replica column, the other columns as loads: a 1 us supply ramp, two idle cycles, a write and two reads | 2 | 1,463 (ss) | about 75 s (alone) | about 3 min | 0.96 GB |
-| sense | one column read at the control block's timing with the replica column, the sense amplifier's offset, and the lowest bitline in the two reads | 40 | 486 read, 2,160 search (ss) | 18 to 26 s | 15 min | 0.47 GB |
+| sense | one column read at the control block's timing with the replica column, the sense amplifier's offset, the split across SAT and SAC at SAE, and the lowest bitline in the two reads | 40 | 486 read, 2,160 search (ss) | 18 to 26 s | 15 min | 0.47 GB |
 | snm | read butterfly of the bitcell | 200 | 1,441 (DC) | 1 s | 2 min | 0.10 GB |
 | steps | two columns (both reference polarities), 63 pulses, then one 10 MHz cycle, and a second timer for the replica's flip level | 5 | 12,647 | 72 to 85 s | 7 min | 0.36 GB |
 | screen | one column, healthy cell, both backgrounds, stress from the stress path | 400 | 5,698 (ff, 1.62 V, one sample) | 18 to 33 s | 152 min | 0.24 GB |

@@ -78,3 +78,38 @@ ss. From these figures the macro would come down by 16 to 20 uA from 239.9 uA, s
 powerup decks give 0 wrong bits at ss and ff, and the sense margins at ss without mismatch fell
 from 669 and 706 mV to 646 and 655 mV. The short deck does not show the rise in time points that
 the macro's write cycles had.
+
+## Where the branch's current goes
+The read_path deck at tt (branch head d512399, no mismatch) was run again in plain ngspice from
+the deck that `signoff sim` wrote, with a zero-volt ammeter added in a scratch copy on the
+supply of every cell of the control block and of every transistor of the extracted column that
+touches VDD. Charges are per 20 ns cycle, averaged over the four reads and four writes of the
+read/write phase; 1 pC a cycle is 50 uA.
+
+| Part | Charge a cycle | Note |
+|---|---|---|
+| control block, all | 1.85 pC (92 uA) | of it the self-timed cycle 1.36 pC |
+| PCH_B driver (inv_16) | 625 fC | about 350 fF of PCH_B over 16 columns, switched every cycle; the landed control has the same load |
+| ROW_EN driver (nand2_8) | 142 fC | |
+| precharge release (a2111oi_4) | 95 fC | |
+| WEN and WEN_B drivers | 150 fC | writes only |
+| cycle flop (dfrtp_2) | 71 fC | |
+| input latches, clock and data registers | about 490 fC | the address latches follow the pins while CLK is low |
+| one column: the two precharge PMOS | 78 fC | bitline restore |
+| one column: write driver's hold PMOS | 16 fC | |
+| one column: sense-node precharge | 14 fC | |
+
+Two causes in the column showed in the waveforms:
+- In a write, the cell being written pulls its old low side down through the open access device
+  as fast as the write driver pulls the other bitline: at tt both bitlines fall to 0.25 to
+  0.3 V before the cell flips, and the write driver's hold PMOS (W 0.42 L 0.25 um) then brings
+  the high side back at about 0.7 V/ns, so a write swings both bitlines of every column. The
+  write driver's devices are the same in the landed column, so this holds there too; a stronger
+  write pull-down means drawing the column again.
+- In a read, SAE rises while ISO_B is still at 0.35 V, so the latch pulls the low bitline from
+  1.25 to 0.66 V within 0.1 ns through the open isolation, and the cell takes it to 0.05 V
+  before the row closes 0.35 ns after SAE. Closing isolation ahead of SAE and the row at SAE
+  would each save part of a bitline swing (about 1.2 V of roughly 30 fF a column).
+
+The landed macro's sense bench at ss without mismatch gives a lowest bitline of -90.5 mV
+(signoff sim on commit 2cc21cf).
