@@ -198,22 +198,25 @@ expect "a healthy flip is counted" {$status eq "ok" && [dict get $figures health
 set powerup [cycles::schedule powerup]
 set powerup_reads [lsearch -all -index 0 $powerup read]
 expect "power-up reads an unwritten word, then the written one" {[llength $powerup_reads] == 2 && [lindex $powerup [lindex $powerup_reads 1] 1] == 3}
-synthesize $powerup {} $scratch/powerup.txt
-lassign [check powerup $scratch/powerup.txt] status figures
-expect "power-up with the unwritten word at a rail" {$status eq "ok" && [dict get $figures powerup_errors] == 0 && [dict get $figures reads_checked] == 2}
-synthesize $powerup [list [list [lindex $powerup_reads 0] 0 wrong 1]] $scratch/powerup_other_rail.txt
-lassign [check powerup $scratch/powerup_other_rail.txt] status figures
-expect "power-up with the unwritten word at the other rail" {$status eq "ok" && [dict get $figures powerup_errors] == 0}
-synthesize $powerup [list [list [lindex $powerup_reads 0] 0 half 1]] $scratch/powerup_half.txt
-lassign [check powerup $scratch/powerup_half.txt] status figures
-expect "power-up read at half supply is an error" {$status eq "ok" && [dict get $figures powerup_errors] == 1}
-synthesize $powerup [list [list [lindex $powerup_reads 1] 0 wrong 1]] $scratch/powerup_wrong.txt
-lassign [check powerup $scratch/powerup_wrong.txt] status figures
-expect "power-up written word read wrong" {$status eq "ok" && [dict get $figures powerup_errors] == 1}
-synthesize $powerup [list [list [lindex $powerup_reads 1] 3 wrong 1]] $scratch/powerup_bit3.txt
-lassign [check powerup $scratch/powerup_bit3.txt] status figures
-expect "power-up judges bit 0 only" {$status eq "ok" && [dict get $figures powerup_errors] == 0}
-lassign [check march $scratch/powerup.txt] status figures
+# Each case: its name, the read (0 the unwritten word, 1 the written one), the bit and the kind
+# of fault planted there (none for a clean run), and the power-up errors it must give.
+set powerup_cases {
+    {"power-up with the unwritten word at a rail"          0 0 none  0}
+    {"power-up with the unwritten word at the other rail"  0 0 wrong 0}
+    {"power-up read at half supply is an error"            0 0 half  1}
+    {"power-up written word read wrong"                    1 0 wrong 1}
+    {"power-up judges bit 0 only"                          1 3 wrong 0}
+}
+foreach case $powerup_cases {
+    lassign $case name read bit kind errors
+    set overrides [expr {$kind eq "none" ? {} : [list [list [lindex $powerup_reads $read] $bit $kind 1]]}]
+    set path $scratch/powerup_$kind$read$bit.txt
+    synthesize $powerup $overrides $path
+    lassign [check powerup $path] status figures
+    expect $name {$status eq "ok" && [dict get $figures powerup_errors] == $errors && [dict get $figures reads_checked] == 2}
+}
+set clean $scratch/powerup_none00.txt
+lassign [check march $clean] status figures
 expect "a power-up waveform judged as the march fails" {$status eq "failed"}
 cycles::schedule march
 
