@@ -326,7 +326,9 @@ doc/notes/read-path-redesign.md. The states below are those of the macro as it s
        lets the bitline reach 0 V.
      - supply current (macro bench) and the lowest bitline (sense bench, ``bl_min_mv``).
      - open: the sense bench at ss without mismatch prints a lowest bitline of -90.5 mV in the
-       macro's read path (signoff sim), against an aim of -20 mV
+       macro's read path (signoff sim), against an aim of -20 mV. Closing the row at SAE at the
+       row driver alone gave -85.5 mV, since the latch pulls the bitline down through the
+       isolation devices, which close only as SAE completes (doc/notes/row-close-at-sae.md)
    * - B6
      - CLK to word line is 2.3 ns at ss, and the access 3.36 ns against the 2.5 ns stretch.
      - serious
