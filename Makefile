@@ -43,13 +43,17 @@ clean:
 	rm -rf build
 
 # STIMULUS
-stimulus: build/stim/march.spice build/stim/screen.spice build/stim/powerup.spice
+stimulus: build/stim/march.spice build/stim/screen.spice build/stim/powerup.spice \
+	build/stim/recover.spice
 
 build/stim/march.spice: scripts/stimulus.tcl scripts/cycles.tcl
 	tclsh scripts/stimulus.tcl march $@
 
 build/stim/powerup.spice: scripts/stimulus.tcl scripts/cycles.tcl
 	tclsh scripts/stimulus.tcl powerup $@
+
+build/stim/recover.spice: scripts/stimulus.tcl scripts/cycles.tcl
+	tclsh scripts/stimulus.tcl recover $@
 
 build/stim/screen.spice: scripts/stimulus.tcl scripts/cycles.tcl spice/wlpt_codes.spice
 	tclsh scripts/stimulus.tcl screen $@

@@ -1,8 +1,11 @@
 # Reads the DOUT waveforms that a macro testbench wrote and judges them against its cycle list.
-# usage: tclsh benches/march_check.tcl march|screen|powerup [FILE]
+# usage: tclsh benches/march_check.tcl march|screen|recover|powerup [FILE]
 # FILE defaults to NAME_dout.txt in $SIGNOFF_DIR, where signoff runs the deck.
-# march prints errors and access_ns; screen prints healthy_flips and defect_flips; powerup
-# prints powerup_errors, judging bit 0 of the one column that its deck holds.
+# march prints errors and access_ns; screen prints healthy_flips, defect_flips and
+# read_after_test, the wrong bits of reads that straight follow a pulse or stress cycle;
+# recover prints errors, read_after_test and the access of the reads after a test cycle, apart
+# for those whose inputs came later than the recovery setup, and of the others; powerup prints
+# powerup_errors. recover and powerup judge bit 0 of the one column that their decks hold.
 source [file join [file dirname [info script]] .. scripts cycles.tcl]
 
 proc fail {message} {
@@ -125,17 +128,29 @@ proc judge {schedule waves defects bits {unwritten error}} {
 
     set period $cycles::period
     set errors 0
+    set after_test 0
     set disturbs 0
     set access {}
+    set access_after_test {}
+    set access_short_setup {}
     set reads 0
     set checking 0
     set ref 0
     foreach defect $defects {set flipped([lrange $defect 0 1]) 0}
     set index 0
+    set previous idle
     foreach cycle $schedule {
-        lassign $cycle op addr data
+        lassign $cycle op addr data setup
         set edge [cycles::edge_time $index]
         set sample [expr {$edge + $period - 0.3e-9}]
+        set after [expr {$previous in {pulse stress}}]
+        if {$after && $setup ne "" && $setup < $cycles::recovery_setup} {
+            set access_list access_short_setup
+        } elseif {$after} {
+            set access_list access_after_test
+        } else {
+            set access_list access
+        }
         if {$op eq "read"} {
             set tclk [first_crossing $times $clk [expr {$vdd / 2}] rise [expr {$edge - 1e-9}] [expr {$edge + 1e-9}]]
             if {$tclk eq ""} {fail "no CLK edge near [format %.4g $edge] s"}
@@ -148,7 +163,7 @@ proc judge {schedule waves defects bits {unwritten error}} {
                 if {[info exists flipped([list $addr $bit])]} {
                     if {$got ne $want} {set flipped([list $addr $bit]) 1}
                 } elseif {$got ne $want || $got eq "x"} {
-                    incr errors
+                    if {$after} {incr after_test} else {incr errors}
                 }
                 set before [value_at $times $dout($bit) $tclk]
                 if {$got eq "1" && $before < $high} {
@@ -158,7 +173,7 @@ proc judge {schedule waves defects bits {unwritten error}} {
                 } else {
                     set t {}
                 }
-                if {$t ne ""} {lappend access [expr {$t - $tclk}]}
+                if {$t ne ""} {lappend $access_list [expr {$t - $tclk}]}
             }
             incr reads
             set checking 1
@@ -176,12 +191,14 @@ proc judge {schedule waves defects bits {unwritten error}} {
             write {set memory($addr) $data}
             refw  {set ref $data}
         }
+        set previous $op
         incr index
     }
     if {$reads == 0} {fail "the schedule has no read"}
     set worst_flips {}
     foreach defect $defects {lappend worst_flips $flipped([lrange $defect 0 1])}
-    return [list errors $errors disturbs $disturbs access $access reads $reads defect_flips $worst_flips]
+    return [list errors $errors after_test $after_test disturbs $disturbs access $access \
+        access_after_test $access_after_test access_after_test_short_setup $access_short_setup reads $reads defect_flips $worst_flips]
 }
 
 lassign $argv name path
@@ -197,6 +214,24 @@ set result [judge $schedule [load $path] $defects [cycles::bits $name] $unwritte
 if {$name eq "powerup"} {
     puts "powerup_errors = [expr {[dict get $result errors] + [dict get $result disturbs]}]"
     puts "reads_checked = [dict get $result reads]"
+} elseif {$name eq "recover"} {
+    # A wrong read can leave DOUT where it was, so an access may then go unmeasured. In a run
+    # with no wrong bit every read changes DOUT, and an access that cannot be measured fails.
+    set errors [expr {[dict get $result errors] + [dict get $result after_test] + [dict get $result disturbs]}]
+    puts "errors = $errors"
+    puts "read_after_test = [dict get $result after_test]"
+    puts "dout_disturbs = [dict get $result disturbs]"
+    foreach key {access access_after_test access_after_test_short_setup} {
+        set values [dict get $result $key]
+        if {[llength $values] > 0} {
+            puts "${key}_ns = [format %.4f [expr {[tcl::mathfunc::max {*}$values] * 1e9}]]"
+        } elseif {$errors == 0} {
+            fail "no output changed in a read for $key"
+        } else {
+            puts stderr "march_check: $key not measured, since no read that changed DOUT was right"
+        }
+    }
+    puts "reads_checked = [dict get $result reads]"
 } elseif {$name eq "march"} {
     set access [dict get $result access]
     if {[llength $access] == 0} {fail "no output changed in any read, so access cannot be measured"}
@@ -211,5 +246,6 @@ if {$name eq "powerup"} {
     foreach defect [cycles::defects] flips [dict get $result defect_flips] {
         puts "defect_flips_[lindex $defect 2] = $flips"
     }
+    puts "read_after_test = [dict get $result after_test]"
     puts "dout_disturbs = [dict get $result disturbs]"
 }

@@ -6,6 +6,7 @@ namespace eval cycles {
     variable edge 100e-12
     variable first_edge 10e-9
     variable powerup_idles 2
+    variable recovery_setup 4e-9
     variable pins {CLK CE WE REF TM A0 A1 A2 A3
         DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15}
 }
@@ -50,29 +51,64 @@ proc cycles::march {} {
     return $list
 }
 
+# A run of k pulse cycles after the idle cycle with TM = 1 that charges the MIM loads.
+proc cycles::pulse_run {k} {
+    set list {{tidle 0 0}}
+    for {set pulse 0} {$pulse < $k} {incr pulse} {lappend list {pulse 0 0}}
+    return $list
+}
+
 # One screening pass of one word with both backgrounds, then reads of the word and its
 # neighbours. Data outside the word under test is the checkerboard.
+# Two reads follow a test cycle straight away, which the operation table allows: the upper
+# neighbour after k pulses of the first background (the screen of that background then starts
+# again from the idle cycle with TM = 1), and the lower neighbour after the first stress, in
+# place of the idle cycle. Each must precharge the stepped or split bitlines before its word
+# line opens.
 proc cycles::screen {word k} {
+    set below [expr {$word - 1}]
+    set above [expr {$word + 1}]
     set list {{idle 0 0} {idle 0 0}}
-    foreach neighbour [list [expr {$word - 1}] [expr {$word + 1}]] {
+    foreach neighbour [list $below $above] {
         lappend list [list write $neighbour [checkerboard $neighbour]]
     }
-    lappend list [list read [expr {$word - 1}] 0]
+    lappend list [list read $below 0]
     set background [checkerboard $word]
-    foreach data [list $background [invert $background]] {
+    foreach data [list $background [invert $background]] first {1 0} {
         lappend list [list write $word $data]
         lappend list [list refw 0 [invert $data]]
-        lappend list {tidle 0 0}
-        for {set pulse 0} {$pulse < $k} {incr pulse} {
-            lappend list {pulse 0 0}
+        if {$first} {
+            lappend list {*}[pulse_run $k] [list read $above 0]
         }
-        lappend list [list stress $word 0]
-        lappend list {idle 0 0}
+        lappend list {*}[pulse_run $k] [list stress $word 0]
+        if {$first} {
+            lappend list [list read $below 0]
+        } else {
+            lappend list {idle 0 0}
+        }
         lappend list [list read $word 0]
     }
-    foreach neighbour [list [expr {$word - 1}] [expr {$word + 1}]] {
+    foreach neighbour [list $below $above] {
         lappend list [list read $neighbour 0]
     }
+    return $list
+}
+
+# Reads straight after test cycles, for the short deck of one column: word 5 after 12 pulse
+# cycles, word 4 after a stress cycle of word 5 that followed 12 more, and word 4 again after a
+# second stress. The inputs of the first change at the falling edge, as everywhere else, those
+# of the second the datasheet's recovery setup before the edge, and those of the third at the
+# 0.5 ns setup of the pins. Bit 0 of words 4 and 5 differs, so DOUT changes in every read from
+# the second on. Each run of pulses starts after an idle cycle with TM = 1, as the screening
+# procedure asks, which charges the MIM loads again after a read.
+proc cycles::recover {} {
+    variable recovery_setup
+    set list {{idle 0 0} {idle 0 0}}
+    lappend list [list write 4 [checkerboard 4]] [list write 5 [checkerboard 5]] {read 4 0}
+    lappend list [list refw 0 [invert [checkerboard 5]]] {*}[pulse_run 12]
+    lappend list {read 5 0} {*}[pulse_run 12]
+    lappend list {stress 5 0} [list read 4 0 $recovery_setup] {read 5 0}
+    lappend list {stress 5 0} {read 4 0 0.5e-9} {read 5 0}
     return $list
 }
 
@@ -95,6 +131,7 @@ proc cycles::schedule {name} {
     switch -- $name {
         march   {return [march]}
         screen  {return [screen 5 [code 1.80]]}
+        recover {return [recover]}
         powerup {set first_edge 1.1e-6; return [powerup $powerup_idles]}
         default {error "unknown schedule '$name'"}
     }
@@ -145,7 +182,8 @@ proc cycles::edge_time {index} {
     return [expr {$first_edge + $index * $period}]
 }
 
-# Inputs change at the falling edge before their cycle; CLK rises at edge_time.
+# Inputs change at the falling edge before their cycle, or a cycle's own setup time before its
+# edge; CLK rises at edge_time.
 proc cycles::stimulus {list fh} {
     variable period
     variable edge
@@ -153,9 +191,10 @@ proc cycles::stimulus {list fh} {
     foreach pin $pins {set level($pin) 0; set wave($pin) [list 0 0]}
     set index 0
     foreach cycle $list {
-        lassign $cycle op addr data
+        lassign $cycle op addr data setup
+        if {$setup eq ""} {set setup [expr {$period / 2}]}
         set next [levels $op $addr $data [array get level]]
-        set t [expr {[edge_time $index] - $period / 2}]
+        set t [expr {[edge_time $index] - $setup}]
         foreach {pin value} $next {
             if {$value != $level($pin)} {
                 lappend wave($pin) $t $level($pin) [expr {$t + $edge}] $value

@@ -56,8 +56,18 @@ xtst we_q ce_q tm_q VSS VSS VDD VDD test_q sky130_fd_sc_hd__and3b_1
 xsgd WE REF CE TM VSS VSS VDD VDD stress_d sky130_fd_sc_hd__and4bb_1
 xstress ckc stress_d stress_en VDD VSS stress_path
 
+* TEST MODE HOLD
+* test_busy stays high while the pins ask for a test cycle (latched while CLK is high), while
+* the stress row is open and while a pulse runs. With test_q it holds precharge off, so that
+* the precharge for a read or write after a test cycle starts while CLK is still low, once the
+* inputs have left test mode and the test cycle's own row or pulse has ended.
+xtsd WE CE TM VSS VSS VDD VDD test_d sky130_fd_sc_hd__and3b_1
+xtsl test_d ckc VSS VSS VDD VDD test_l sky130_fd_sc_hd__dlxtn_1
+xtsb test_l stress_en RWL_IN VSS VSS VDD VDD test_busy sky130_fd_sc_hd__or3_1
+
 * CYCLE TIMING
-xtime ckc go_d rd_q wr_q test_q stress_en go_late wl_act WEN WEN_B READ_B PCH_B VDD VSS self_timer
+xtime ckc go_d rd_q wr_q test_q test_busy stress_en go_late wl_act WEN WEN_B READ_B PCH_B VDD VSS
++ self_timer
 
 * PREDECODER
 xpa0 a1_q a0_q wl_act nref VSS VSS VDD VDD PA0 sky130_fd_sc_hd__and4bb_1
@@ -73,18 +83,39 @@ xpb3 a3_q a2_q VSS VSS VDD VDD PB3 sky130_fd_sc_hd__and2_1
 xrww go_late ref_q wr_q VSS VSS VDD VDD RWWL_IN sky130_fd_sc_hd__and3_1
 
 * TEST LOAD
-xtl tm_q VSS VSS VDD VDD TLOAD sky130_fd_sc_hd__buf_4
+* The MIM loads leave the bitlines as soon as TM leaves the pins while CLK is low, once the
+* stress row and the pulse are over, so that an early precharge charges the bitlines alone
+* (about 350 fF of MIM load a bitline would take most of a cycle).
+xtml TM ckc VSS VSS VDD VDD tm_l sky130_fd_sc_hd__dlxtn_1
+xtlo tm_l stress_en RWL_IN tm_q VSS VSS VDD VDD tload_on sky130_fd_sc_hd__o31a_1
+xtl tload_on VSS VSS VDD VDD TLOAD sky130_fd_sc_hd__buf_4
 .ends
 
 * SELF-TIMED CYCLE
-* The cycle flop starts a read or write on the CLK edge. go_late trails it by a delay cell, so
-* the predecoder never sees the old address with the new enable. The word line then stays open
-* for one more delay cell, three buffers and a delay cell, after which done ends the cycle by
-* clearing go; the chain then empties before the next edge. Sense is timed by the replica
-* column, not by this chain.
-.subckt self_timer CK GO_D RD WR TEST STRESS_EN GO_LATE WL_ACT WEN WEN_B READ_B PCH_B VDD VSS
+* The cycle flop starts a read or write on the CLK edge, and en passes it on unless the cycle
+* before was a test cycle. go_late trails en by a delay cell, so the predecoder never sees the
+* old address with the new enable. The word line then stays open for one more delay cell,
+* three buffers and a delay cell, after which done ends the cycle by clearing go; the chain
+* then empties before the next edge. Sense is timed by the replica column, not by this chain.
+.subckt self_timer CK GO_D RD WR TEST TEST_BUSY STRESS_EN GO_LATE WL_ACT WEN WEN_B READ_B PCH_B
++ VDD VSS
 xgo CK GO_D go_rst_b VSS VSS VDD VDD go sky130_fd_sc_hd__dfrtp_1
-xdl1 go GO_LATE VDD VSS delay_cell
+
+* PRECHARGE AFTER A TEST CYCLE
+* A pulse or stress cycle holds precharge off through test_hold and leaves the bitlines stepped
+* or split and floating. recover is test_hold stretched by two delay cells past its fall. When
+* the inputs leave test mode early enough while CLK is low, recover has fallen by the edge and
+* the read or write runs as any other. When they change late, recover is still high across the
+* edge, so en cannot glitch, and it holds en low while precharge finishes. A test cycle after a
+* test cycle keeps test_hold high, so the pulses and the stress see the stepped bitline.
+xtsh TEST TEST_BUSY VSS VSS VDD VDD test_hold sky130_fd_sc_hd__and2_1
+xrcl1 test_hold test_late1 VDD VSS delay_cell
+xrcl2 test_late1 test_late VDD VSS delay_cell
+xrcv test_hold test_late VSS VSS VDD VDD recover sky130_fd_sc_hd__or2_1
+* A small gate: it drives only the first delay cell and the precharge gate.
+xen recover go VSS VSS VDD VDD en sky130_fd_sc_hd__and2b_1
+
+xdl1 en GO_LATE VDD VSS delay_cell
 xdl2 GO_LATE hold_a VDD VSS delay_cell
 xhb1 hold_a VSS VSS VDD VDD hold_b sky130_fd_sc_hd__buf_2
 xhb2 hold_b VSS VSS VDD VDD hold_c sky130_fd_sc_hd__buf_2
@@ -104,7 +135,10 @@ xwenp wen_n VSS VSS VDD VDD WEN sky130_fd_sc_hd__inv_4
 xrdw GO_LATE RD VSS VSS VDD VDD READ_B sky130_fd_sc_hd__nand2_1
 
 * PRECHARGE
-* Precharge waits for hold_d to fall, which is after the word line and WEN are low.
-xpch go GO_LATE hold_d TEST VSS VSS VDD VDD pch_hold sky130_fd_sc_hd__or4_1
+* Precharge stops as en rises, a delay cell ahead of the word line, and waits for hold_d to
+* fall, which is after the word line and WEN are low. In a test cycle TEST and TEST_BUSY hold
+* it off. TEST enters the gate itself, so precharge stops as early in a test cycle as with a
+* plain OR.
+xpch TEST TEST_BUSY en GO_LATE hold_d VSS VSS VDD VDD pch_hold sky130_fd_sc_hd__a2111o_1
 xpchb pch_hold VSS VSS VDD VDD PCH_B sky130_fd_sc_hd__buf_8
 .ends

@@ -173,24 +173,46 @@ lassign [check march $scratch/stale.txt] status figures
 expect "a read returning the previous write's data is 256 errors" {$status eq "ok" && [dict get $figures read_errors] == 256}
 
 set screen [cycles::screen 5 [cycles::code 1.80]]
-set passes [lsearch -all -index 0 $screen read]
-set pass1 [lindex $passes 1]
-set pass2 [lindex $passes 2]
-synthesize $screen {} $scratch/screen_clean.txt
-lassign [check screen $scratch/screen_clean.txt] status figures
-expect "screen with no flip" {$status eq "ok" && [dict get $figures healthy_flips] == 0 && [dict get $figures defect_flips] == 0}
-
-synthesize $screen [list [list $pass1 2 wrong 1]] $scratch/screen_q.txt
-lassign [check screen $scratch/screen_q.txt] status figures
-expect "one side flipped is still no catch" {$status eq "ok" && [dict get $figures defect_flips] == 0 && [dict get $figures defect_flips_q] == 1}
-
-synthesize $screen [list [list $pass1 2 wrong 1] [list $pass2 9 wrong 1]] $scratch/screen_both.txt
-lassign [check screen $scratch/screen_both.txt] status figures
-expect "both sides flipped in either pass" {$status eq "ok" && [dict get $figures defect_flips] == 1 && [dict get $figures healthy_flips] == 0}
-
-synthesize $screen [list [list $pass2 11 wrong 1]] $scratch/screen_healthy.txt
-lassign [check screen $scratch/screen_healthy.txt] status figures
-expect "a healthy flip is counted" {$status eq "ok" && [dict get $figures healthy_flips] == 1}
+set passes [lsearch -all $screen {read 5 0}]
+set pass1 [lindex $passes 0]
+set pass2 [lindex $passes 1]
+# Reads straight after a test cycle: the upper neighbour after the first run of pulses, the
+# lower one after the first stress.
+set after_test {}
+set previous {}
+set index 0
+foreach cycle $screen {
+    if {[lindex $cycle 0] eq "read" && $previous in {pulse stress}} {lappend after_test [list $index $previous [lindex $cycle 1]]}
+    set previous [lindex $cycle 0]
+    incr index
+}
+expect "the screen reads a neighbour after the pulses and after the stress" {[lmap c $after_test {lrange $c 1 2}] eq {{pulse 6} {stress 4}}}
+lassign [lindex $after_test 0] after_pulses
+lassign [lindex $after_test 1] after_stress
+# Each case: its name, the bits planted wrong or at half supply, and the figures it must give.
+set screen_cases [list \
+    [list "screen with no flip" {} {healthy_flips 0 defect_flips 0 read_after_test 0}] \
+    [list "one side flipped is still no catch" [list [list $pass1 2 wrong 1]] {defect_flips 0 defect_flips_q 1}] \
+    [list "both sides flipped in either pass" [list [list $pass1 2 wrong 1] [list $pass2 9 wrong 1]] \
+        {defect_flips 1 healthy_flips 0}] \
+    [list "a healthy flip is counted, and is no read after a test cycle" [list [list $pass2 11 wrong 1]] \
+        {healthy_flips 1 read_after_test 0}] \
+    [list "a wrong bit read after the pulses" [list [list $after_pulses 3 wrong 1]] {read_after_test 1 healthy_flips 0}] \
+    [list "a wrong and a half-supply bit read after the stress" \
+        [list [list $after_stress 0 wrong 1] [list $after_stress 15 half 1]] {read_after_test 2 healthy_flips 0}] \
+]
+set case_index 0
+foreach case $screen_cases {
+    lassign $case name overrides want
+    set path $scratch/screen_[incr case_index].txt
+    synthesize $screen $overrides $path
+    lassign [check screen $path] status figures
+    set right [expr {$status eq "ok"}]
+    dict for {key value} $want {
+        if {!$right || ![dict exists $figures $key] || [dict get $figures $key] != $value} {set right 0}
+    }
+    expect $name {$right}
+}
 
 # POWER-UP
 # One column: only bit 0 is judged. The unwritten word may read either rail, but not half the
@@ -219,6 +241,43 @@ set clean $scratch/powerup_none00.txt
 lassign [check march $clean] status figures
 expect "a power-up waveform judged as the march fails" {$status eq "failed"}
 cycles::schedule march
+
+# READS AFTER TEST CYCLES
+# One column: word 4, word 5 straight after the pulses, word 4 straight after a stress with its
+# inputs at the recovery setup, word 5, word 4 straight after a stress with its inputs 0.5 ns
+# before the edge, and word 5.
+set recover [cycles::schedule recover]
+set recover_reads [lsearch -all -index 0 $recover read]
+expect "the recover schedule reads after a write, the pulses, stresses and reads" {[lmap i $recover_reads {lindex $recover [expr {$i - 1}] 0}] eq {write pulse stress read stress read}}
+expect "the recover schedule's late inputs" {[lmap i $recover_reads {lindex $recover $i 3}] eq [list {} {} $cycles::recovery_setup {} 0.5e-9 {}]}
+# Each case: its name, faults as {read kind value}, errors, reads after a test cycle wrong, and
+# the access of the other reads, of those after a test cycle and of the one with late inputs
+# (ns; - where a wrong read leaves it unmeasured).
+set recover_cases {
+    {"recover clean"                          {}                            0 0 1.43 1.43 1.43}
+    {"recover wrong after the pulses"         {{1 wrong 1}}                 1 1 1.43 -    1.43}
+    {"recover half supply after the stress"   {{2 half 1}}                  1 1 1.43 1.43 1.43}
+    {"recover wrong in a read after a read"   {{3 wrong 1}}                 1 0 1.43 1.43 -}
+    {"recover slow after the pulses"          {{1 delay 4.0} {2 delay 3.0}} 0 0 1.43 4.13 1.43}
+    {"recover slow after the stress"          {{1 delay 3.0} {2 delay 4.0}} 0 0 1.43 4.13 1.43}
+    {"recover slow with late inputs"          {{4 delay 5.0} {2 delay 3.0}} 0 0 1.43 3.13 5.13}
+    {"recover slow read after a read"         {{5 delay 2.5} {2 delay 2.0}} 0 0 2.63 2.13 1.43}
+}
+proc figure_is {figures key value} {
+    if {$value eq "-"} {return [expr {![dict exists $figures $key]}]}
+    return [expr {[dict exists $figures $key] && abs([dict get $figures $key] - $value) < 0.005}]
+}
+foreach case $recover_cases {
+    lassign $case name faults errors after access access_after access_short
+    set overrides [lmap fault $faults {list [lindex $recover_reads [lindex $fault 0]] 0 [lindex $fault 1] [lindex $fault 2]}]
+    set path $scratch/recover_[string map {" " _} $name].txt
+    synthesize $recover $overrides $path
+    lassign [check recover $path] status figures
+    expect $name {$status eq "ok" && [dict get $figures errors] == $errors && [dict get $figures read_after_test] == $after
+        && [figure_is $figures access_ns $access] && [figure_is $figures access_after_test_ns $access_after]
+        && [figure_is $figures access_after_test_short_setup_ns $access_short]
+        && [dict get $figures reads_checked] == 6}
+}
 
 lassign [check march $scratch/absent.txt] status figures
 expect "missing file fails" {$status eq "failed"}

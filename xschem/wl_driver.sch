@@ -33,12 +33,12 @@ C {lab_pin.sym} 940 0 0 0 {name=l_MNB_g lab=PB}
 C {lab_pin.sym} 980 30 0 1 {name=l_MNB_s lab=VSS}
 C {lab_pin.sym} 980 0 0 1 {name=l_MNB_b lab=VSS}
 T {NAND stack} 1010 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 200 0 0 {name=MPW L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 200 0 0 {name=MPW L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l_MPW_d lab=WL}
 C {lab_pin.sym} -20 200 0 0 {name=l_MPW_g lab=WLB}
 C {lab_pin.sym} 20 170 0 1 {name=l_MPW_s lab=VDD}
 C {lab_pin.sym} 20 200 0 1 {name=l_MPW_b lab=VDD}
-T {20 fF of word line in 0.15 ns; hvt, off in standby} 50 240 0 0 0.2 0.2 {}
+T {about 70 fF of row (32 access gates, 16 slices of wire); hvt, off in standby} 50 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 200 0 0 {name=MNW L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 170 0 1 {name=l_MNW_d lab=WL}
 C {lab_pin.sym} 300 200 0 0 {name=l_MNW_g lab=WLB}
