@@ -43,7 +43,7 @@ va0 a0_src 0 pwl(0 0 {tclk+tcycle/2} 0 {tclk+tcycle/2+tedge} {vdd})
 ra0 a0_src a0 50
 xck clk vss vss vdd vdd ck sky130_fd_sc_hd__clkbuf_4
 xra0 ck a0 vss vss vdd vdd a0_q sky130_fd_sc_hd__dfxtp_1
-xtime ck vdd vdd vss vss vss go_late wl_act wen wen_b read_b pch_t vdd vss self_timer
+xtime ck vdd vdd vss vss vss vss go_late wl_act wen wen_b read_b pch_t vdd vss self_timer
 xpa0 vss a0_q wl_act vdd vss vss vdd vdd pa0 sky130_fd_sc_hd__and4bb_1
 xpa1 vss a0_q wl_act vdd vss vss vdd vdd pa1 sky130_fd_sc_hd__and4b_1
 xpr vss vss wl_act vdd vss vss vdd vdd pr sky130_fd_sc_hd__and4bb_1
