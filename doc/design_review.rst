@@ -266,7 +266,8 @@ Findings of the review of the built macro
 The built macro was read again, subject by subject, and the cases below were run on copies. A
 redesign of the read path answers B1 and B4 to B7 and the drawn-column items; it met every row it
 was run against but the supply current, so it is kept out of the macro and its figures are in
-doc/notes/read-path-redesign.md. The states below are those of the macro as it stands.
+doc/notes/read-path-redesign.md. The macro has since taken its own fix for B1 and a row driver
+sized for its load (B6). The states below are those of the macro as it stands.
 
 .. list-table::
    :header-rows: 1
@@ -283,12 +284,19 @@ doc/notes/read-path-redesign.md. The states below are those of the macro as it s
        bitlines, because precharge stays off from the test cycle into the read (16 wrong bits
        at tt in either case).
      - serious
-     - Not in the macro. The redesign's recovery flop holds the rows, WEN and the read window
-       off in the next read or write while precharge runs.
+     - Precharge is held off by the test state only while the pins, latched while CLK is high,
+       still ask for a test cycle, or the stress row or a pulse is still running, and TLOAD
+       drops with TM on the pins. A read or write whose inputs leave test mode 4 ns before the
+       edge (the datasheet's recovery setup) then finds precharged bitlines and runs as any
+       other. With later inputs the chain waits two delay cells for the precharge
+       (doc/notes/recovery-precharge.md).
      - The screening pass on the whole macro reading another word straight after the pulses and
-       after a stress (wlpt bench, row read_after_test of the project's own).
-     - open: 0 wrong bits in the redesign's wlpt run at tt, not in the macro; the row comes with
-       the fix
+       after a stress (wlpt bench, row read_after_test of the project's own); the recover bench
+       with one extracted column at ss and ff (rows recover_reads and access_after_test), with
+       inputs at the falling edge, at the recovery setup and at the pins' 0.5 ns setup.
+     - shown: 0 wrong bits in the wlpt bench at tt and in the recover bench at ss and ff, whose
+       reads after a test cycle take 3.20 ns at ss with the recovery setup and 5.41 ns with a
+       0.5 ns setup (CI run on 883e031)
    * - B2
      - The code table counts samples, not sigma: at sf and 1.62 V a healthy cell sits 4.1 sigma
        from the stepped level at code 12, and one code off fails at 1.62 V.
@@ -316,8 +324,9 @@ doc/notes/read-path-redesign.md. The states below are those of the macro as it s
        macro's sense bench prints the split across SAT and SAC beside the bitline split
        (``node_split0_mv``, ``node_split1_mv``).
      - open: 430.8 and 402.6 mV (mean - 3 sigma) in the redesign, not in the macro; in the
-       macro's read path at ss without mismatch a bitline split of 498 and 479 mV at SAE is
-       192 and 180 mV across SAT and SAC (signoff sim of the sense bench)
+       macro's read path at ss over 40 samples, with the wider row driver, a bitline split of
+       0.79 to 1.23 V at SAE is 222 to 329 mV across SAT and SAC (signoff sim of the sense bench
+       on 8e97961)
    * - B5
      - The word line stays open 2.75 ns after SAE at ss, so every read swings the bitline
        fully and costs about 100 fC a column.
@@ -332,17 +341,20 @@ doc/notes/read-path-redesign.md. The states below are those of the macro as it s
    * - B6
      - CLK to word line is 2.3 ns at ss, and the access 3.36 ns against the 2.5 ns stretch.
      - serious
-     - Not in the macro. The redesign latches and predecodes the address while CLK is low and
-       opens the row from the cycle flop.
+     - In the macro, the row driver's output PMOS is sized for the row's 70 fF (W 8 um hvt, was
+       W 2 um), which also drives the replica's row (doc/notes/wl-driver-size.md). The
+       redesign latches and predecodes the address while CLK is low and opens the row from the
+       cycle flop; it is not in the macro.
      - ``access`` and ``access_stretch`` (macro bench) at every corner.
-     - open: 2.00 ns at ss on the redesign's short deck and 1.08 ns at tt on its macro; the
-       macro as it stands misses the stretch at ss and sf (README)
+     - open: the macro meets the 2.5 ns stretch at tt, ff, sf and fs and takes 3.20 ns at ss
+       (CI run on 883e031, against 3.36 ns before); the redesign reached 2.00 ns at ss on its
+       short deck
    * - B7
      - The mode registers come up 1, with the MIM loads on the bitlines, and power-up is not
        specified.
      - minor
-     - The datasheet states the power-up state (mode registers in no set state, TLOAD high
-       until the first edge, DOUT undefined until the first read) and asks for two idle cycles
+     - The datasheet states the power-up state (mode registers and test-mode latches in no set
+       state, TLOAD possibly on until the first edge, DOUT undefined until the first read) and asks for two idle cycles
        before the first access. A power-up bench ramps the supply over 1 us and runs the idle
        cycles, a write, a read of an unwritten word and a read of the written word.
      - ``power_up`` (powerup bench, project row) at ss and ff.
@@ -385,8 +397,8 @@ doc/notes/read-path-redesign.md. The states below are those of the macro as it s
        so at most five macro-sized runs stand at once, and the drawn column's configuration
        beside it on two cores; the README's bench table gives each bench's peak memory.
      - the CI run, with the machine's memory sampled every 20 s.
-     - shown: the CI run's processes held at most 13.5 GB at any 20 s sample, each macro-sized
-       run 2.75 GB; CI takes longer with the limit (README)
+     - shown: the CI run's processes held at most 14.2 GB at any 20 s sample (CI run on
+       883e031), each macro-sized run about 2.8 GB; CI takes longer with the limit (README)
    * - Minor
      - The sense amplifier's pairs have no dummies, the reference cell's two read stacks are
        placed AABB, and the 1.0 fF between BL of one slice and BLB of the next is not simulated.

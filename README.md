@@ -30,30 +30,28 @@ The column slice (16 bitcells, the reference cell, precharge with the MIM loads,
 sense amplifier) is drawn in Magic, DRC clean and LVS matched, and its extraction (capacitance
 only) replaces the schematic column in every bench that holds a column. The rest (control, row
 decoder, replica column, output latches, RWL driver and pulse timer) is still schematic, with
-estimated wire loads. "CI run" is one `.ci/run` on a clean clone of commit ddddbf1, with an empty
-HOME (`signoff run` on signoff/column.toml, which ended SIGNOFF PASS, and on
-signoff/fenmark.toml, where all 29 rows were met and the check of planted faults failed, see below); "window sweep" is `make windows`, which is not
-part of CI. The circuits of ddddbf1 are those of commit 40323d0, whose CI run gave the same
-figures for every transistor row. In that run the planted fault pulse_counter_short was not
-judged: the reset test stopped at a fixed edge where the faulted sequencer was no longer in its
-screen, so the logic command exited with an error instead of printing its failures. Commit
-da1be9c lets the reset test look a few edges on; signoff sim of the logic bench at tt then gave
-0 failures on the design, 251 with that fault and 22 idle errors with phase_not_reset. The
-whole of .ci/run was not run again on da1be9c, nor the flow bench, whose reset test uses the
-same file.
+estimated wire loads. "CI run" is one `.ci/run` on a clean clone of the circuits and stimulus of commit 883e031 (made on an earlier
+copy of that change, whose history did not land), with an empty
+HOME: `signoff run` on signoff/column.toml ended SIGNOFF PASS, and on signoff/fenmark.toml 31 of
+33 rows were met, the planted faults were caught but for the listed miss, and the two sense
+margin rows were not measured. The sense deck places self_timer on its own and still had its
+old port list, so each of its 40 runs stopped in ngspice (doc/notes/sense-bench-self-timer-port.md).
+Commit 8e97961 mends the deck, and `signoff sim` of the sense bench at ss over 40 samples then
+met both rows; the whole of `.ci/run` has not been run again since. "Window sweep" is `make
+windows`, which is not part of CI.
 
 | Row (limit) | Figure | Corner | Source | Run |
 |---|---|---|---|---|
 | column_write_read: the column alone writes and reads back 1 and 0 (0 bits) | 0 bits at every corner | all five | extracted column | CI run, column bench |
 | function_tt: checkerboard and inverse, whole macro (0 bits) | 0 bits | tt | extracted columns in the macro | CI run, macro bench |
 | pattern: the same at every corner (0 bits) | 0 bits at every corner | all five | extracted columns in the macro | CI run, macro bench |
-| access: CLK to DOUT within 10 % (4.0 ns) | 2.04 ns tt, 3.36 ns ss, 1.65 ns ff, 2.55 ns sf, 2.47 ns fs | all five | extracted columns in the macro | CI run, macro bench |
-| access_stretch (2.5 ns, stretch) | met at tt, ff and fs; 2.55 ns at sf and 3.36 ns at ss | all five | extracted columns in the macro | CI run, macro bench |
-| supply_current, 50 MHz read/write (200 uA) | 174.4 uA | tt | extracted columns in the macro | CI run, macro bench |
-| standby, clock stopped (10 uA) | 0.36 uA | ff, 1.98 V, 125 C | extracted columns in the macro | CI run, macro bench |
+| access: CLK to DOUT within 10 % (4.0 ns) | 1.98 ns tt, 3.20 ns ss, 1.60 ns ff, 2.47 ns sf, 2.38 ns fs | all five | extracted columns in the macro | CI run, macro bench |
+| access_stretch (2.5 ns, stretch) | met at tt, ff, sf and fs; 3.20 ns at ss | all five | extracted columns in the macro | CI run, macro bench |
+| supply_current, 50 MHz read/write (200 uA) | 175.6 uA | tt | extracted columns in the macro | CI run, macro bench |
+| standby, clock stopped (10 uA) | 0.38 uA | ff, 1.98 V, 125 C | extracted columns in the macro | CI run, macro bench |
 | screen_tt_healthy, whole macro (0 cells) | 0 cells | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
 | screen_tt_defect, whole macro (at least 1) | 1 (Q side 1, QB side 1) | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
-| sense_margin_read0 / read1, mean - 3 sigma (20 mV) | 209 mV / 172 mV; split at SAE 522 mV / 498 mV on average, 284 mV / 317 mV in the worst sample | ss, 40 samples | extracted column, schematic control and replica | CI run, sense bench |
+| sense_margin_read0 / read1, mean - 3 sigma (20 mV) | 665 mV / 689 mV; split at SAE 0.79 to 1.23 V / 0.79 to 1.18 V over the samples, 222 to 329 mV / 232 to 332 mV of it across SAT and SAC | ss, 40 samples | extracted column, schematic control and replica | signoff sim of the sense bench on 8e97961 (not measured in the CI run, see above) |
 | read_snm, mean - 3 sigma (80 mV) | 296 mV at sf (worst) | 1.62 V, 125 C, 40 samples each | schematic bitcell | CI run, snm bench |
 | step_size (8 % of VDD) | 5.91 % at fs; first step 5.32 % at ss | all five | extracted column | CI run, steps bench |
 | step_monotonic (at least 0) | 2.85 % at ff | all five | extracted column | CI run, steps bench |
@@ -72,7 +70,10 @@ same file.
 | flow_setup: worst setup slack, slow and fast corners with a 5 % derate (at least 0) | 10.54 ns (13.01 ns at ff_n40C_1v95) | ss_n40C_1v60 | OpenROAD flow, routed layout | CI run, flow bench |
 | flow_hold: worst hold slack, the same corners, outputs held 0.5 ns (at least 0) | 0.098 ns (0.408 ns at ss_n40C_1v60) | ff_n40C_1v95 | OpenROAD flow, routed layout | CI run, flow bench |
 | flow_reset_final: the reset test on the final netlist, bits unknown or away from idle (0, project row) | 0 outputs | sky130_fd_sc_hd | final netlist in Icarus with the kit's functional cell models | CI run, flow bench |
-| power_up: after a 1 us supply ramp and two idle cycles, a write and reads of an unwritten and of the written word (0, project row) | 0 bits | ss and ff | one extracted column behind the schematic control, row decoder and replica column | signoff sim of the powerup bench at ss and at ff |
+| power_up: after a 1 us supply ramp and two idle cycles, a write and reads of an unwritten and of the written word (0, project row) | 0 bits | ss and ff | one extracted column behind the schematic control, row decoder and replica column | CI run, powerup bench |
+| read_after_test: whole-macro screening pass, reads of a neighbour straight after the pulses and after the stress (0, project row) | 0 bits | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
+| recover_reads: one column read straight after 12 pulses and after two stresses, with inputs at the falling edge, 4 ns and 0.5 ns before the edge, and the reads after them (0, project row) | 0 bits | ss and ff | one extracted column behind the schematic control, row decoder and replica column | CI run, recover bench |
+| access_after_test: CLK to DOUT in a read straight after a test cycle, inputs at least the 4 ns recovery setup before the edge (4.0 ns, project row) | 3.20 ns ss, 1.61 ns ff; with inputs 0.5 ns before the edge 5.41 ns ss, 2.20 ns ff (not held to the row) | ss and ff | one extracted column behind the schematic control, row decoder and replica column | CI run, recover bench |
 
 A redesign of the read path (address latched and predecoded while CLK is low, the word line
 closed at SAE, a precharge after every test cycle, wider isolation with the margin taken where
@@ -81,6 +82,14 @@ reached 1.08 ns of access at tt and 2.00 ns at ss on its short deck, with 0 erro
 supply current at tt to 239.9 uA against the specification's 200 uA, and each of its macro runs to
 about 60 minutes, so it is not in the macro; its figures and the causes still open are in
 doc/notes/read-path-redesign.md.
+
+The macro has its own precharge after test cycles. Precharge is held off by the test state only
+while the pins, latched while CLK is high, still ask for a test cycle or the stress row or a
+pulse is running, and TLOAD drops with TM on the pins, so a read or write whose inputs leave test
+mode 4 ns before its edge finds precharged bitlines; with later inputs it waits two delay cells
+(doc/notes/recovery-precharge.md). The row driver's output PMOS is now sized for the row's 70 fF,
+which took 0.16 ns off the access at ss and brought sf within the 2.5 ns stretch
+(doc/notes/wl-driver-size.md).
 
 The defect columns stay schematic because each open is a bench resistor inside one cell. They
 carry the wiring that the extraction gives a bitline and a MIM plate (benches/column_open.sp).
@@ -112,8 +121,7 @@ The planted fault `phase_not_reset` (the sequencer's phase register left out of 
 logic_reset and logic_bench but misses logic_reset_idle with 22 output bits away from idle after
 a reset in a pulse cycle (signoff sim of the logic bench at tt on a patched copy of 5fa69fe). On
 the final netlist the phase flops never leave x, and flow_reset_final reads 60 (30 bits unknown,
-30 away from idle; signoff sim of the flow bench on the same copy). The CI run has not yet held
-this fault.
+30 away from idle; signoff sim of the flow bench on the same copy). The CI run caught it.
 
 The planted fault `pulldown_at_access_width` (both pull-downs drawn at the access device's
 width) is not caught by read_snm: read SNM, mean - 3 sigma, stays at 155 mV at sf with it
@@ -243,9 +251,10 @@ of its rows, one ngspice thread a run. Time points are for one run at tt.
 | Bench | What it holds | Runs in CI | Time points at tt | Wall time of one run in CI | Summed wall time in CI | Peak memory of one run |
 |---|---|---|---|---|---|---|
 | column | the extracted column alone: 1 and 0 written beside opposite neighbours and read back | 5 | 738 | about 1 s | under 1 min | 0.16 GB |
-| macro | whole macro, march at 50 MHz (second phase even words, then odd), then a stopped clock | 5 | 11,893 | 33 to 40 min | 180 min | 2.75 GB |
-| wlpt | whole macro, one screening pass with planted opens | 1 | 8,282 | 22 min | 22 min | 2.74 GB |
-| powerup | one extracted column behind the control, row decoder and replica column, the other columns as loads: a 1 us supply ramp, two idle cycles, a write and two reads | 2 | 1,463 (ss) | about 75 s (alone) | about 3 min | 0.96 GB |
+| macro | whole macro, march at 50 MHz (second phase even words, then odd), then a stopped clock | 5 | 12,241 | 40 to 45 min | 213 min | 2.77 GB (ss) |
+| wlpt | whole macro, one screening pass with planted opens, and reads of a neighbour straight after the pulses and after the stress | 1 | 11,569 | 35 min | 35 min | 2.81 GB |
+| powerup | one extracted column behind the control, row decoder and replica column, the other columns as loads: a 1 us supply ramp, two idle cycles, a write and two reads | 2 | 1,434 (ss) | 63 to 71 s | about 2 min | 0.96 GB |
+| recover | the same column and control: reads straight after 12 pulses and after two stresses, with the inputs at three setups | 2 | 7,209 (ss) | 351 to 389 s | 12 min | 1.03 GB |
 | sense | one column read at the control block's timing with the replica column, the sense amplifier's offset, the split across SAT and SAC at SAE, and the lowest bitline in the two reads | 40 | 486 read, 2,160 search (ss) | 18 to 26 s | 15 min | 0.47 GB |
 | snm | read butterfly of the bitcell | 200 | 1,441 (DC) | 1 s | 2 min | 0.10 GB |
 | steps | two columns (both reference polarities), 63 pulses, then one 10 MHz cycle, and a second timer for the replica's flip level | 5 | 12,647 | 72 to 85 s | 7 min | 0.36 GB |
@@ -257,16 +266,14 @@ of its rows, one ngspice thread a run. Time points are for one run at tt.
 
 The times are from the CI run, where at most five fenmark runs shared the 8 cores (and the
 column configuration two more), so they are an upper bound on the CPU of a run. Peak memory is
-the resident set of one run: for macro and wlpt the largest of the CI run's ngspice processes,
-sampled every 20 s; for the others one run at the bench's first corner with mismatch off,
-measured with /usr/bin/time around `signoff sim` on the same circuits. Each whole-macro run
-holds about 2.75 GB, so `make check` lets at most five fenmark runs start together (`signoff run
--j 5`, fewer on a smaller machine): the processes of the CI run held at most 13.5 GB at any
-sample, against 16.4 GB when all six macro-sized runs started at once. The whole of `make
-check` took 106 minutes on 8 cores on a clean clone with an empty HOME, and 491
-core-minutes of user time, against 56 minutes and 405 core-minutes with every run free to start
-(the run on commit 40323d0). That is far over the aim of 30 minutes and 120 core-minutes, which
-a machine with two cores needs, and the item stays open in `signoff/pending`
+the resident set of one run at the bench's first corner with mismatch off, measured with
+/usr/bin/time around `signoff sim` (wlpt at tt and recover at ss on the circuits of 883e031, macro at ss
+on an earlier working tree whose control still lacked the test-mode latches). Each whole-macro
+run holds about 2.8 GB, so `make check` lets at most five fenmark runs start together (`signoff
+run -j 5`, fewer on a smaller machine): the processes of the CI run held at most 14.2 GB at any
+20 s sample. The whole of `make check` took 107 minutes on 8 cores on a clean clone with an empty
+HOME, and 480 core-minutes of user time. That is far over the aim of 30 minutes and 120
+core-minutes, which a machine with two cores needs, and the item stays open in `signoff/pending`
 (doc/notes/ci-time.md). The extracted wiring made each macro run about half again as long as on
 the schematic column (24 minutes in the last CI run before the layout).
 

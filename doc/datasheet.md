@@ -44,6 +44,14 @@ README's results section.
 | 1 | 0 | 0 | 1 | stress: word A opens on the stepped, floating bitlines |
 | 1 | 1 | x | 1 | not used; the macro treats it as idle |
 
+A read or write may follow a pulse or stress cycle straight away. Its inputs must then settle
+4 ns before the edge (the recovery setup): the macro precharges the bitlines and releases the
+MIM loads while CLK is still low, once the inputs have left test mode and the test cycle's own
+pulse or stress row has ended, and the cycle then runs as any other. With later inputs, down to
+the 0.5 ns setup of the pins, the read still returns its data, but its word line waits two
+delay cells for the precharge, and DOUT comes later (see Timing). Between two test cycles CE
+and TM stay high and WE low, as in the screening procedure.
+
 A cell holding 1 has its BL-side node high. A pulse steps the bitline on the side where the
 reference cell holds 0. The pulse is held by a latch that is set by CLK and cleared by the pulse
 timer, so a pulse cycle gives exactly one pulse whatever the CLK duty cycle (one pulse with CLK
@@ -52,16 +60,16 @@ high for 50 ns, steps bench, every corner, extracted column).
 ## Power-up
 
 Hold CLK and the inputs low while the supply ramps, then give two idle cycles (CE = 0) before
-the first access. The mode registers, the cycle flop and the pulse latch have no reset and come
-up in no set state: in the power-up runs below the test-mode register came up 1, so TLOAD was
-high and the MIM loads were on the bitlines until the first CLK edge, and DOUT came up at the
+the first access. The mode registers, the test-mode latches, the cycle flop and the pulse latch
+have no reset and come up in no set state, so TLOAD, and with it the MIM loads on the bitlines,
+may be on until the first CLK edge. In the power-up runs below TLOAD came up low and DOUT at the
 supply. The first edge clears the mode registers (TLOAD low) and the idle cycles precharge the
 bitlines. DOUT holds no defined value until the first read.
 
 | Run | Ramp | First edge | At the first edge | After two idle cycles, a write of word 3, a read of the unwritten word 12 (either rail), a read of word 3 |
 |---|---|---|---|---|
-| powerup bench, ss (1.62 V, -40 C) | 0 to VDD in 1 us | 100 ns after the ramp | BL and BLB 1.62 V, TLOAD high, DOUT 1.62 V | 0 wrong bits; TLOAD low by the write |
-| powerup bench, ff (1.98 V, 125 C) | 0 to VDD in 1 us | 100 ns after the ramp | BL and BLB 1.98 V, TLOAD high, DOUT 1.98 V | 0 wrong bits; TLOAD low by the write |
+| powerup bench, ss (1.62 V, -40 C) | 0 to VDD in 1 us | 100 ns after the ramp | BL and BLB 1.62 V, TLOAD low, DOUT 1.62 V | 0 wrong bits; TLOAD low by the write |
+| powerup bench, ff (1.98 V, 125 C) | 0 to VDD in 1 us | 100 ns after the ramp | BL and BLB 1.98 V, TLOAD low, DOUT 1.98 V | 0 wrong bits; TLOAD low by the write |
 | macro bench, every corner | 0 to VDD in 1 ns | 10 ns | not measured | the march from two idle cycles: 0 wrong bits (CI run) |
 
 The powerup bench holds one extracted column behind the schematic control, row decoder, replica
@@ -73,25 +81,39 @@ than 1 ns, a CLK edge during the ramp and fewer than two idle cycles have not be
 
 | Corner | Setup (ns) | Hold (ns) | CLK to DOUT (ns) | Cycle shown (ns) |
 |---|---|---|---|---|
-| tt | 0.08 (REF into stress) | 0.07 (DIN0) | 2.04 | 20 |
-| ss | 0.15 (REF into stress) | 0.09 (DIN0) | 3.36 | 20 |
-| ff | 0.05 (REF into stress) | 0.07 (DIN0) | 1.65 | 20 |
-| sf | 0.10 (REF into stress) | 0.05 (DIN0) | 2.55 | 20 |
-| fs | 0.11 (REF into stress) | 0.11 (DIN0) | 2.47 | 20 |
+| tt | 0.07 (REF into stress) | 0.07 (DIN0) | 1.98 | 20 |
+| ss | 0.14 (REF into stress) | 0.09 (DIN0) | 3.20 | 20 |
+| ff | 0.05 (REF into stress) | 0.07 (DIN0) | 1.60 | 20 |
+| sf | 0.09 (REF into stress) | 0.05 (DIN0) | 2.47 | 20 |
+| fs | 0.10 (REF into stress) | 0.11 (DIN0) | 2.38 | 20 |
 
 - Setup and hold are the latest data edge before CLK, and the earliest after it, at which every
   capture flop still takes the right value within 1.5 ns of the edge. Each is the worst over A0,
   DIN0 and the decoded paths of CE, WE, REF and TM into the cycle, pulse and stress flops, and the
   path that sets it is named. They are measured between the 50 % points of 100 ps edges driven
   through 50 ohm (`make datasheet-runs`, input timing sweep, schematic control block with
-  estimated loads, 3 ps resolution). The same sweep at tt with a 5 ps in place of a 20 ps
-  maximum time step moved no figure by more than one search step.
+  estimated loads, 3 ps resolution, run again on commit 883e031). The same sweep at tt with a
+  5 ps in place of a 20 ps maximum time step moved no figure by more than one search step. The
+  test-mode latches (test_l, tm_l), which follow the pins while CLK is low and close at the
+  edge, are not in the sweep.
 - At the pins we specify a setup of 0.5 ns and a hold of 0.5 ns, which leaves room for skew
   between CLK and the inputs in the system.
 - CLK to DOUT runs from the 50 % point of CLK until the last DOUT pin that changes has passed
   90 % (rising) or 10 % (falling) of VDD, the worst over every read of the march, with 20 fF on
   each DOUT (CI run, macro bench, extracted columns in the
   macro). The specification's limit is 4.0 ns at every corner.
+- A read straight after a pulse or stress cycle has the CLK to DOUT times below, for the last
+  DOUT in one column with 20 fF (recover bench, one extracted column behind the schematic
+  control, row decoder and replica column, `signoff sim signoff/fenmark.toml recover` at ss and
+  ff; the project's rows recover_reads and access_after_test). Writes after a test cycle follow
+  the same timing and have not been run apart.
+
+  | Inputs of the read | ss | ff |
+  |---|---|---|
+  | at least 4 ns before the edge (recovery setup) | 3.20 ns | 1.61 ns |
+  | 0.5 ns before the edge | 5.41 ns | 2.20 ns |
+  | a read after a read, for comparison | 3.21 ns | 1.61 ns |
+
 - The macro is verified at a 20 ns cycle (50 MHz) with a 50 % duty cycle and inputs changing in
   the middle of the cycle (macro bench, every corner). The sense bench reads two words back to
   back at a 10 ns cycle (ss with 40 mismatch samples in CI, and the crossings), but writes and the
@@ -105,8 +127,8 @@ the slow nfet with the fast pfet.
 
 | Figure | Value | Condition | Run |
 |---|---|---|---|
-| Average current, reads alternating with writes of the checkerboard at 50 MHz | 174.4 uA | tt, test load off | CI run, macro bench, extracted columns |
-| Standby, clock stopped | 0.36 uA | ff, 1.98 V, 125 C | CI run, macro bench, extracted columns |
+| Average current, reads alternating with writes of the checkerboard at 50 MHz | 175.6 uA | tt, test load off | CI run, macro bench, extracted columns |
+| Standby, clock stopped | 0.38 uA | ff, 1.98 V, 125 C | CI run, macro bench, extracted columns |
 
 The specification's limits are 200 uA at typical and 10 uA. At 1.98 V the average current is
 192 to 210 uA (crossings of `make crossings`, extracted columns in the macro), the most at ff,
@@ -259,22 +281,25 @@ RWL driver and pulse timer are not drawn yet, so the macro has no outline.
 
 ## Verification status
 
-Every row of the specification, with its figure and the run that made it. "CI run" is one
-`.ci/run` on a clean clone of commit 40323d0 with an empty HOME: signoff ended SIGNOFF PASS on the
-drawn column's configuration and SIGNOFF OPEN on the macro's, because of the items below.
+Every row of the specification and of the project, with its figure and the run that made it.
+"CI run" is one `.ci/run` on a clean clone of the circuits and stimulus of commit 883e031 (made on an earlier
+copy of that change, whose history did not land) with an empty HOME: signoff ended
+SIGNOFF PASS on the drawn column's configuration, and on the macro's every row was met but the
+two sense margin rows, which were not measured because the sense deck still had an old port
+list. They were met in `signoff sim` of the sense bench on commit 8e97961, which mends the deck.
 
 | Row (limit) | Figure | Corner | Source | Run |
 |---|---|---|---|---|
 | column_write_read: the column alone writes and reads back 1 and 0 (0 bits) | 0 bits at every corner | all five | extracted column | CI run, column bench |
 | function_tt: checkerboard and inverse, whole macro (0 bits) | 0 bits | tt | extracted columns in the macro | CI run, macro bench |
 | pattern: the same at every corner (0 bits) | 0 bits at every corner | all five | extracted columns in the macro | CI run, macro bench |
-| access: CLK to DOUT within 10 % (4.0 ns) | 2.04 ns tt, 3.36 ns ss, 1.65 ns ff, 2.55 ns sf, 2.47 ns fs | all five | extracted columns in the macro | CI run, macro bench |
-| access_stretch (2.5 ns, stretch) | met at tt, ff and fs; 2.55 ns at sf and 3.36 ns at ss | all five | extracted columns in the macro | CI run, macro bench |
-| supply_current, 50 MHz read/write (200 uA) | 174.4 uA | tt | extracted columns in the macro | CI run, macro bench |
-| standby, clock stopped (10 uA) | 0.36 uA | ff, 1.98 V, 125 C | extracted columns in the macro | CI run, macro bench |
+| access: CLK to DOUT within 10 % (4.0 ns) | 1.98 ns tt, 3.20 ns ss, 1.60 ns ff, 2.47 ns sf, 2.38 ns fs | all five | extracted columns in the macro | CI run, macro bench |
+| access_stretch (2.5 ns, stretch) | met at tt, ff, sf and fs; 3.20 ns at ss | all five | extracted columns in the macro | CI run, macro bench |
+| supply_current, 50 MHz read/write (200 uA) | 175.6 uA | tt | extracted columns in the macro | CI run, macro bench |
+| standby, clock stopped (10 uA) | 0.38 uA | ff, 1.98 V, 125 C | extracted columns in the macro | CI run, macro bench |
 | screen_tt_healthy, whole macro (0 cells) | 0 cells | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
 | screen_tt_defect, whole macro (at least 1) | 1 (Q side 1, QB side 1) | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
-| sense_margin_read0 / read1, mean - 3 sigma (20 mV) | 209 mV / 172 mV; split at SAE 522 mV / 498 mV on average, 284 mV / 317 mV in the worst sample | ss, 40 samples | extracted column, schematic control and replica | CI run, sense bench |
+| sense_margin_read0 / read1, mean - 3 sigma (20 mV) | 665 mV / 689 mV; split at SAE 0.79 to 1.23 V / 0.79 to 1.18 V over the samples, 222 to 329 mV / 232 to 332 mV of it across SAT and SAC | ss, 40 samples | extracted column, schematic control and replica | signoff sim of the sense bench on 8e97961 (not measured in the CI run, see above) |
 | read_snm, mean - 3 sigma (80 mV) | 296 mV at sf (worst) | 1.62 V, 125 C, 40 samples each | schematic bitcell | CI run, snm bench |
 | step_size (8 % of VDD) | 5.91 % at fs; first step 5.32 % at ss | all five | extracted column | CI run, steps bench |
 | step_monotonic (at least 0) | 2.85 % at ff | all five | extracted column | CI run, steps bench |
@@ -288,20 +313,27 @@ drawn column's configuration and SIGNOFF OPEN on the macro's, because of the ite
 | model_agreement: column model against the transistors, bitline level after each code 0 to 63 (50 mV) | 27.18 mV tt, 26.12 mV ss, 28.45 mV ff, 20.69 mV sf, 28.47 mV fs | all five | model against the extracted column | CI run, model bench |
 | logic_bench: the sequencer's self-checking bench around the model (0 checks) | 0 checks failed | tt | model, with parameters from block simulations of the extracted column | CI run, logic bench |
 | logic_reset: sequencer outputs unknown after reset (0 outputs) | 0 outputs | tt | RTL in Icarus | CI run, logic bench |
+| logic_reset_idle: output bits away from idle after a reset, also in the middle of a screen (0, project row) | 0 outputs | tt | RTL in Icarus | CI run, logic bench |
 | flow_routing: routing violations of the sequencer (0 markers) | 0 markers (0 DRC markers, 0 antenna nets) | sky130_fd_sc_hd | OpenROAD flow, routed layout | CI run, flow bench |
-| flow_setup: worst setup slack, slow and fast corners with a 5 % derate (at least 0) | 8.87 ns (12.52 ns at ff_n40C_1v95) | ss_n40C_1v60 | OpenROAD flow, routed layout | CI run, flow bench |
-| flow_hold: worst hold slack, the same corners (at least 0) | 0.165 ns (0.441 ns at ss_n40C_1v60) | ff_n40C_1v95 | OpenROAD flow, routed layout | CI run, flow bench |
+| flow_setup: worst setup slack, slow and fast corners with a 5 % derate (at least 0) | 10.54 ns (13.01 ns at ff_n40C_1v95) | ss_n40C_1v60 | OpenROAD flow, routed layout | CI run, flow bench |
+| flow_hold: worst hold slack, the same corners, outputs held 0.5 ns (at least 0) | 0.098 ns (0.408 ns at ss_n40C_1v60) | ff_n40C_1v95 | OpenROAD flow, routed layout | CI run, flow bench |
+| flow_reset_final: the reset test on the final netlist, bits unknown or away from idle (0, project row) | 0 outputs | sky130_fd_sc_hd | final netlist in Icarus with the kit's functional cell models | CI run, flow bench |
+| power_up: after a 1 us supply ramp and two idle cycles, a write and reads of an unwritten and of the written word (0, project row) | 0 bits | ss and ff | one extracted column behind the schematic control, row decoder and replica column | CI run, powerup bench |
+| read_after_test: whole-macro screening pass, reads of a neighbour straight after the pulses and after the stress (0, project row) | 0 bits | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
+| recover_reads: one column read straight after 12 pulses and after two stresses, with inputs at the falling edge, 4 ns and 0.5 ns before the edge, and the reads after them (0, project row) | 0 bits | ss and ff | one extracted column behind the schematic control, row decoder and replica column | CI run, recover bench |
+| access_after_test: CLK to DOUT in a read straight after a test cycle, inputs at least the 4 ns recovery setup before the edge (4.0 ns, project row) | 3.20 ns ss, 1.61 ns ff; with inputs 0.5 ns before the edge 5.41 ns ss, 2.20 ns ff (not held to the row) | ss and ff | one extracted column behind the schematic control, row decoder and replica column | CI run, recover bench |
 
-The planted faults `mim_switch_nmos` (caught by the model bench), `pulse_counter_short` (logic
-bench) and `mim_plate_contact` (LVS of the drawn column) are caught in the CI run.
+The planted faults `mim_switch_nmos` (caught by the model bench), `pulse_counter_short` and
+`phase_not_reset` (logic bench) and `mim_plate_contact` (LVS of the drawn column) are caught in
+the CI run.
 
 Not met or not built:
 - The planted fault `pulldown_at_access_width` (both pull-downs at the access device's width) is
   not caught: read SNM, mean - 3 sigma, stays at 155 mV at sf with it (snm bench, 40 samples,
   schematic). It is kept as a listed miss.
-- CI takes 56 minutes on 8 cores and 405 core-minutes, against an aim of 30 minutes and 120
+- CI takes 107 minutes on 8 cores and 480 core-minutes, against an aim of 30 minutes and 120
   core-minutes.
-- The access stretch of 2.5 ns is missed at ss (3.36 ns) and sf (2.55 ns).
+- The access stretch of 2.5 ns is missed at ss (3.20 ns).
 - Only the column slice is drawn. The control block, row decoder, replica column, output latches,
   RWL driver and pulse timer are schematic with estimated wire loads, and the sequencer's routed
   layout has not been joined to the macro.

@@ -5,8 +5,10 @@ margin at the latch, and ran it through the short decks, the sense bench and one
 whole macro. It met every row it was run against but the supply current, which rose from
 174.4 uA to 239.9 uA at tt against the specification's 200 uA. Its macro runs also became too
 long for CI under the memory limit. The product therefore keeps the control, sense amplifier,
-output latch and drawn column of the last landed design, and the redesign is kept on the branch
-read-path-wip of the repository, whose history main records without its changes.
+output latch and drawn column of the last landed design. The redesign's source never landed in
+this repository and has been lost with the work space that held it, so this note is the record of
+its runs: none of its figures can be run again from this repository, and a later redesign starts
+from the description below.
 
 ## What the redesign holds
 - Address, REF and the operation are latched (dlxbn/dlxtn) while CLK is low and predecoded
@@ -27,7 +29,7 @@ read-path-wip of the repository, whose history main records without its changes.
 
 ## Figures
 All are schematic control, replica and row drivers with the extracted column (the column as
-redrawn), from `signoff sim` on the branch.
+redrawn), from `signoff sim` on the redesign's tree.
 
 | Run | Figure |
 |---|---|
@@ -64,9 +66,9 @@ The macro at ss was stopped after 57 minutes, unfinished, and the other corners 
   With at most five runs together for memory, the six macro-sized runs alone need at least
   108 minutes, which leaves no room in CI's 120 minutes.
 
-## Follow-up on the branch
+## Follow-up on the redesign
 The short read_path deck was split into array, periphery and control like the macro, with reads
-that follow writes of opposite data (read_path, tt, no mismatch). Three changes on the branch
+that follow writes of opposite data (read_path, tt, no mismatch). Three changes to the redesign
 took its supply current from 147.1 to 131.5 uA (control 101.4 to 93.1, periphery 35.0 to 29.8,
 array 10.7 to 8.6 uA; one column simulated): the replica word line opens only in reads, the
 precharge is released by one a2111oi_4 and one inv_16 in place of a nor4_4 and two inv_16, and
@@ -79,8 +81,25 @@ powerup decks give 0 wrong bits at ss and ff, and the sense margins at ss withou
 from 669 and 706 mV to 646 and 655 mV. The short deck does not show the rise in time points that
 the macro's write cycles had.
 
-## Where the branch's current goes
-The read_path deck at tt (branch head d512399, no mismatch) was run again in plain ngspice from
+The macro at tt was run once on the redesign after those changes (`signoff sim`, schematic periphery with
+the extracted columns): 0 errors, access 1.12 ns, standby 0.022 uA, and a supply current of
+225.0 uA (array 109.9, periphery 29.5, control 85.6 uA), still over the specification's
+200 uA. It took 14,797 time points, 58 minutes and 3.0 GB.
+
+## Isolation closed before the latch
+In a last change to the redesign the sense timer lets SAE rise only once ISO_B is high, and the row is
+closed from the replica's trip (FIRED_B) rather than from SAE. In the sense bench at ss without
+mismatch the lowest bitline rose from -71.3 mV to -1.1 mV (-7.7 mV on average and -49 mV in the
+worst of 40 samples), and SAE now comes 583 ps after the word line instead of 298 ps, so the
+short deck's access at ss rose from 1.83 to 2.14 ns (1.14 to 1.30 ns at tt), with 0 errors. The
+short deck's supply current at tt barely moved (131.5 to 130.3 uA), and at ss the cell alone
+still takes the low bitline to about 0 V in the 0.5 ns before the row closes. So the full
+bitline swing is not what keeps the redesign's current high, and the profile below still stands.
+These runs are `signoff sim` on the redesign, schematic periphery with the extracted column; the
+macro, wlpt and the corners ff, sf and fs were not run there.
+
+## Where the redesign's current goes
+The read_path deck at tt (the redesign after the three changes, no mismatch) was run again in plain ngspice from
 the deck that `signoff sim` wrote, with a zero-volt ammeter added in a scratch copy on the
 supply of every cell of the control block and of every transistor of the extracted column that
 touches VDD. Charges are per 20 ns cycle, averaged over the four reads and four writes of the

@@ -21,7 +21,7 @@ moved with the row.
 A wider NAND stack loads PA and PB more than it speeds WLB. Past W 6 the output gains little, so
 we took W 8 um with the NAND unchanged. The device stays hvt, since it is off in standby.
 
-In the sense bench at ss over 40 samples with the new driver (`signoff sim` on commit 9c0499b,
+In the sense bench at ss over 40 samples with the new driver (`signoff sim` on commit 8e97961,
 extracted column, schematic control and replica) the bitline split at SAE is 0.79 to 1.23 V
 reading 0 and 0.79 to 1.18 V reading 1, against about 0.5 V before, and the sense margins
 (mean - 3 sigma) are 665 and 689 mV. The replica's row (42 fF of wire and 16 gates) is lighter
