@@ -173,7 +173,7 @@ PLOT_PYTHON := build/plotenv/bin/python
 datasheet-runs: netlists layout
 	signoff sim signoff/fenmark.toml steps --corner tt,ss,ff,sf,fs --at temp=25 --at vdd=1.62,1.80,1.98 --samples 0 -j $(JOBS) --out $(DATASHEET)/steps
 	signoff sim signoff/fenmark.toml sense --corner ss --samples 0 --out $(DATASHEET)/sense
-	signoff sim sweeps/timing.toml inputs --corner tt,ss,ff,sf,fs --samples 0 -j $(JOBS) --out $(DATASHEET)/timing
+	signoff sim sweeps/timing.toml inputs inputs_modes --corner tt,ss,ff,sf,fs --samples 0 -j $(JOBS) --out $(DATASHEET)/timing
 	tclsh scripts/step_table.tcl $(DATASHEET)/steps/spec/steps
 
 $(PLOT_PYTHON):

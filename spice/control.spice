@@ -47,9 +47,12 @@ xrd15 ckd DIN15 VSS VSS VDD VDD D15 sky130_fd_sc_hd__dfxtp_1
 
 * OPERATION DECODE
 xnref ref_q VSS VSS VDD VDD nref sky130_fd_sc_hd__inv_1
-xwr tm_q ce_q we_q VSS VSS VDD VDD wr_q sky130_fd_sc_hd__and3b_1
-xnrd we_q tm_q ref_q VSS VSS VDD VDD nowrite sky130_fd_sc_hd__nor3_1
-xrd nowrite ce_q VSS VSS VDD VDD rd_q sky130_fd_sc_hd__and2_1
+* Read and write are decoded from the pins and registered, so that they settle with the
+* address, one flop after the edge, and the word line can follow go by a buffer alone.
+xwrd TM CE WE VSS VSS VDD VDD wr_d sky130_fd_sc_hd__and3b_1
+xrwr ckc wr_d VSS VSS VDD VDD wr_q sky130_fd_sc_hd__dfxtp_1
+xrdd WE TM REF CE VSS VSS VDD VDD rd_d sky130_fd_sc_hd__nor4b_1
+xrrd ckc rd_d VSS VSS VDD VDD rd_q sky130_fd_sc_hd__dfxtp_1
 xtst we_q ce_q tm_q VSS VSS VDD VDD test_q sky130_fd_sc_hd__and3b_1
 
 * STRESS
@@ -93,10 +96,12 @@ xtl tload_on VSS VSS VDD VDD TLOAD sky130_fd_sc_hd__buf_4
 
 * SELF-TIMED CYCLE
 * The cycle flop starts a read or write on the CLK edge, and en passes it on unless the cycle
-* before was a test cycle. go_late trails en by a delay cell, so the predecoder never sees the
-* old address with the new enable. The word line then stays open for one more delay cell,
-* three buffers and a delay cell, after which done ends the cycle by clearing go; the chain
-* then empties before the next edge. Sense is timed by the replica column, not by this chain.
+* before was a test cycle. go_late trails en by a buffer. The address and operation registers
+* switch on the same edge as the cycle flop and settle about 0.3 ns (ss) before go_late, so
+* the predecoder never sees the old address with the new enable. The word line then stays
+* open for a delay cell, three buffers and a delay cell, after which done ends the cycle by
+* clearing go; the chain then empties before the next edge. Sense is timed by the replica
+* column, not by this chain.
 .subckt self_timer CK GO_D RD WR TEST TEST_BUSY STRESS_EN GO_LATE WL_ACT WEN WEN_B READ_B PCH_B
 + VDD VSS
 xgo CK GO_D go_rst_b VSS VSS VDD VDD go sky130_fd_sc_hd__dfrtp_1
@@ -115,7 +120,7 @@ xrcv test_hold test_late VSS VSS VDD VDD recover sky130_fd_sc_hd__or2_1
 * A small gate: it drives only the first delay cell and the precharge gate.
 xen recover go VSS VSS VDD VDD en sky130_fd_sc_hd__and2b_1
 
-xdl1 en GO_LATE VDD VSS delay_cell
+xdl1 en VSS VSS VDD VDD GO_LATE sky130_fd_sc_hd__buf_2
 xdl2 GO_LATE hold_a VDD VSS delay_cell
 xhb1 hold_a VSS VSS VDD VDD hold_b sky130_fd_sc_hd__buf_2
 xhb2 hold_b VSS VSS VDD VDD hold_c sky130_fd_sc_hd__buf_2
@@ -135,10 +140,10 @@ xwenp wen_n VSS VSS VDD VDD WEN sky130_fd_sc_hd__inv_4
 xrdw GO_LATE RD VSS VSS VDD VDD READ_B sky130_fd_sc_hd__nand2_1
 
 * PRECHARGE
-* Precharge stops as en rises, a delay cell ahead of the word line, and waits for hold_d to
-* fall, which is after the word line and WEN are low. In a test cycle TEST and TEST_BUSY hold
-* it off. TEST enters the gate itself, so precharge stops as early in a test cycle as with a
-* plain OR.
-xpch TEST TEST_BUSY en GO_LATE hold_d VSS VSS VDD VDD pch_hold sky130_fd_sc_hd__a2111o_1
-xpchb pch_hold VSS VSS VDD VDD PCH_B sky130_fd_sc_hd__buf_8
+* Precharge stops as en rises and waits for hold_d to fall, after the word line and WEN are
+* low. PCH_B carries about 350 fF, and the buf_16 takes it to 90 % as the word line reaches
+* 0.3 V at ss. In a test cycle TEST and TEST_BUSY hold it off. TEST enters the gate itself, so
+* precharge stops as early in a test cycle as with a plain OR.
+xpch TEST TEST_BUSY en GO_LATE hold_d VSS VSS VDD VDD pch_hold sky130_fd_sc_hd__a2111o_4
+xpchb pch_hold VSS VSS VDD VDD PCH_B sky130_fd_sc_hd__buf_16
 .ends
