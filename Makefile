@@ -100,7 +100,7 @@ unit-tests: netlists
 	tclsh tests/march_check_test.tcl
 	tclsh tests/snm_test.tcl
 	tclsh tests/steps_tests.tcl
-	tclsh tests/sense_search_test.tcl
+	tclsh tests/sense_margin_test.tcl
 	tclsh tests/code_table_test.tcl
 	tclsh tests/flip_level_test.tcl
 	tclsh tests/column_read_test.tcl

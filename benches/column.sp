@@ -52,9 +52,9 @@ vpa8 pa8_src 0 pwl(0 0
 + {tc(6)+ton} 0 {tc(6)+ton+tedge} {vdd} {tc(6)+toff} {vdd} {tc(6)+toff+tedge} 0
 + {tc(7)+ton} 0 {tc(7)+ton+tedge} {vdd} {tc(7)+toff} {vdd} {tc(7)+toff+tedge} 0)
 rpa8 pa8_src PA8 50
-xrow7 PA7 PB WL7 VDD 0 wl_driver
-xrow8 PA8 PB WL8 VDD 0 wl_driver
-xrow9 PA9 PB WL9 VDD 0 wl_driver
+xrow7 PA7 PB VDD WL7 VDD 0 wl_driver
+xrow8 PA8 PB VDD WL8 VDD 0 wl_driver
+xrow9 PA9 PB VDD WL9 VDD 0 wl_driver
 
 * PRECHARGE
 * Off in every cycle from tpoff to tpon.

@@ -17,22 +17,22 @@ xctl CLK CE WE REF TM A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 vdd 0 control
 
 * ROW DECODER
-xwl0 PA0 PB0 WL0 vdd 0 wl_driver
-xwl1 PA1 PB0 WL1 vdd 0 wl_driver
-xwl2 PA2 PB0 WL2 vdd 0 wl_driver
-xwl3 PA3 PB0 WL3 vdd 0 wl_driver
-xwl4 PA0 PB1 WL4 vdd 0 wl_driver
-xwl5 PA1 PB1 WL5 vdd 0 wl_driver
-xwl6 PA2 PB1 WL6 vdd 0 wl_driver
-xwl7 PA3 PB1 WL7 vdd 0 wl_driver
-xwl8 PA0 PB2 WL8 vdd 0 wl_driver
-xwl9 PA1 PB2 WL9 vdd 0 wl_driver
-xwl10 PA2 PB2 WL10 vdd 0 wl_driver
-xwl11 PA3 PB2 WL11 vdd 0 wl_driver
-xwl12 PA0 PB3 WL12 vdd 0 wl_driver
-xwl13 PA1 PB3 WL13 vdd 0 wl_driver
-xwl14 PA2 PB3 WL14 vdd 0 wl_driver
-xwl15 PA3 PB3 WL15 vdd 0 wl_driver
+xwl0 PA0 PB0 ROW_EN WL0 vdd 0 wl_driver
+xwl1 PA1 PB0 ROW_EN WL1 vdd 0 wl_driver
+xwl2 PA2 PB0 ROW_EN WL2 vdd 0 wl_driver
+xwl3 PA3 PB0 ROW_EN WL3 vdd 0 wl_driver
+xwl4 PA0 PB1 ROW_EN WL4 vdd 0 wl_driver
+xwl5 PA1 PB1 ROW_EN WL5 vdd 0 wl_driver
+xwl6 PA2 PB1 ROW_EN WL6 vdd 0 wl_driver
+xwl7 PA3 PB1 ROW_EN WL7 vdd 0 wl_driver
+xwl8 PA0 PB2 ROW_EN WL8 vdd 0 wl_driver
+xwl9 PA1 PB2 ROW_EN WL9 vdd 0 wl_driver
+xwl10 PA2 PB2 ROW_EN WL10 vdd 0 wl_driver
+xwl11 PA3 PB2 ROW_EN WL11 vdd 0 wl_driver
+xwl12 PA0 PB3 ROW_EN WL12 vdd 0 wl_driver
+xwl13 PA1 PB3 ROW_EN WL13 vdd 0 wl_driver
+xwl14 PA2 PB3 ROW_EN WL14 vdd 0 wl_driver
+xwl15 PA3 PB3 ROW_EN WL15 vdd 0 wl_driver
 
 * REFERENCE ROW
 * As in the macro: 60 ohm and 10 fF of RWL wire, the array on its middle, the timer at its end.
@@ -44,7 +44,8 @@ crwl2 RWL_FAR 0 5f
 xtimer RWL_FAR DONE_B vdd 0 pulse_timer
 
 * SENSE TIMING
-xrep PR READ_B PCH_B SAE ISO_B vdd vdd 0 replica_column
+xrep PR READ_B PCH_B SAE ISO_B ROW_EN vdd vdd 0 replica_column
+cw_row_en ROW_EN 0 {cwire_row_en}
 
 * COLUMN AND OUTPUT
 xcol BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15

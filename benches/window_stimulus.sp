@@ -59,7 +59,7 @@ xstresspath CLK STRESS_D STRESS_EN VDD 0 stress_path
 xpa PA_WRITE STRESS_EN 0 0 VDD VDD PA sky130_fd_sc_hd__or2_1
 vpb pb_src 0 pwl(0 0 {tramp} {vdd})
 rpb pb_src PB 50
-xrow PA PB WL0 VDD 0 wl_driver
+xrow PA PB VDD WL0 VDD 0 wl_driver
 
 .csparam tstressval = {tstress}
 .csparam tendval = {tend}

@@ -6,14 +6,18 @@
 * from the drivers to the first slice.
 .param cwire_replica_wl = 42f
 
-.subckt replica_column PR READ_B PCH_B SAE ISO_B VDD_ARRAY VDD_PERIPH VSS
+* ROW_EN runs from the sense timer down the 16 row drivers, about 60 um of metal 1.
+.param cwire_row_en = 10f
+
+.subckt replica_column PR READ_B PCH_B SAE ISO_B ROW_EN VDD_ARRAY VDD_PERIPH VSS
 
 * WORD LINE
 * PR drives four word-line drivers, as each PA line does; three are held off by PB at VSS.
-xwl PR VDD_PERIPH RWL_R VDD_PERIPH VSS wl_driver
-xwl_load1 PR VSS wl_off1 VDD_PERIPH VSS wl_driver
-xwl_load2 PR VSS wl_off2 VDD_PERIPH VSS wl_driver
-xwl_load3 PR VSS wl_off3 VDD_PERIPH VSS wl_driver
+* ROW_EN closes the replica row at SAE, as it closes the real rows.
+xwl PR VDD_PERIPH ROW_EN RWL_R VDD_PERIPH VSS wl_driver
+xwl_load1 PR VSS ROW_EN wl_off1 VDD_PERIPH VSS wl_driver
+xwl_load2 PR VSS ROW_EN wl_off2 VDD_PERIPH VSS wl_driver
+xwl_load3 PR VSS ROW_EN wl_off3 VDD_PERIPH VSS wl_driver
 cw_rwl_r RWL_R VSS {cwire_replica_wl}
 
 * BITLINE
@@ -45,5 +49,5 @@ xcell14 RBL RBLB RWL_R VDD_ARRAY VSS replica_cell
 xcell15 RBL RBLB RWL_R VDD_ARRAY VSS replica_cell
 
 * SENSE ENABLE
-xtimer RBL READ_B SAE ISO_B VDD_PERIPH VSS sense_timer
+xtimer RBL READ_B SAE ISO_B ROW_EN VDD_PERIPH VSS sense_timer
 .ends

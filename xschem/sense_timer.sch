@@ -8,8 +8,9 @@ C {ipin.sym} -400 -200 0 0 {name=p_RBL lab=RBL}
 C {ipin.sym} -400 -180 0 0 {name=p_READ_B lab=READ_B}
 C {opin.sym} -250 -160 0 0 {name=p_SAE lab=SAE}
 C {opin.sym} -250 -140 0 0 {name=p_ISO_B lab=ISO_B}
-C {iopin.sym} -250 -120 0 0 {name=p_VDD lab=VDD}
-C {iopin.sym} -250 -100 0 0 {name=p_VSS lab=VSS}
+C {opin.sym} -250 -120 0 0 {name=p_ROW_EN lab=ROW_EN}
+C {iopin.sym} -250 -100 0 0 {name=p_VDD lab=VDD}
+C {iopin.sym} -250 -80 0 0 {name=p_VSS lab=VSS}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MPD L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l_MPD_d lab=FIRED}
 C {lab_pin.sym} -20 0 0 0 {name=l_MPD_g lab=RBL}
@@ -40,12 +41,12 @@ C {lab_pin.sym} -20 200 0 0 {name=l_MPF_g lab=FIRED}
 C {lab_pin.sym} 20 170 0 1 {name=l_MPF_s lab=VDD}
 C {lab_pin.sym} 20 200 0 1 {name=l_MPF_b lab=VDD}
 T {rises only at precharge} 50 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 200 0 0 {name=MNF L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 200 0 0 {name=MNF L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 170 0 1 {name=l_MNF_d lab=FIRED_B}
 C {lab_pin.sym} 300 200 0 0 {name=l_MNF_g lab=FIRED}
 C {lab_pin.sym} 340 230 0 1 {name=l_MNF_s lab=VSS}
 C {lab_pin.sym} 340 200 0 1 {name=l_MNF_b lab=VSS}
-T {fast fall closes the isolation} 370 240 0 0 0.2 0.2 {}
+T {fast fall closes the isolation ahead of SAE} 370 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 640 200 0 0 {name=MPS1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 660 230 0 1 {name=l_MPS1_d lab=SAE_B}
 C {lab_pin.sym} 620 200 0 0 {name=l_MPS1_g lab=FIRED}
@@ -87,7 +88,7 @@ C {lab_pin.sym} 20 630 0 1 {name=l_MPI1_d lab=ISO_B}
 C {lab_pin.sym} -20 600 0 0 {name=l_MPI1_g lab=FIRED_B}
 C {lab_pin.sym} 20 570 0 1 {name=l_MPI1_s lab=VDD}
 C {lab_pin.sym} 20 600 0 1 {name=l_MPI1_b lab=VDD}
-T {closes isolation on 17 columns, about 90 fF, together with SAE} 50 640 0 0 0.2 0.2 {}
+T {closes isolation on 17 columns, about 90 fF, ahead of SAE} 50 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 320 600 0 0 {name=MPI2 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 340 630 0 1 {name=l_MPI2_d lab=ISO_B}
 C {lab_pin.sym} 300 600 0 0 {name=l_MPI2_g lab=WIN}
@@ -106,3 +107,27 @@ C {lab_pin.sym} 940 600 0 0 {name=l_MNI2_g lab=WIN}
 C {lab_pin.sym} 980 630 0 1 {name=l_MNI2_s lab=VSS}
 C {lab_pin.sym} 980 600 0 1 {name=l_MNI2_b lab=VSS}
 T {opens isolation as the read window opens} 1010 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 800 0 0 {name=MPR1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 830 0 1 {name=l_MPR1_d lab=ROW_EN}
+C {lab_pin.sym} -20 800 0 0 {name=l_MPR1_g lab=FIRED}
+C {lab_pin.sym} 20 770 0 1 {name=l_MPR1_s lab=VDD}
+C {lab_pin.sym} 20 800 0 1 {name=l_MPR1_b lab=VDD}
+T {ROW_EN rises only at the end of a read, not timed} 50 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 320 800 0 0 {name=MPR2 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 340 830 0 1 {name=l_MPR2_d lab=ROW_EN}
+C {lab_pin.sym} 300 800 0 0 {name=l_MPR2_g lab=WIN}
+C {lab_pin.sym} 340 770 0 1 {name=l_MPR2_s lab=VDD}
+C {lab_pin.sym} 340 800 0 1 {name=l_MPR2_b lab=VDD}
+T {raises ROW_EN, about 210 fF, within 0.5 ns at ss once READ_B rises, ready for a write next} 370 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 800 0 0 {name=MNR1 L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 770 0 1 {name=l_MNR1_d lab=ROW_EN}
+C {lab_pin.sym} 620 800 0 0 {name=l_MNR1_g lab=FIRED}
+C {lab_pin.sym} 660 830 0 1 {name=l_MNR1_s lab=NR}
+C {lab_pin.sym} 660 800 0 1 {name=l_MNR1_b lab=VSS}
+T {copy of the SAE_B gate, so ROW_EN falls as SAE rises and SAE_B keeps its load} 690 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 800 0 0 {name=MNR2 L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 770 0 1 {name=l_MNR2_d lab=NR}
+C {lab_pin.sym} 940 800 0 0 {name=l_MNR2_g lab=WIN}
+C {lab_pin.sym} 980 830 0 1 {name=l_MNR2_s lab=VSS}
+C {lab_pin.sym} 980 800 0 1 {name=l_MNR2_b lab=VSS}
+T {EN of 20 row drivers and the wire, about 210 fF} 1010 840 0 0 0.2 0.2 {}

@@ -17,6 +17,9 @@ T {PA} -75 4 0 0 0.15 0.15 {}
 B 5 -102.5 27.5 -97.5 32.5 {name=PB dir=in}
 L 4 -100 30 -80 30 {}
 T {PB} -75 24 0 0 0.15 0.15 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=EN dir=in}
+L 4 -100 50 -80 50 {}
+T {EN} -75 44 0 0 0.15 0.15 {}
 B 5 97.5 7.5 102.5 12.5 {name=WL dir=out}
 L 4 100 10 80 10 {}
 T {WL} 75 4 0 1 0.15 0.15 {}
