@@ -263,11 +263,9 @@ and were then fixed or recorded.
 Findings of the review of the built macro
 -----------------------------------------
 
-The built macro was read again, subject by subject, and the cases below were run on copies. A
-redesign of the read path answers B1 and B4 to B7 and the drawn-column items; it met every row it
-was run against but the supply current, so it is kept out of the macro and its figures are in
-doc/notes/read-path-redesign.md. The macro has since taken its own fix for B1 and a row driver
-sized for its load (B6). The states below are those of the macro as it stands.
+The built macro was read again, subject by subject, and the cases below were run on copies.
+An earlier redesign of the read path, whose source is lost, is described in
+doc/notes/read-path-redesign.md. The states below are those of the macro as it stands.
 
 .. list-table::
    :header-rows: 1
@@ -318,37 +316,42 @@ sized for its load (B6). The states below are those of the macro as it stands.
      - The isolation PMOS passes about a third of a fast bitline split into the sense nodes,
        and the sense bench compares the bitline split with an offset found on static bitlines.
      - serious
-     - Not in the macro. The redesign's sense bench searches the bitline split at which the read
-       fails in the real read timing, with wider hvt isolation.
-     - ``sense_margin_read0`` and ``read1`` at ss over 40 samples under that definition; the
-       macro's sense bench prints the split across SAT and SAC beside the bitline split
-       (``node_split0_mv``, ``node_split1_mv``).
-     - open: 430.8 and 402.6 mV (mean - 3 sigma) in the redesign, not in the macro; in the
-       macro's read path at ss over 40 samples, with the wider row driver, a bitline split of
-       0.79 to 1.23 V at SAE is 222 to 329 mV across SAT and SAC (signoff sim of the sense bench
-       on 8e97961)
+     - The sense bench searches the bitline split at which the read fails in the real read
+       timing, with a bench copy of the cell's read path on the high bitline, and prints the
+       split across SAT and SAC beside each bitline split (doc/notes/sense-margin-at-latch.md).
+       The isolation and sense nodes were not resized, so the column was not drawn again. With
+       the row closed at SAE (B5) isolation now closes just ahead of SAE.
+     - ``sense_margin_read0`` and ``read1`` at ss over 40 samples under that definition.
+     - shown: 397.8 and 629.3 mV (mean - 3 sigma) with 160 to 328 mV across SAT and SAC in the
+       plain reads (signoff sim of the sense bench at ss, 40 samples, extracted column,
+       schematic control and replica, with two buf_16 on PCH_B); open: most of the split still
+       does not reach the sense nodes
    * - B5
      - The word line stays open 2.75 ns after SAE at ss, so every read swings the bitline
        fully and costs about 100 fC a column.
      - minor
-     - Not in the macro. In the redesign the row closes 0.3 to 0.5 ns after SAE, which still
-       lets the bitline reach 0 V.
+     - In reads the row closes at SAE at the row driver: ROW_EN, a copy of the sense timer's
+       SAE_B gate, is a third input of the 16 row drivers and the replica's, and isolation
+       closes about 20 ps ahead of SAE (doc/notes/row-close-at-sae.md). Writes and test
+       cycles keep their own width.
      - supply current (macro bench) and the lowest bitline (sense bench, ``bl_min_mv``).
-     - open: the sense bench at ss without mismatch prints a lowest bitline of -90.5 mV in the
-       macro's read path (signoff sim), against an aim of -20 mV. Closing the row at SAE at the
-       row driver alone gave -85.5 mV, since the latch pulls the bitline down through the
-       isolation devices, which close only as SAE completes (doc/notes/row-close-at-sae.md)
+     - shown for the lowest bitline: -1.5 mV at ss without mismatch (was -87.6 mV), -58.1 to
+       48.7 mV over 40 samples; the row closes 0.18 ns after SAE. Open for the current: the
+       bitline still falls to about 75 mV before the row closes, and the row gating costs
+       more than it saves (195.8 against 191.0 uA at tt, signoff sim of the macro bench)
    * - B6
      - CLK to word line is 2.3 ns at ss, and the access 3.36 ns against the 2.5 ns stretch.
      - serious
-     - In the macro, the row driver's output PMOS is sized for the row's 70 fF (W 8 um hvt, was
-       W 2 um), which also drives the replica's row (doc/notes/wl-driver-size.md). The
-       redesign latches and predecodes the address while CLK is low and opens the row from the
-       cycle flop; it is not in the macro.
+     - The row driver's output PMOS is sized for the row's 70 fF (W 8 um hvt, was W 2 um). Read
+       and write are decoded from the pins and registered, so the word line follows the cycle
+       flop through a buffer and the delay cell leaves the path without the predecoder race
+       (doc/notes/go-late-buffer.md). The output latch sets and clears its node in one step
+       behind an output inverter sized for 20 fF (doc/notes/dout-fast.md). The address is
+       still registered on the edge, not latched while CLK is low.
      - ``access`` and ``access_stretch`` (macro bench) at every corner.
-     - open: the macro meets the 2.5 ns stretch at tt, ff, sf and fs and takes 3.20 ns at ss
-       (CI run on 883e031, against 3.36 ns before); the redesign reached 2.00 ns at ss on its
-       short deck
+     - shown at ss in the recover bench: 2.31 ns (was 3.21 ns), 0 wrong bits (signoff sim,
+       one extracted column behind the schematic control); the macro at every corner is in
+       the CI run
    * - B7
      - The mode registers come up 1, with the MIM loads on the bitlines, and power-up is not
        specified.
@@ -403,9 +406,8 @@ sized for its load (B6). The states below are those of the macro as it stands.
      - The sense amplifier's pairs have no dummies, the reference cell's two read stacks are
        placed AABB, and the 1.0 fF between BL of one slice and BLB of the next is not simulated.
      - minor
-     - Not in the macro: the redesign's column has off dummies on the latch and isolation
-       strips, the read rows in ABBA order, and the coupling in the array; its column
-       configuration ended SIGNOFF PASS.
+     - Not built: the sense amplifier kept its sizes, so the column was not drawn again. The
+       items stay for the next drawing of the slice.
      - DRC and LVS of the slice (column configuration).
      - open
 

@@ -37,7 +37,9 @@ HOME: `signoff run` on signoff/column.toml ended SIGNOFF PASS, and on signoff/fe
 margin rows were not measured. The sense deck places self_timer on its own and still had its
 old port list, so each of its 40 runs stopped in ngspice (doc/notes/sense-bench-self-timer-port.md).
 Commit 8e97961 mends the deck, and `signoff sim` of the sense bench at ss over 40 samples then
-met both rows; the whole of `.ci/run` has not been run again since. "Window sweep" is `make
+met both rows. The sense margin is now taken against the bitline split at which the read fails
+in the real timing, and it still meets both rows (doc/notes/sense-margin-at-latch.md). The whole
+of `.ci/run` has not been run again since. "Window sweep" is `make
 windows`, which is not part of CI.
 
 | Row (limit) | Figure | Corner | Source | Run |
@@ -51,7 +53,7 @@ windows`, which is not part of CI.
 | standby, clock stopped (10 uA) | 0.38 uA | ff, 1.98 V, 125 C | extracted columns in the macro | CI run, macro bench |
 | screen_tt_healthy, whole macro (0 cells) | 0 cells | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
 | screen_tt_defect, whole macro (at least 1) | 1 (Q side 1, QB side 1) | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
-| sense_margin_read0 / read1, mean - 3 sigma (20 mV) | 665 mV / 689 mV; split at SAE 0.79 to 1.23 V / 0.79 to 1.18 V over the samples, 222 to 329 mV / 232 to 332 mV of it across SAT and SAC | ss, 40 samples | extracted column, schematic control and replica | signoff sim of the sense bench on 8e97961 (not measured in the CI run, see above) |
+| sense_margin_read0 / read1, mean - 3 sigma (20 mV) | 485 mV / 558 mV; split at SAE 0.77 to 1.23 V / 0.78 to 1.17 V over the samples, and the read fails at a split of -365 to 193 mV / -325 to 272 mV (31.5 mV or less across SAT and SAC / 33.0 mV or less) | ss, 40 samples | extracted column, schematic control and replica | signoff sim of the sense bench with the failing-split search (doc/notes/sense-margin-at-latch.md; not measured in the CI run, see above) |
 | read_snm, mean - 3 sigma (80 mV) | 296 mV at sf (worst) | 1.62 V, 125 C, 40 samples each | schematic bitcell | CI run, snm bench |
 | step_size (8 % of VDD) | 5.91 % at fs; first step 5.32 % at ss | all five | extracted column | CI run, steps bench |
 | step_monotonic (at least 0) | 2.85 % at ff | all five | extracted column | CI run, steps bench |
@@ -75,30 +77,41 @@ windows`, which is not part of CI.
 | recover_reads: one column read straight after 12 pulses and after two stresses, with inputs at the falling edge, 4 ns and 0.5 ns before the edge, and the reads after them (0, project row) | 0 bits | ss and ff | one extracted column behind the schematic control, row decoder and replica column | CI run, recover bench |
 | access_after_test: CLK to DOUT in a read straight after a test cycle, inputs at least the 4 ns recovery setup before the edge (4.0 ns, project row) | 3.20 ns ss, 1.61 ns ff; with inputs 0.5 ns before the edge 5.41 ns ss, 2.20 ns ff (not held to the row) | ss and ff | one extracted column behind the schematic control, row decoder and replica column | CI run, recover bench |
 
-A redesign of the read path (address latched and predecoded while CLK is low, the word line
-closed at SAE, a precharge after every test cycle, wider isolation with the margin taken where
-the latch decides, a faster output latch, and the drawn column with dummies and ABBA read rows)
-reached 1.08 ns of access at tt and 2.00 ns at ss on its short deck, with 0 errors. It raised the
-supply current at tt to 239.9 uA against the specification's 200 uA, and each of its macro runs to
-about 60 minutes, so it is not in the macro; its figures and the causes still open are in
-doc/notes/read-path-redesign.md.
+The read path was shortened and tidied after a review of the built macro:
 
-The macro has its own precharge after test cycles. Precharge is held off by the test state only
-while the pins, latched while CLK is high, still ask for a test cycle or the stress row or a
-pulse is running, and TLOAD drops with TM on the pins, so a read or write whose inputs leave test
-mode 4 ns before its edge finds precharged bitlines; with later inputs it waits two delay cells
-(doc/notes/recovery-precharge.md). The row driver's output PMOS is now sized for the row's 70 fF,
-which took 0.16 ns off the access at ss and brought sf within the 2.5 ns stretch
-(doc/notes/wl-driver-size.md).
+- Read and write are decoded from the pins and registered in their own flops, and the word line
+  follows the cycle flop through a buffer instead of a delay cell. PCH_B is driven by an
+  a2111o_4 and a larger buffer (doc/notes/go-late-buffer.md).
+- The row driver's output PMOS is sized for the row's 70 fF (doc/notes/wl-driver-size.md).
+- The output latch sets and clears its node in one step each, behind an output inverter that
+  drives the pin (doc/notes/dout-fast.md).
+- In reads the row closes at SAE at the row driver, and isolation closes just ahead of SAE, so
+  the low bitline no longer runs below ground (doc/notes/row-close-at-sae.md).
+- The sense margin is taken against the bitline split at which the read fails in the real read
+  timing, with the split across SAT and SAC printed beside it
+  (doc/notes/sense-margin-at-latch.md).
+- Precharge runs after every test cycle: precharge is held off by the test state only while
+  the pins, latched while CLK is high, still ask for a test cycle or the stress row or a pulse
+  is running, and TLOAD drops with TM on the pins, so a read or write whose inputs leave test
+  mode 4 ns before its edge finds precharged bitlines. With later inputs it waits two delay
+  cells (doc/notes/recovery-precharge.md).
+
+An earlier redesign of the read path, whose source is lost, is described in
+doc/notes/read-path-redesign.md.
 
 The defect columns stay schematic because each open is a bench resistor inside one cell. They
 carry the wiring that the extraction gives a bitline and a MIM plate (benches/column_open.sp).
 
-The sense enable now comes from the replica column. The split at SAE at ss fell from the whole
-supply (delay chain) to about 0.5 V, which is still far above the architecture's 120 mV budget
-(doc/notes/replica-sense-timing.md). The supply current rose from 118.7 uA (schematic, last CI
-run before the layout) to 174.4 uA, mostly from the extracted wiring of the row and control
-lines (PCH_B alone carries 11.3 fF in each slice).
+The sense enable comes from the replica column (doc/notes/replica-sense-timing.md). The bitline
+of 16 rows is light, and the cell takes it down at about 4 V/ns at ss, so by SAE the split is
+0.86 to 1.41 V at ss over 40 samples, far above the architecture's 120 mV budget. Closing the
+row at SAE therefore saves little bitline charge, and the row gating costs more: the supply
+current at tt rose from 191.0 to 195.8 uA with it (array 76.6 to 71.9 uA, periphery 29.4 to
+38.9 uA; `signoff sim` of the macro bench at tt before and after the change). One buf_16 on
+PCH_B in place of two then took 6 uA off the control block in a scratch deck at tt
+(doc/notes/go-late-buffer.md). The 150 uA aim
+would need SAE much earlier in the read, which the replica's trip and its chain of about 0.35 ns
+at ss do not allow on a bitline this fast.
 
 Each block's shortest bench was also run once at seven crossings of the specification's ranges
 (slow and hot, fast and cold, fast at low supply and hot, typical at both supply ends, and the
@@ -255,7 +268,7 @@ of its rows, one ngspice thread a run. Time points are for one run at tt.
 | wlpt | whole macro, one screening pass with planted opens, and reads of a neighbour straight after the pulses and after the stress | 1 | 11,569 | 35 min | 35 min | 2.81 GB |
 | powerup | one extracted column behind the control, row decoder and replica column, the other columns as loads: a 1 us supply ramp, two idle cycles, a write and two reads | 2 | 1,434 (ss) | 63 to 71 s | about 2 min | 0.96 GB |
 | recover | the same column and control: reads straight after 12 pulses and after two stresses, with the inputs at three setups | 2 | 7,209 (ss) | 351 to 389 s | 12 min | 1.03 GB |
-| sense | one column read at the control block's timing with the replica column, the sense amplifier's offset, the split across SAT and SAC at SAE, and the lowest bitline in the two reads | 40 | 486 read, 2,160 search (ss) | 18 to 26 s | 15 min | 0.47 GB |
+| sense | one column read at the control block's timing with the replica column, the split across SAT and SAC at SAE, the lowest bitline in the two reads, and the bitline split at which each read fails | 40 | 480 read, 3,785 search (ss) | 29 to 63 s in `signoff sim -j 2` on a shared machine, not CI | 29 min | 0.50 GB |
 | snm | read butterfly of the bitcell | 200 | 1,441 (DC) | 1 s | 2 min | 0.10 GB |
 | steps | two columns (both reference polarities), 63 pulses, then one 10 MHz cycle, and a second timer for the replica's flip level | 5 | 12,647 | 72 to 85 s | 7 min | 0.36 GB |
 | screen | one column, healthy cell, both backgrounds, stress from the stress path | 400 | 5,698 (ff, 1.62 V, one sample) | 18 to 33 s | 152 min | 0.24 GB |

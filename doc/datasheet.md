@@ -286,7 +286,9 @@ Every row of the specification and of the project, with its figure and the run t
 copy of that change, whose history did not land) with an empty HOME: signoff ended
 SIGNOFF PASS on the drawn column's configuration, and on the macro's every row was met but the
 two sense margin rows, which were not measured because the sense deck still had an old port
-list. They were met in `signoff sim` of the sense bench on commit 8e97961, which mends the deck.
+list. They were met in `signoff sim` of the sense bench on commit 8e97961, which mends the deck,
+and again with the margin taken against the bitline split at which the read fails
+(doc/notes/sense-margin-at-latch.md).
 
 | Row (limit) | Figure | Corner | Source | Run |
 |---|---|---|---|---|
@@ -299,7 +301,7 @@ list. They were met in `signoff sim` of the sense bench on commit 8e97961, which
 | standby, clock stopped (10 uA) | 0.38 uA | ff, 1.98 V, 125 C | extracted columns in the macro | CI run, macro bench |
 | screen_tt_healthy, whole macro (0 cells) | 0 cells | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
 | screen_tt_defect, whole macro (at least 1) | 1 (Q side 1, QB side 1) | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
-| sense_margin_read0 / read1, mean - 3 sigma (20 mV) | 665 mV / 689 mV; split at SAE 0.79 to 1.23 V / 0.79 to 1.18 V over the samples, 222 to 329 mV / 232 to 332 mV of it across SAT and SAC | ss, 40 samples | extracted column, schematic control and replica | signoff sim of the sense bench on 8e97961 (not measured in the CI run, see above) |
+| sense_margin_read0 / read1, mean - 3 sigma (20 mV) | 485 mV / 558 mV; split at SAE 0.77 to 1.23 V / 0.78 to 1.17 V over the samples, and the read fails at a split of -365 to 193 mV / -325 to 272 mV (31.5 mV or less across SAT and SAC / 33.0 mV or less) | ss, 40 samples | extracted column, schematic control and replica | signoff sim of the sense bench with the failing-split search (doc/notes/sense-margin-at-latch.md; not measured in the CI run, see above) |
 | read_snm, mean - 3 sigma (80 mV) | 296 mV at sf (worst) | 1.62 V, 125 C, 40 samples each | schematic bitcell | CI run, snm bench |
 | step_size (8 % of VDD) | 5.91 % at fs; first step 5.32 % at ss | all five | extracted column | CI run, steps bench |
 | step_monotonic (at least 0) | 2.85 % at ff | all five | extracted column | CI run, steps bench |
