@@ -293,8 +293,8 @@ doc/notes/read-path-redesign.md. The states below are those of the macro as it s
        with one extracted column at ss and ff (rows recover_reads and access_after_test), with
        inputs at the falling edge, at the recovery setup and at the pins' 0.5 ns setup.
      - shown: 0 wrong bits in the wlpt bench at tt and in the recover bench at ss and ff, whose
-       reads after a test cycle take 3.20 ns at ss with the recovery setup and 5.41 ns with a
-       0.5 ns setup (CI run on 883e031)
+       reads after a test cycle take 2.32 ns at ss with the recovery setup and 4.77 ns with a
+       0.5 ns setup (CI run on 45f7aef)
    * - B2
      - The code table counts samples, not sigma: at sf and 1.62 V a healthy cell sits 4.1 sigma
        from the stepped level at code 12, and one code off fails at 1.62 V.
@@ -322,10 +322,9 @@ doc/notes/read-path-redesign.md. The states below are those of the macro as it s
        The isolation and sense nodes were not resized, so the column was not drawn again. With
        the row closed at SAE (B5) isolation now closes just ahead of SAE.
      - ``sense_margin_read0`` and ``read1`` at ss over 40 samples under that definition.
-     - shown: 397.8 and 629.3 mV (mean - 3 sigma) with 160 to 328 mV across SAT and SAC in the
-       plain reads (signoff sim of the sense bench at ss, 40 samples, extracted column,
-       schematic control and replica, with two buf_16 on PCH_B); open: most of the split still
-       does not reach the sense nodes
+     - shown: 361.3 and 371.3 mV (mean - 3 sigma), with 199 to 342 mV across SAT and SAC in
+       the plain reads (CI run on 45f7aef, extracted column, schematic control and replica);
+       open: most of the bitline split still does not reach the sense nodes
    * - B5
      - The word line stays open 2.75 ns after SAE at ss, so every read swings the bitline
        fully and costs about 100 fC a column.
@@ -335,10 +334,12 @@ doc/notes/read-path-redesign.md. The states below are those of the macro as it s
        closes about 20 ps ahead of SAE (doc/notes/row-close-at-sae.md). Writes and test
        cycles keep their own width.
      - supply current (macro bench) and the lowest bitline (sense bench, ``bl_min_mv``).
-     - shown for the lowest bitline: -1.5 mV at ss without mismatch (was -87.6 mV), -58.1 to
-       48.7 mV over 40 samples; the row closes 0.18 ns after SAE. Open for the current: the
-       bitline still falls to about 75 mV before the row closes, and the row gating costs
-       more than it saves (195.8 against 191.0 uA at tt, signoff sim of the macro bench)
+     - shown for the lowest bitline: -1.5 mV at ss without mismatch (was -87.6 mV; signoff sim
+       of the sense bench), -54.1 to 58.9 mV over the 40 samples of the CI run on 45f7aef; the
+       row closes 0.18 ns after SAE. Open for the current: the bitline still falls to about
+       75 mV before the row closes, and the row gating costs more than it saves (195.8 against
+       191.0 uA at tt in signoff sim of the macro bench; 189.3 uA in the CI run with one buf_16
+       on PCH_B, against the aim of 150 uA)
    * - B6
      - CLK to word line is 2.3 ns at ss, and the access 3.36 ns against the 2.5 ns stretch.
      - serious
@@ -349,9 +350,9 @@ doc/notes/read-path-redesign.md. The states below are those of the macro as it s
        behind an output inverter sized for 20 fF (doc/notes/dout-fast.md). The address is
        still registered on the edge, not latched while CLK is low.
      - ``access`` and ``access_stretch`` (macro bench) at every corner.
-     - shown at ss in the recover bench: 2.31 ns (was 3.21 ns), 0 wrong bits (signoff sim,
-       one extracted column behind the schematic control); the macro at every corner is in
-       the CI run
+     - shown: access 1.43 ns tt, 2.29 ns ss, 1.21 ns ff, 1.73 ns sf and 1.74 ns fs in the whole
+       macro with extracted columns, so access_stretch is met at every corner (CI run on
+       45f7aef, against 3.36 ns at ss before); standby 0.37 uA at ff
    * - B7
      - The mode registers come up 1, with the MIM loads on the bitlines, and power-up is not
        specified.
@@ -400,8 +401,9 @@ doc/notes/read-path-redesign.md. The states below are those of the macro as it s
        so at most five macro-sized runs stand at once, and the drawn column's configuration
        beside it on two cores; the README's bench table gives each bench's peak memory.
      - the CI run, with the machine's memory sampled every 20 s.
-     - shown: the CI run's processes held at most 14.2 GB at any 20 s sample (CI run on
-       883e031), each macro-sized run about 2.8 GB; CI takes longer with the limit (README)
+     - shown: the machine's used memory was at most 14.5 GB at any 20 s sample of the CI run on
+       45f7aef, each macro-sized run about 2.8 GB; CI takes 117 of its 120 minutes with the
+       limit (README, signoff/pending)
    * - Minor
      - The sense amplifier's pairs have no dummies, the reference cell's two read stacks are
        placed AABB, and the 1.0 fF between BL of one slice and BLB of the next is not simulated.

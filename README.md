@@ -30,16 +30,10 @@ The column slice (16 bitcells, the reference cell, precharge with the MIM loads,
 sense amplifier) is drawn in Magic, DRC clean and LVS matched, and its extraction (capacitance
 only) replaces the schematic column in every bench that holds a column. The rest (control, row
 decoder, replica column, output latches, RWL driver and pulse timer) is still schematic, with
-estimated wire loads. "CI run" is one `.ci/run` on a clean clone of the circuits and stimulus of commit 883e031 (made on an earlier
-copy of that change, whose history did not land), with an empty
-HOME: `signoff run` on signoff/column.toml ended SIGNOFF PASS, and on signoff/fenmark.toml 31 of
-33 rows were met, the planted faults were caught but for the listed miss, and the two sense
-margin rows were not measured. The sense deck places self_timer on its own and still had its
-old port list, so each of its 40 runs stopped in ngspice (doc/notes/sense-bench-self-timer-port.md).
-Commit 8e97961 mends the deck, and `signoff sim` of the sense bench at ss over 40 samples then
-met both rows. The sense margin is now taken against the bitline split at which the read fails
-in the real timing, and it still meets both rows (doc/notes/sense-margin-at-latch.md). The whole
-of `.ci/run` has not been run again since. "Window sweep" is `make
+estimated wire loads. "CI run" is one `.ci/run` on a clean clone of commit 45f7aef with an
+empty HOME: `signoff run` on signoff/column.toml ended SIGNOFF PASS, and on signoff/fenmark.toml
+all 33 rows were met and the planted faults were caught but for the listed miss (SIGNOFF OPEN).
+"Window sweep" is `make
 windows`, which is not part of CI.
 
 | Row (limit) | Figure | Corner | Source | Run |
@@ -47,13 +41,13 @@ windows`, which is not part of CI.
 | column_write_read: the column alone writes and reads back 1 and 0 (0 bits) | 0 bits at every corner | all five | extracted column | CI run, column bench |
 | function_tt: checkerboard and inverse, whole macro (0 bits) | 0 bits | tt | extracted columns in the macro | CI run, macro bench |
 | pattern: the same at every corner (0 bits) | 0 bits at every corner | all five | extracted columns in the macro | CI run, macro bench |
-| access: CLK to DOUT within 10 % (4.0 ns) | 1.98 ns tt, 3.20 ns ss, 1.60 ns ff, 2.47 ns sf, 2.38 ns fs | all five | extracted columns in the macro | CI run, macro bench |
-| access_stretch (2.5 ns, stretch) | met at tt, ff, sf and fs; 3.20 ns at ss | all five | extracted columns in the macro | CI run, macro bench |
-| supply_current, 50 MHz read/write (200 uA) | 175.6 uA | tt | extracted columns in the macro | CI run, macro bench |
-| standby, clock stopped (10 uA) | 0.38 uA | ff, 1.98 V, 125 C | extracted columns in the macro | CI run, macro bench |
+| access: CLK to DOUT within 10 % (4.0 ns) | 1.43 ns tt, 2.29 ns ss, 1.21 ns ff, 1.73 ns sf, 1.74 ns fs | all five | extracted columns in the macro | CI run, macro bench |
+| access_stretch (2.5 ns, stretch) | met at every corner, 2.29 ns at ss (worst) | all five | extracted columns in the macro | CI run, macro bench |
+| supply_current, 50 MHz read/write (200 uA) | 189.3 uA | tt | extracted columns in the macro | CI run, macro bench |
+| standby, clock stopped (10 uA) | 0.37 uA | ff, 1.98 V, 125 C | extracted columns in the macro | CI run, macro bench |
 | screen_tt_healthy, whole macro (0 cells) | 0 cells | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
 | screen_tt_defect, whole macro (at least 1) | 1 (Q side 1, QB side 1) | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
-| sense_margin_read0 / read1, mean - 3 sigma (20 mV) | 485 mV / 558 mV; split at SAE 0.77 to 1.23 V / 0.78 to 1.17 V over the samples, and the read fails at a split of -365 to 193 mV / -325 to 272 mV (31.5 mV or less across SAT and SAC / 33.0 mV or less) | ss, 40 samples | extracted column, schematic control and replica | signoff sim of the sense bench with the failing-split search (doc/notes/sense-margin-at-latch.md; not measured in the CI run, see above) |
+| sense_margin_read0 / read1, mean - 3 sigma (20 mV) | 361 mV / 371 mV; split at SAE 0.92 to 1.37 V / 0.95 to 1.38 V over the samples, and the read fails at a split of -809 to 302 mV / -855 to 566 mV (45 mV or less across SAT and SAC) | ss, 40 samples | extracted column, schematic control and replica | CI run, sense bench (failing split searched in the real read timing, doc/notes/sense-margin-at-latch.md) |
 | read_snm, mean - 3 sigma (80 mV) | 296 mV at sf (worst) | 1.62 V, 125 C, 40 samples each | schematic bitcell | CI run, snm bench |
 | step_size (8 % of VDD) | 5.91 % at fs; first step 5.32 % at ss | all five | extracted column | CI run, steps bench |
 | step_monotonic (at least 0) | 2.85 % at ff | all five | extracted column | CI run, steps bench |
@@ -75,7 +69,7 @@ windows`, which is not part of CI.
 | power_up: after a 1 us supply ramp and two idle cycles, a write and reads of an unwritten and of the written word (0, project row) | 0 bits | ss and ff | one extracted column behind the schematic control, row decoder and replica column | CI run, powerup bench |
 | read_after_test: whole-macro screening pass, reads of a neighbour straight after the pulses and after the stress (0, project row) | 0 bits | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
 | recover_reads: one column read straight after 12 pulses and after two stresses, with inputs at the falling edge, 4 ns and 0.5 ns before the edge, and the reads after them (0, project row) | 0 bits | ss and ff | one extracted column behind the schematic control, row decoder and replica column | CI run, recover bench |
-| access_after_test: CLK to DOUT in a read straight after a test cycle, inputs at least the 4 ns recovery setup before the edge (4.0 ns, project row) | 3.20 ns ss, 1.61 ns ff; with inputs 0.5 ns before the edge 5.41 ns ss, 2.20 ns ff (not held to the row) | ss and ff | one extracted column behind the schematic control, row decoder and replica column | CI run, recover bench |
+| access_after_test: CLK to DOUT in a read straight after a test cycle, inputs at least the 4 ns recovery setup before the edge (4.0 ns, project row) | 2.32 ns ss, 1.23 ns ff; with inputs 0.5 ns before the edge 4.77 ns ss, 1.90 ns ff (not held to the row) | ss and ff | one extracted column behind the schematic control, row decoder and replica column | CI run, recover bench |
 
 The read path was shortened and tidied after a review of the built macro:
 
@@ -109,7 +103,7 @@ row at SAE therefore saves little bitline charge, and the row gating costs more:
 current at tt rose from 191.0 to 195.8 uA with it (array 76.6 to 71.9 uA, periphery 29.4 to
 38.9 uA; `signoff sim` of the macro bench at tt before and after the change). One buf_16 on
 PCH_B in place of two then took 6 uA off the control block in a scratch deck at tt
-(doc/notes/go-late-buffer.md). The 150 uA aim
+(doc/notes/go-late-buffer.md), and the CI run on 45f7aef gives 189.3 uA at tt. The 150 uA aim
 would need SAE much earlier in the read, which the replica's trip and its chain of about 0.35 ns
 at ss do not allow on a bitline this fast.
 
@@ -120,7 +114,9 @@ timing, on the circuits of commit 265bc99; the steps and screen benches, which h
 timer, were run again there on commit 40323d0. Every row held at those benches was met there but
 the access stretch (as at the slow corners) and the supply current, a row held at typical only,
 which reached 209.8 uA at ff, 1.98 V, 125 C with high RC. The runs, and a mend that an earlier
-run on the schematic column led to, are in doc/crossings.md.
+run on the schematic column led to, are in doc/crossings.md. The crossings have not been run again on the read path as
+built, which draws 13.7 uA more at tt (CI runs on 883e031 and 45f7aef), so the supply current
+at ff, 1.98 V and 125 C is likely above 200 uA there; that row is held at typical only.
 
 The planted fault `mim_switch_nmos` (the MIM load switch built as a lone NMOS, in the schematic and
 in the layout script) moves the model bench's figure: the load no longer follows the bitline near
@@ -264,15 +260,15 @@ of its rows, one ngspice thread a run. Time points are for one run at tt.
 | Bench | What it holds | Runs in CI | Time points at tt | Wall time of one run in CI | Summed wall time in CI | Peak memory of one run |
 |---|---|---|---|---|---|---|
 | column | the extracted column alone: 1 and 0 written beside opposite neighbours and read back | 5 | 738 | about 1 s | under 1 min | 0.16 GB |
-| macro | whole macro, march at 50 MHz (second phase even words, then odd), then a stopped clock | 5 | 12,241 | 40 to 45 min | 213 min | 2.77 GB (ss) |
-| wlpt | whole macro, one screening pass with planted opens, and reads of a neighbour straight after the pulses and after the stress | 1 | 11,569 | 35 min | 35 min | 2.81 GB |
-| powerup | one extracted column behind the control, row decoder and replica column, the other columns as loads: a 1 us supply ramp, two idle cycles, a write and two reads | 2 | 1,434 (ss) | 63 to 71 s | about 2 min | 0.96 GB |
-| recover | the same column and control: reads straight after 12 pulses and after two stresses, with the inputs at three setups | 2 | 7,209 (ss) | 351 to 389 s | 12 min | 1.03 GB |
-| sense | one column read at the control block's timing with the replica column, the split across SAT and SAC at SAE, the lowest bitline in the two reads, and the bitline split at which each read fails | 40 | 480 read, 3,785 search (ss) | 29 to 63 s in `signoff sim -j 2` on a shared machine, not CI | 29 min | 0.50 GB |
+| macro | whole macro, march at 50 MHz (second phase even words, then odd), then a stopped clock | 5 | 11,683 | 41 to 51 min | 231 min | 2.87 GB (tt) |
+| wlpt | whole macro, one screening pass with planted opens, and reads of a neighbour straight after the pulses and after the stress | 1 | 11,374 | 36 min | 36 min | 2.81 GB |
+| powerup | one extracted column behind the control, row decoder and replica column, the other columns as loads: a 1 us supply ramp, two idle cycles, a write and two reads | 2 | 1,440 (ss) | 49 to 74 s | about 2 min | 0.96 GB |
+| recover | the same column and control: reads straight after 12 pulses and after two stresses, with the inputs at three setups | 2 | 7,188 (ss) | 345 to 377 s | 12 min | 1.03 GB |
+| sense | one column read at the control block's timing with the replica column, the split across SAT and SAC at SAE, the lowest bitline in the two reads, and the bitline split at which each read fails | 40 | 485 read, up to 3,893 search (ss) | 56 to 98 s | 46 min | 0.58 GB |
 | snm | read butterfly of the bitcell | 200 | 1,441 (DC) | 1 s | 2 min | 0.10 GB |
-| steps | two columns (both reference polarities), 63 pulses, then one 10 MHz cycle, and a second timer for the replica's flip level | 5 | 12,647 | 72 to 85 s | 7 min | 0.36 GB |
-| screen | one column, healthy cell, both backgrounds, stress from the stress path | 400 | 5,698 (ff, 1.62 V, one sample) | 18 to 33 s | 152 min | 0.24 GB |
-| defect | four columns with 500 k and 200 k opens on each side | 10 | 5,672 (ff, 1.62 V) | 48 to 67 s | 9 min | 0.56 GB |
+| steps | two columns (both reference polarities), 63 pulses, then one 10 MHz cycle, and a second timer for the replica's flip level | 5 | 12,647 | 80 to 95 s | 7 min | 0.36 GB |
+| screen | one column, healthy cell, both backgrounds, stress from the stress path | 400 | 5,698 (ff, 1.62 V, one sample) | 20 to 34 s | 166 min | 0.24 GB |
+| defect | four columns with 500 k and 200 k opens on each side | 10 | 5,672 (ff, 1.62 V) | 47 to 71 s | 9 min | 0.56 GB |
 | model (command) | block simulations for the column model, the steps deck on the transistors, the model in Icarus | 5 | 12,647 in its steps run | 97 to 117 s | 9 min | 0.41 GB |
 | logic (command) | block simulations at tt, the sequencer around the model macro, the reset test, in Icarus | 1 | | 26 s | under 1 min | 0.41 GB |
 | flow (command) | the sequencer through Yosys and the stock OpenROAD flow, then timing at two corners and the reset test on the final netlist | 1 | | 137 s | 2 min | 0.60 GB |
@@ -280,15 +276,17 @@ of its rows, one ngspice thread a run. Time points are for one run at tt.
 The times are from the CI run, where at most five fenmark runs shared the 8 cores (and the
 column configuration two more), so they are an upper bound on the CPU of a run. Peak memory is
 the resident set of one run at the bench's first corner with mismatch off, measured with
-/usr/bin/time around `signoff sim` (wlpt at tt and recover at ss on the circuits of 883e031, macro at ss
-on an earlier working tree whose control still lacked the test-mode latches). Each whole-macro
-run holds about 2.8 GB, so `make check` lets at most five fenmark runs start together (`signoff
-run -j 5`, fewer on a smaller machine): the processes of the CI run held at most 14.2 GB at any
-20 s sample. The whole of `make check` took 107 minutes on 8 cores on a clean clone with an empty
-HOME, and 480 core-minutes of user time. That is far over the aim of 30 minutes and 120
-core-minutes, which a machine with two cores needs, and the item stays open in `signoff/pending`
-(doc/notes/ci-time.md). The extracted wiring made each macro run about half again as long as on
-the schematic column (24 minutes in the last CI run before the layout).
+/usr/bin/time around `signoff sim` (wlpt at tt and recover at ss on the circuits of 883e031,
+macro at tt and sense at ss with mismatch on the read path as built, with two buf_16 on PCH_B).
+Each whole-macro run holds about 2.8 GB, so `make check` lets at most five fenmark runs start
+together (`signoff run -j 5`, fewer on a smaller machine): the machine's used memory, sampled
+every 20 s with `free`, was at most 14.5 GB during the CI run. The whole of `make check` took
+117 minutes on 8 cores on a clean clone with an empty HOME, and 531 core-minutes of user time:
+the five macro runs took the first 51 minutes, and wlpt, the sense samples and the 400 screen
+runs the next 57. That leaves 3 minutes of CI's 120, and it is far over the aim of 30 minutes
+and 120 core-minutes, which a machine with two cores needs, so the item stays open in
+`signoff/pending` (doc/notes/ci-time.md). The sense bench's failing-split search doubled its
+cost (46 against 29 minutes summed).
 
 The macro and wlpt decks size their steps by the error (trtol=1 and 0.6) rather than by a short
 maximum step. At the default trtol the solver flipped a resolving sense latch at ss and stepped

@@ -103,21 +103,25 @@ than 1 ns, a CLK edge during the ramp and fewer than two idle cycles have not be
   each DOUT (CI run, macro bench, extracted columns in the
   macro). The specification's limit is 4.0 ns at every corner.
 - A read straight after a pulse or stress cycle has the CLK to DOUT times below, for the last
-  DOUT in one column with 20 fF (recover bench, one extracted column behind the schematic
-  control, row decoder and replica column, `signoff sim signoff/fenmark.toml recover` at ss and
-  ff; the project's rows recover_reads and access_after_test). Writes after a test cycle follow
+  DOUT in one column with 20 fF (recover bench in the CI run, one extracted column behind the
+  schematic control, row decoder and replica column, at ss and ff; the project's rows
+  recover_reads and access_after_test). Writes after a test cycle follow
   the same timing and have not been run apart.
 
   | Inputs of the read | ss | ff |
   |---|---|---|
-  | at least 4 ns before the edge (recovery setup) | 3.20 ns | 1.61 ns |
-  | 0.5 ns before the edge | 5.41 ns | 2.20 ns |
-  | a read after a read, for comparison | 3.21 ns | 1.61 ns |
+  | at least 4 ns before the edge (recovery setup) | 2.32 ns | 1.23 ns |
+  | 0.5 ns before the edge | 4.77 ns | 1.90 ns |
+  | a read after a read, for comparison | 2.31 ns | 1.23 ns |
 
 - The macro is verified at a 20 ns cycle (50 MHz) with a 50 % duty cycle and inputs changing in
   the middle of the cycle (macro bench, every corner). The sense bench reads two words back to
   back at a 10 ns cycle (ss with 40 mismatch samples in CI, and the crossings), but writes and the
   test-mode cycles have not been run faster than 20 ns, so 20 ns is the minimum cycle.
+- The shortest CLK high and low times run are 5 ns each in reads (sense bench) and 10 ns each in
+  writes and test cycles (macro, wlpt, recover and powerup benches). We specify 10 ns high and
+  10 ns low. A pulse cycle has also been run with CLK high for 50 ns (steps bench), and it still
+  gives one pulse.
 
 The corners are those of the specification: tt at 1.80 V and 25 C, ss at 1.62 V and -40 C, ff at
 1.98 V and 125 C, sf at 1.62 V and 125 C and fs at 1.62 V and -40 C. In the kit's models fs is
@@ -127,12 +131,14 @@ the slow nfet with the fast pfet.
 
 | Figure | Value | Condition | Run |
 |---|---|---|---|
-| Average current, reads alternating with writes of the checkerboard at 50 MHz | 175.6 uA | tt, test load off | CI run, macro bench, extracted columns |
-| Standby, clock stopped | 0.38 uA | ff, 1.98 V, 125 C | CI run, macro bench, extracted columns |
+| Average current, reads alternating with writes of the checkerboard at 50 MHz | 189.3 uA | tt, test load off | CI run, macro bench, extracted columns |
+| Standby, clock stopped | 0.37 uA | ff, 1.98 V, 125 C | CI run, macro bench, extracted columns |
 
-The specification's limits are 200 uA at typical and 10 uA. At 1.98 V the average current is
+The specification's limits are 200 uA at typical and 10 uA. At 1.98 V the average current was
 192 to 210 uA (crossings of `make crossings`, extracted columns in the macro), the most at ff,
-125 C with high RC.
+125 C with high RC, on the circuits of commit 265bc99. The read path as built draws 13.7 uA more
+at tt (175.6 uA in the CI run on 883e031, 189.3 uA in the CI run on 45f7aef), and the crossings
+have not been run on it.
 
 ## WLPT steps and codes
 
@@ -282,26 +288,22 @@ RWL driver and pulse timer are not drawn yet, so the macro has no outline.
 ## Verification status
 
 Every row of the specification and of the project, with its figure and the run that made it.
-"CI run" is one `.ci/run` on a clean clone of the circuits and stimulus of commit 883e031 (made on an earlier
-copy of that change, whose history did not land) with an empty HOME: signoff ended
-SIGNOFF PASS on the drawn column's configuration, and on the macro's every row was met but the
-two sense margin rows, which were not measured because the sense deck still had an old port
-list. They were met in `signoff sim` of the sense bench on commit 8e97961, which mends the deck,
-and again with the margin taken against the bitline split at which the read fails
-(doc/notes/sense-margin-at-latch.md).
+"CI run" is one `.ci/run` on a clean clone of commit 45f7aef with an empty HOME: signoff ended
+SIGNOFF PASS on the drawn column's configuration, and on the macro's every row was met (SIGNOFF
+OPEN, for the listed miss of the planted faults).
 
 | Row (limit) | Figure | Corner | Source | Run |
 |---|---|---|---|---|
 | column_write_read: the column alone writes and reads back 1 and 0 (0 bits) | 0 bits at every corner | all five | extracted column | CI run, column bench |
 | function_tt: checkerboard and inverse, whole macro (0 bits) | 0 bits | tt | extracted columns in the macro | CI run, macro bench |
 | pattern: the same at every corner (0 bits) | 0 bits at every corner | all five | extracted columns in the macro | CI run, macro bench |
-| access: CLK to DOUT within 10 % (4.0 ns) | 1.98 ns tt, 3.20 ns ss, 1.60 ns ff, 2.47 ns sf, 2.38 ns fs | all five | extracted columns in the macro | CI run, macro bench |
-| access_stretch (2.5 ns, stretch) | met at tt, ff, sf and fs; 3.20 ns at ss | all five | extracted columns in the macro | CI run, macro bench |
-| supply_current, 50 MHz read/write (200 uA) | 175.6 uA | tt | extracted columns in the macro | CI run, macro bench |
-| standby, clock stopped (10 uA) | 0.38 uA | ff, 1.98 V, 125 C | extracted columns in the macro | CI run, macro bench |
+| access: CLK to DOUT within 10 % (4.0 ns) | 1.43 ns tt, 2.29 ns ss, 1.21 ns ff, 1.73 ns sf, 1.74 ns fs | all five | extracted columns in the macro | CI run, macro bench |
+| access_stretch (2.5 ns, stretch) | met at every corner, 2.29 ns at ss (worst) | all five | extracted columns in the macro | CI run, macro bench |
+| supply_current, 50 MHz read/write (200 uA) | 189.3 uA | tt | extracted columns in the macro | CI run, macro bench |
+| standby, clock stopped (10 uA) | 0.37 uA | ff, 1.98 V, 125 C | extracted columns in the macro | CI run, macro bench |
 | screen_tt_healthy, whole macro (0 cells) | 0 cells | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
 | screen_tt_defect, whole macro (at least 1) | 1 (Q side 1, QB side 1) | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
-| sense_margin_read0 / read1, mean - 3 sigma (20 mV) | 485 mV / 558 mV; split at SAE 0.77 to 1.23 V / 0.78 to 1.17 V over the samples, and the read fails at a split of -365 to 193 mV / -325 to 272 mV (31.5 mV or less across SAT and SAC / 33.0 mV or less) | ss, 40 samples | extracted column, schematic control and replica | signoff sim of the sense bench with the failing-split search (doc/notes/sense-margin-at-latch.md; not measured in the CI run, see above) |
+| sense_margin_read0 / read1, mean - 3 sigma (20 mV) | 361 mV / 371 mV; split at SAE 0.92 to 1.37 V / 0.95 to 1.38 V over the samples, and the read fails at a split of -809 to 302 mV / -855 to 566 mV (45 mV or less across SAT and SAC) | ss, 40 samples | extracted column, schematic control and replica | CI run, sense bench (failing split searched in the real read timing, doc/notes/sense-margin-at-latch.md) |
 | read_snm, mean - 3 sigma (80 mV) | 296 mV at sf (worst) | 1.62 V, 125 C, 40 samples each | schematic bitcell | CI run, snm bench |
 | step_size (8 % of VDD) | 5.91 % at fs; first step 5.32 % at ss | all five | extracted column | CI run, steps bench |
 | step_monotonic (at least 0) | 2.85 % at ff | all five | extracted column | CI run, steps bench |
@@ -323,7 +325,7 @@ and again with the margin taken against the bitline split at which the read fail
 | power_up: after a 1 us supply ramp and two idle cycles, a write and reads of an unwritten and of the written word (0, project row) | 0 bits | ss and ff | one extracted column behind the schematic control, row decoder and replica column | CI run, powerup bench |
 | read_after_test: whole-macro screening pass, reads of a neighbour straight after the pulses and after the stress (0, project row) | 0 bits | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
 | recover_reads: one column read straight after 12 pulses and after two stresses, with inputs at the falling edge, 4 ns and 0.5 ns before the edge, and the reads after them (0, project row) | 0 bits | ss and ff | one extracted column behind the schematic control, row decoder and replica column | CI run, recover bench |
-| access_after_test: CLK to DOUT in a read straight after a test cycle, inputs at least the 4 ns recovery setup before the edge (4.0 ns, project row) | 3.20 ns ss, 1.61 ns ff; with inputs 0.5 ns before the edge 5.41 ns ss, 2.20 ns ff (not held to the row) | ss and ff | one extracted column behind the schematic control, row decoder and replica column | CI run, recover bench |
+| access_after_test: CLK to DOUT in a read straight after a test cycle, inputs at least the 4 ns recovery setup before the edge (4.0 ns, project row) | 2.32 ns ss, 1.23 ns ff; with inputs 0.5 ns before the edge 4.77 ns ss, 1.90 ns ff (not held to the row) | ss and ff | one extracted column behind the schematic control, row decoder and replica column | CI run, recover bench |
 
 The planted faults `mim_switch_nmos` (caught by the model bench), `pulse_counter_short` and
 `phase_not_reset` (logic bench) and `mim_plate_contact` (LVS of the drawn column) are caught in
@@ -333,9 +335,10 @@ Not met or not built:
 - The planted fault `pulldown_at_access_width` (both pull-downs at the access device's width) is
   not caught: read SNM, mean - 3 sigma, stays at 155 mV at sf with it (snm bench, 40 samples,
   schematic). It is kept as a listed miss.
-- CI takes 107 minutes on 8 cores and 480 core-minutes, against an aim of 30 minutes and 120
+- CI takes 117 minutes on 8 cores and 531 core-minutes, against an aim of 30 minutes and 120
   core-minutes.
-- The access stretch of 2.5 ns is missed at ss (3.20 ns).
+- The supply current's aim of 150 uA at tt is not reached (189.3 uA against the specification's
+  200 uA).
 - Only the column slice is drawn. The control block, row decoder, replica column, output latches,
   RWL driver and pulse timer are schematic with estimated wire loads, and the sequencer's routed
   layout has not been joined to the macro.

@@ -75,3 +75,10 @@ With at most five fenmark runs together (the memory limit, 2.75 GB a macro-sized
 clean-clone run on commit ddddbf1 took 106 minutes and 491 core-minutes: the five macro runs
 41 to 51 minutes each, then wlpt, then the 400 screen runs on five cores. Memory stayed at or
 under 13.5 GB at every 20 s sample. This leaves about 14 minutes of CI's 120.
+
+The clean-clone run on commit 45f7aef (the read path as built, with the sense margin searched in
+the real read timing) took 117 minutes and 531 core-minutes: the five macro runs 41 to 51
+minutes each, wlpt 36 minutes, the 40 sense samples 46 minutes summed (29 before the search),
+the 400 screen runs 166 minutes summed on five cores, and the planted faults 8.5 minutes. The
+machine's used memory was at most 14.5 GB at any 20 s sample. This leaves only 3 minutes of
+CI's 120, so the next change that adds simulation must take time out elsewhere first.

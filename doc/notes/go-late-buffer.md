@@ -55,7 +55,9 @@ not run before the change:
 | fs | | 1.94 | 0 |
 
 With the faster output latch as well (dout-fast.md) the recover bench gives 2.21 ns at ss and
-1.17 ns at ff, with 0 errors.
+1.17 ns at ff, with 0 errors. With the row closed at SAE as well (row-close-at-sae.md) and one
+buf_16 on PCH_B, the whole macro with extracted columns gives 1.43 ns at tt, 2.29 ns at ss,
+1.21 ns at ff, 1.73 ns at sf and 1.74 ns at fs, with 0 wrong bits (CI run on 45f7aef).
 
 ## The PCH_B driver and the supply current
 

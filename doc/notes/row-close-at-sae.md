@@ -85,14 +85,26 @@ closed early the latch has little effect on the low bitline.
 
 The sense bench's average supply current at ss (1 to 21 ns, two reads) rose from 194 to
 225 uA. ROW_EN switches the gates of 20 drivers (about 210 fF) in each read, and at ss the low
-bitline still swings to about 75 mV, so the row gating costs more than it saves in one column.
-The macro's supply current at tt was not run. The 150 uA aim will need SAE earlier in the read
-(a smaller split than the 1.2 V now at SAE), not only an earlier close.
+bitline still swings to about 75 mV before the row closes, so the row gating costs more than
+it saves. The macro bench at tt (`signoff sim signoff/fenmark.toml macro --corner tt`, both
+runs with two buf_16 on PCH_B) agrees:
+
+| Supply current at tt | Before | After |
+|---|---|---|
+| array | 76.6 uA | 71.9 uA |
+| periphery (row drivers, sense timer, output latches) | 29.4 uA | 38.9 uA |
+| control | 85.1 uA | 84.9 uA |
+| whole macro | 191.0 uA | 195.8 uA |
+| access | 1.37 ns | 1.43 ns |
+
+The 150 uA aim will need SAE earlier in the read (a smaller split than the 1.2 V now at SAE),
+not only an earlier close. A narrower MPE would take charge off ROW_EN but close the row later.
 
 ## Not run
 
 - The recover bench at ff, the column and powerup benches, and the macro and wlpt benches at
-  any corner.
-- The sense margins at ss over 40 samples (sense_margin_read0 and read1).
+  corners other than tt, before the CI run.
 - fs and ff figures after the last change (MPR2 from W 1 to W 4), which only moves ROW_EN's
   rise at the end of a read.
+
+The sense margins at ss over 40 samples are in sense-margin-at-latch.md.

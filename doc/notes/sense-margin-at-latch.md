@@ -59,35 +59,41 @@ half the last step. Missing, short, undecided and stuck inputs must give no figu
 
 Since isolation closes just ahead of SAE and the row closes at SAE (row-close-at-sae.md), the
 split at SAE is larger and the sense nodes are cut off from the bitlines before the latch
-fires. Signoff sim of the sense bench at ss, 40 samples, extracted column, schematic control
-and replica (`signoff sim signoff/fenmark.toml sense --corner ss -j 3`, on the circuits of the
-row-close change with the search over m = 0.2 to 4.0):
+fires. The CI run on 45f7aef (sense bench at ss, 40 samples, extracted column, schematic
+control and replica, one buf_16 on PCH_B) gave:
 
 | Figure | Read of 0 | Read of 1 |
 |---|---|---|
-| margin, mean - 3 sigma (the row) | 397.8 mV | 629.3 mV |
-| margin, least sample | 761.8 mV | 664.5 mV |
-| split at SAE, plain read | 863 to 1415 mV | 1002 to 1335 mV |
-| split across SAT and SAC at SAE, plain read | 160 to 328 mV | 202 to 310 mV |
-| failing split, mean and sigma | -40.1 mV, 208.7 mV | 17.1 mV, 152.8 mV |
-| failing split, range | -981 to 316 mV | -345 to 341 mV |
-| split across SAT and SAC at the failing split, mean and sigma | -0.9 mV, 15.0 mV | 0.6 mV, 15.4 mV |
-| m at the boundary | 0.58 to 3.99 | 0.47 to 1.35 |
-| lowest bitline in the two reads | -58.1 to 48.7 mV | |
+| margin, mean - 3 sigma (the row) | 361.3 mV | 371.3 mV |
+| margin, least sample | 715.7 mV | 653.5 mV |
+| split at SAE, plain read | 918 to 1372 mV | 949 to 1383 mV |
+| split across SAT and SAC at SAE, plain read | 200 to 342 mV | 199 to 325 mV |
+| failing split, mean and sigma | -20.0 mV, 257.7 mV | -39.8 mV, 261.6 mV |
+| failing split, range | -809 to 302 mV | -855 to 566 mV |
+| split across SAT and SAC at the failing split, mean and sigma | 1.2 mV, 18.3 mV | -1.9 mV, 18.2 mV |
+| m at the boundary | 0.62 to 2.82 | 0.53 to 2.48 |
+| lowest bitline in the two reads | -54.1 to 58.9 mV | |
 
-In sample 1 the read of 0 never failed. With m up to 4.0 the high bitline fell 981 mV below the
-low one at SAE, yet SAT and SAC differed by only 12 mV the wrong way and the latch, whose own
-offset leans towards 0 in that sample, still read 0. Once both bitlines have fallen well below
-the sense nodes, the isolation PMOS devices are saturated and discharge both nodes alike,
-whatever the bitlines do, so a larger copy cannot part the nodes further. Its margin of
-2292 mV is the lower bound. It widens the spread of the read of 0: without that sample the row
-would read 562.2 mV. The first run on these circuits, with the old range of 0.2 to 2.0, gave no
-figure for that sample, so the row was not measured; we widened the range and let a read that
-never fails give a bound.
+Every read of that run failed within the search's range. The boundary reaches m = 2.8, above
+the old range's top of 2.0, and the failing split spreads about twice as widely as before the
+change, while the split across SAT and SAC at the failing point barely widened (sigma 18 against
+13.5 mV). Once both bitlines have fallen well below the sense nodes, the isolation PMOS devices
+are saturated and discharge both nodes alike, whatever the bitlines do, so a large copy parts
+the nodes only a little further. The rows stay met with more than 340 mV to spare.
 
-Both rows stay met. The 40 samples took 55.7 min of user time at -j 3 on a machine running
-seven other ngspice jobs, about 84 s a sample, and held 0.58 GB at most; 488 time points in
-the plain read and up to 3,910 in the search.
+An earlier `signoff sim` of the same bench at ss over 40 samples, on the same circuits but with
+two buf_16 on PCH_B (`-j 3`), first with the old range of 0.2 to 2.0, gave no figure for sample
+1: its read of 0 passed at every step. Rerun with the range of 0.2 to 4.0, that read still
+passed at m = 3.985, where the high bitline was 981 mV below the low one at SAE while SAT and
+SAC differed by only 12 mV the wrong way, and the latch, whose own offset leans towards 0 in that
+sample, read 0. Its margin of 2292 mV was the lower bound, and the rows read 397.8 and 629.3 mV.
+Sample 1 of the CI run has another split at SAE (1215 against 1311 mV) and failed at m = 0.82.
+We have not checked whether `signoff run` and `signoff sim` draw the same samples or whether the
+PCH_B driver moved it.
+
+The 40 samples of the `signoff sim` run took 55.7 min of user time at -j 3 on a machine running
+seven other ngspice jobs, about 84 s a sample, and held 0.58 GB at most. The plain read takes
+about 490 time points and the search up to 3,910.
 
 ## Results before the row closed at SAE
 
