@@ -81,18 +81,19 @@ than 1 ns, a CLK edge during the ramp and fewer than two idle cycles have not be
 
 | Corner | Setup (ns) | Hold (ns) | CLK to DOUT (ns) | Cycle shown (ns) |
 |---|---|---|---|---|
-| tt | 0.07 (REF into stress) | 0.07 (DIN0) | 1.98 | 20 |
-| ss | 0.14 (REF into stress) | 0.09 (DIN0) | 3.20 | 20 |
-| ff | 0.05 (REF into stress) | 0.07 (DIN0) | 1.60 | 20 |
-| sf | 0.09 (REF into stress) | 0.05 (DIN0) | 2.47 | 20 |
-| fs | 0.10 (REF into stress) | 0.11 (DIN0) | 2.38 | 20 |
+| tt | 0.07 (REF into stress) | 0.07 (DIN0) | 1.43 | 20 |
+| ss | 0.17 (REF into read) | 0.09 (DIN0) | 2.29 | 20 |
+| ff | 0.04 (REF into stress) | 0.07 (DIN0) | 1.21 | 20 |
+| sf | 0.08 (REF into stress) | 0.05 (DIN0) | 1.73 | 20 |
+| fs | 0.10 (REF into read) | 0.11 (DIN0) | 1.74 | 20 |
 
 - Setup and hold are the latest data edge before CLK, and the earliest after it, at which every
   capture flop still takes the right value within 1.5 ns of the edge. Each is the worst over A0,
-  DIN0 and the decoded paths of CE, WE, REF and TM into the cycle, pulse and stress flops, and the
-  path that sets it is named. They are measured between the 50 % points of 100 ps edges driven
-  through 50 ohm (`make datasheet-runs`, input timing sweep, schematic control block with
-  estimated loads, 3 ps resolution, run again on commit 883e031). The same sweep at tt with a
+  DIN0 and the decoded paths of CE, WE, REF and TM into the cycle, pulse, stress, read and write
+  flops, and the path that sets it is named. They are measured between the 50 % points of 100 ps
+  edges driven through 50 ohm (input timing sweep of `make datasheet-runs`, both decks, on a clean
+  clone of commit 45f7aef, schematic control block with estimated loads, 3 ps resolution). On an
+  earlier control block, the same sweep at tt with a
   5 ps in place of a 20 ps maximum time step moved no figure by more than one search step. The
   test-mode latches (test_l, tm_l), which follow the pins while CLK is low and close at the
   edge, are not in the sweep.
