@@ -45,7 +45,6 @@ xtimer RWL_FAR DONE_B vdd 0 pulse_timer
 
 * SENSE TIMING
 xrep PR READ_B PCH_B SAE ISO_B ROW_EN vdd vdd 0 replica_column
-cw_row_en ROW_EN 0 {cwire_row_en}
 
 * COLUMN AND OUTPUT
 xcol BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15

@@ -33,7 +33,6 @@ xpa0 vss a0_q wl_act vdd vss vss vdd vdd pa0 sky130_fd_sc_hd__and4bb_1
 xpa1 vss a0_q wl_act vdd vss vss vdd vdd pa1 sky130_fd_sc_hd__and4b_1
 xpr vss vss wl_act vdd vss vss vdd vdd pr sky130_fd_sc_hd__and4bb_1
 xrep pr read_b pch_b sae iso_b row_en vdd vdd vss replica_column
-cw_row_en row_en 0 {cwire_row_en}
 
 * CONTROL
 vd d_src 0 0

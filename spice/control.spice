@@ -117,7 +117,7 @@ xtsh TEST TEST_BUSY VSS VSS VDD VDD test_hold sky130_fd_sc_hd__and2_1
 xrcl1 test_hold test_late1 VDD VSS delay_cell
 xrcl2 test_late1 test_late VDD VSS delay_cell
 xrcv test_hold test_late VSS VSS VDD VDD recover sky130_fd_sc_hd__or2_1
-* A small gate: it drives only the first delay cell and the precharge gate.
+* A small gate: it drives only the go_late buffer and the precharge gate.
 xen recover go VSS VSS VDD VDD en sky130_fd_sc_hd__and2b_1
 
 xdl1 en VSS VSS VDD VDD GO_LATE sky130_fd_sc_hd__buf_2

@@ -49,7 +49,6 @@ xtimer RWL_FAR DONE_B VDD_PERIPH VSS pulse_timer
 * The replica column stands beside the array and drives SAE and ISO_B of all 16 columns, and
 * ROW_EN, which closes the read row at SAE, of the 16 row drivers beside it.
 xrep PR READ_B PCH_B SAE ISO_B ROW_EN VDD_ARRAY VDD_PERIPH VSS replica_column
-cw_row_en ROW_EN VSS {cwire_row_en}
 
 xarr WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + RWL_MID RWWL PCH_B TLOAD WEN WEN_B SAE ISO_B

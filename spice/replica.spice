@@ -50,4 +50,5 @@ xcell15 RBL RBLB RWL_R VDD_ARRAY VSS replica_cell
 
 * SENSE ENABLE
 xtimer RBL READ_B SAE ISO_B ROW_EN VDD_PERIPH VSS sense_timer
+cw_row_en ROW_EN VSS {cwire_row_en}
 .ends

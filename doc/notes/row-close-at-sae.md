@@ -27,9 +27,9 @@ the address arrives, so the extra device adds no edge of its own to the word lin
 | sense_timer MPR1 (FIRED), new | | pfet_01v8_hvt W 1 | NAND pull-up |
 | sense_timer MPR2 (WIN), new | | pfet_01v8_hvt W 4 | ROW_EN high within 0.5 ns at ss after a read, ready for a write |
 
-ROW_EN carries 10 fF of wire (cwire_row_en) in the macro, the sense bench and the read path
-fixture. The benches that drive a row from a source (column, window and wlpt stimulus) tie EN
-to VDD.
+ROW_EN carries 10 fF of wire (cwire_row_en) inside the replica column, so the macro, the sense
+bench and the read path fixture all see it. The benches that drive a row from a source
+(column, window and wlpt stimulus) tie EN to VDD.
 
 ## Results
 
