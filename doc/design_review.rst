@@ -404,6 +404,13 @@ doc/notes/read-path-redesign.md. The states below are those of the macro as it s
      - shown: the machine's used memory was at most 14.5 GB at any 20 s sample of the CI run on
        45f7aef, each macro-sized run about 2.8 GB; CI takes 117 of its 120 minutes with the
        limit (README, signoff/pending)
+   * - B11
+     - The supply current was taken with DOUT still in 15 of 16 reads. On ascending words every
+       read changes all 16 DOUT and the macro draws over 200 uA at tt.
+     - serious
+     - Not mended yet.
+     - ``supply_current`` (macro bench)
+     - open
    * - Minor
      - The sense amplifier's pairs have no dummies, the reference cell's two read stacks are
        placed AABB, and the 1.0 fF between BL of one slice and BLB of the next is not simulated.

@@ -132,7 +132,7 @@ the slow nfet with the fast pfet.
 
 | Figure | Value | Condition | Run |
 |---|---|---|---|
-| Average current, reads alternating with writes of the checkerboard at 50 MHz | 189.3 uA | tt, test load off | CI run, macro bench, extracted columns |
+| Average current, reads alternating with writes of the checkerboard at 50 MHz | 189.3 uA with the even words first, then the odd words, so DOUT holds still; on ascending words, where every read changes all 16 DOUT, the current is above 200 uA and the row fails | tt, test load off | CI run, macro bench, extracted columns |
 | Standby, clock stopped | 0.37 uA | ff, 1.98 V, 125 C | CI run, macro bench, extracted columns |
 
 The specification's limits are 200 uA at typical and 10 uA. At 1.98 V the average current was
@@ -300,7 +300,7 @@ OPEN, for the listed miss of the planted faults).
 | pattern: the same at every corner (0 bits) | 0 bits at every corner | all five | extracted columns in the macro | CI run, macro bench |
 | access: CLK to DOUT within 10 % (4.0 ns) | 1.43 ns tt, 2.29 ns ss, 1.21 ns ff, 1.73 ns sf, 1.74 ns fs | all five | extracted columns in the macro | CI run, macro bench |
 | access_stretch (2.5 ns, stretch) | met at every corner, 2.29 ns at ss (worst) | all five | extracted columns in the macro | CI run, macro bench |
-| supply_current, 50 MHz read/write (200 uA) | 189.3 uA | tt | extracted columns in the macro | CI run, macro bench |
+| supply_current, 50 MHz read/write (200 uA) | 189.3 uA, even words first, then odd words, so DOUT holds still; on ascending words, where every read changes all 16 DOUT, above 200 uA and the row fails | tt | extracted columns in the macro | CI run, macro bench |
 | standby, clock stopped (10 uA) | 0.37 uA | ff, 1.98 V, 125 C | extracted columns in the macro | CI run, macro bench |
 | screen_tt_healthy, whole macro (0 cells) | 0 cells | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
 | screen_tt_defect, whole macro (at least 1) | 1 (Q side 1, QB side 1) | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
