@@ -285,7 +285,7 @@ module logic_bench;
     for (int word = 0; word < 16; word++) weak_bits[word] = 16'h0000;
     #35 rst_n = 1'b1;
 
-    // The macro bench's march: checkerboard, read and write of the inverse (even words,
+    // A march of the checkerboard: the checkerboard, read and write of the inverse (even words,
     // then odd), then read.
     drive(0, 0, 0, 0, 0, 16'h0000);
     drive(0, 0, 0, 0, 0, 16'h0000);

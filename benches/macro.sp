@@ -22,10 +22,11 @@ let tstop = stim_end + 100e-9
 tran 50p $&tstop 0 2n
 
 * READ-WRITE PHASE
-* Cycles 18 to 49 alternate a read and a write of the inverse, even words first.
-meas tran iarr_rw avg i(vam_array) from=370n to=1010n
-meas tran iper_rw avg i(vam_periph) from=370n to=1010n
-meas tran ictl_rw avg i(vam_ctrl) from=370n to=1010n
+* Cycles 19 to 48 alternate reads of ascending words 1 to 15, each turning over all 16 outputs,
+* with writes of the inverse that turn over all 16 cells of their word.
+meas tran iarr_rw avg i(vam_array) from=390n to=990n
+meas tran iper_rw avg i(vam_periph) from=390n to=990n
+meas tran ictl_rw avg i(vam_ctrl) from=390n to=990n
 let idd = 1e6 * (iarr_rw + iper_rw + ictl_rw)
 echo "idd_ua = $&idd"
 

@@ -54,7 +54,7 @@ Findings of the first review
      - WEN as a registered level overlaps precharge, draws about 1.7 mA and corrupts the next read.
      - serious
      - WEN is a pulse from the self-timed chain that ends with WL; precharge starts after WL and WEN fall.
-     - macro march (the second phase reads the even words, then the odd ones, each after a write of the opposite data but for the first odd word) and ``supply_current``.
+     - macro march (the second phase reads ascending words, each from word 2 on after a write of the opposite data to the word two below) and ``supply_current``.
      - shown: 0 errors at every corner, every read of the second phase but the first odd word's following a write of the opposite data; 118.7 uA at tt (CI run)
    * - R7
      - WLPT never runs through the real control path.

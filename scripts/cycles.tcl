@@ -26,25 +26,23 @@ proc cycles::invert {value} {
 
 # SCHEDULES
 # Checkerboard in all words, then each word read and written with its inverse, then all read.
-# The second phase visits the even words first, then the odd ones, so that a read follows a
-# write of the opposite data: every even word holds the same background, and the write before
-# it left the inverse on the bitlines (read 0 follows the write of word 15, read 2 the inverse
-# written to word 0, and so on). A read that returned what the write before it left would fail.
-# One read cannot have this: the first odd word (read 1) follows the inverse written to word
-# 14, which is word 1's own background, so at the boundary between the groups a read follows
-# a write of equal data. The third phase starts with read 0 after the inverse written to word
-# 15, again opposite data.
+# The second phase reads the words in ascending order, so that every read but the first turns
+# over all 16 outputs, and writes the inverse to the word read two before, so that every read
+# from word 2 on follows a write of the opposite data to another word and every write turns
+# over all 16 cells of its word. Read 1 follows read 0, the one read of the phase without a
+# write before it. The third phase starts with read 0 after the inverse written to word 15,
+# again opposite data.
 proc cycles::march {} {
     set list {{idle 0 0} {idle 0 0}}
     for {set word 0} {$word < 16} {incr word} {
         lappend list [list write $word [checkerboard $word]]
     }
-    foreach first {0 1} {
-        for {set word $first} {$word < 16} {incr word 2} {
-            lappend list [list read $word 0]
-            lappend list [list write $word [invert [checkerboard $word]]]
-        }
+    lappend list {read 0 0}
+    for {set word 1} {$word < 16} {incr word} {
+        set written [expr {$word - 1}]
+        lappend list [list read $word 0] [list write $written [invert [checkerboard $written]]]
     }
+    lappend list [list write 15 [invert [checkerboard 15]]]
     for {set word 0} {$word < 16} {incr word} {
         lappend list [list read $word 0]
     }

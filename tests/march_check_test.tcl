@@ -117,7 +117,7 @@ for {set i 1} {$i < [llength $reads]} {incr i} {
     lassign [lindex $reads $i] index after
     if {$after == ($before ^ 0xffff)} {set later_read $index; break}
 }
-set write_cycle [expr {$first_read + 3}]
+set write_cycle [lsearch -start $first_read -index 0 $march write]
 
 synthesize $march {} $scratch/clean.txt
 lassign [check march $scratch/clean.txt] status figures
@@ -146,24 +146,39 @@ lassign [check march $scratch/glitch.txt] status figures
 expect "a DOUT glitch in a write is one error" {$status eq "ok" && [dict get $figures errors] == 1 && [dict get $figures dout_disturbs] == 1}
 
 # MARCH ORDER
-# In the second phase a read follows a write of the opposite data, except at the one boundary
-# between the even and the odd words (read 1 after the inverse written to word 14).
+# Every read that follows a write follows a write of the opposite data. The second phase reads
+# ascending words, each read but the first returning the inverse of the read before it, and each
+# write turns over all 16 cells of its word.
 set opposite 0
 set equal {}
 set previous {}
+set second_reads {}
+set flips {}
+set index 0
 foreach cycle $march {
     lassign $cycle op addr data
-    if {$op eq "write"} {set stored($addr) $data}
+    if {$op eq "write"} {
+        if {[info exists stored($addr)] && $index >= 18 && $index < 50} {lappend flips [expr {$data == ($stored($addr) ^ 0xffff)}]}
+        set stored($addr) $data
+    }
     if {$op eq "read" && [lindex $previous 0] eq "write"} {
         if {[lindex $previous 2] == ($stored($addr) ^ 0xffff)} {incr opposite} else {lappend equal $addr}
     }
+    if {$op eq "read" && $index >= 18 && $index < 50} {lappend second_reads [list $addr $stored($addr)]}
     set previous $cycle
+    incr index
 }
-expect "all but one read after a write follow opposite data" {$opposite == 16 && $equal eq {1}}
-expect "the even words are read before the odd ones" {[lrange [lmap c [lsearch -all -inline -index 0 $march read] {lindex $c 1}] 0 15] eq {0 2 4 6 8 10 12 14 1 3 5 7 9 11 13 15}}
+expect "every read after a write follows opposite data" {$opposite == 16 && $equal eq {}}
+expect "the second phase reads ascending words" {[lmap r $second_reads {lindex $r 0}] eq {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}}
+set turned 1
+for {set i 1} {$i < [llength $second_reads]} {incr i} {
+    if {[lindex $second_reads $i 1] != ([lindex $second_reads [expr {$i - 1}] 1] ^ 0xffff)} {set turned 0}
+}
+expect "every read of the second phase but the first turns over all 16 outputs" {$turned}
+expect "every write of the second phase turns over all 16 cells" {[llength $flips] == 16 && [lsort -unique $flips] eq {1}}
 
-# A read that returns the data of the write before it fails at every such read but the
-# boundary one: 16 reads of 16 bits.
+# A read that returns the data of the write before it fails at every such read: 16 reads of
+# 16 bits.
 set stale {}
 foreach index [lsearch -all -index 0 $march read] {
     for {set bit 0} {$bit < 16} {incr bit} {lappend stale [list $index $bit stale 1]}

@@ -207,7 +207,7 @@ polarities.
 The self-test sequencer (rtl/wlpt_sequencer.sv) runs the datasheet's screening procedure over
 every word with the checkerboard and its inverse, with k from its code pins. The logic bench
 (benches/logic.tcl) runs it in Icarus around a 16-column model macro (rtl/macro_model.sv) with
-the model's parameters from block simulations at tt: the macro bench's march, screens with every
+the model's parameters from block simulations at tt: a march of the checkerboard, screens with every
 cell healthy and with planted weak cells, and a monitor that checks every pass's cycles. The
 march also runs the no-op cycle (CE = 1, WE = 0, REF = 1, TM = 0) and checks that DOUT holds,
 and the code pins move during every screen, since the sequencer holds the code taken at start.
@@ -260,7 +260,7 @@ of its rows, one ngspice thread a run. Time points are for one run at tt.
 | Bench | What it holds | Runs in CI | Time points at tt | Wall time of one run in CI | Summed wall time in CI | Peak memory of one run |
 |---|---|---|---|---|---|---|
 | column | the extracted column alone: 1 and 0 written beside opposite neighbours and read back | 5 | 738 | about 1 s | under 1 min | 0.16 GB |
-| macro | whole macro, march at 50 MHz (second phase even words, then odd), then a stopped clock | 5 | 11,683 | 41 to 51 min | 231 min | 2.87 GB (tt) |
+| macro | whole macro, march at 50 MHz (second phase: ascending reads, each with a write of the inverse), then a stopped clock | 5 | 11,683 | 41 to 51 min | 231 min | 2.87 GB (tt) |
 | wlpt | whole macro, one screening pass with planted opens, and reads of a neighbour straight after the pulses and after the stress | 1 | 11,374 | 36 min | 36 min | 2.81 GB |
 | powerup | one extracted column behind the control, row decoder and replica column, the other columns as loads: a 1 us supply ramp, two idle cycles, a write and two reads | 2 | 1,440 (ss) | 49 to 74 s | about 2 min | 0.96 GB |
 | recover | the same column and control: reads straight after 12 pulses and after two stresses, with the inputs at three setups | 2 | 7,188 (ss) | 345 to 377 s | 12 min | 1.03 GB |
