@@ -24,7 +24,7 @@ Fenmark column slice: each value written and read back beside neighbours of the 
 vvdd VDD 0 pwl(0 0 {tramp} {vdd})
 
 * COLUMN
-xcol BL BLB 0 0 0 0 0 0 0 WL7 WL8 WL9 0 0 0 0 0 0 RWL RWWL PCH_B TLOAD WEN WEN_B D SAE ISO_B SAT SAC VDD 0
+xcol BL BLB 0 0 0 0 0 0 0 WL7 WL8 WL9 0 0 0 0 0 0 RWL RWWL PCH_B PCH_B TLOAD WEN WEN_B D SAE ISO_B SAT SAC VDD 0
 + column
 
 .include build/netlist/dout.spice

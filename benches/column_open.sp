@@ -1,9 +1,9 @@
 * PERIPHERY OF THE DEFECT COLUMNS
 * These columns stay schematic, since the opens are bench resistors inside a cell, so they carry
-* the wiring that the extraction of the drawn slice gives: about 18 fF on each bitline and 21 fF
+* the wiring that the extraction of the drawn slice gives: about 17 fF on each bitline and 21 fF
 * on each MIM load's plate. The plate's share is put on the bitline, because the screen runs with
 * the load's switch closed.
-.param cwire_bl = 39f
+.param cwire_bl = 38f
 
 .subckt column_periph BL BLB RWL RWWL PCH_B TLOAD WEN WEN_B D SAE ISO_B SAT SAC VDD VSS
 xref BL BLB RWL RWWL VDD VSS refcell

@@ -22,6 +22,10 @@ alterparam rise_a0 = $&neverval
 alterparam fall_a0 = $&never2
 
 * CASE DIN0
+* The data registers are clocked in write cycles only, so CE and WE are high from before the
+* first edge, which then clears D0.
+alterparam rise_ce = $&tearlyval
+alterparam rise_we = $&tearlyval
 set probe = d0
 set edge_param = rise_din0
 .include benches/input_case.inc
@@ -36,6 +40,26 @@ let worst_hold = max(worst_hold, boundary)
 echo "din0_hold_ps = $&din0_hold_ps"
 alterparam rise_din0 = $&neverval
 alterparam fall_din0 = $&never2
+
+* CASE WE INTO THE DATA CLOCK
+* The clock gate of the data registers must pass the edge.
+alterparam rise_ce = $&tstaticval
+set probe = xctl.ckd
+set edge_param = rise_we
+.include benches/input_case.inc
+let we_data_setup_ps = -1e12*boundary
+let worst_setup = max(worst_setup, -boundary)
+echo "we_data_setup_ps = $&we_data_setup_ps"
+alterparam rise_we = $&tstaticval
+set edge_param = fall_we
+.include benches/input_case.inc
+let we_data_hold_ps = 1e12*boundary
+let worst_hold = max(worst_hold, boundary)
+echo "we_data_hold_ps = $&we_data_hold_ps"
+alterparam rise_ce = $&neverval
+alterparam fall_ce = $&never2
+alterparam rise_we = $&neverval
+alterparam fall_we = $&never2
 
 * CASE CE INTO CYCLE
 set probe = xctl.xtime.go

@@ -1,4 +1,4 @@
-save clk xctl.a0_q d0 xctl.xtime.go rwl_in xctl.xstress.go xctl.rd_q xctl.wr_q
+save clk xctl.a0_q d0 xctl.ckd xctl.xtime.go rwl_in xctl.xstress.go xctl.rd_q xctl.wr_q
 setplot const
 let half = vsupply/2
 let tclk = tsecondval

@@ -3,11 +3,14 @@
 
 * TIMING
 * Every input is low at the first CLK edge, which clears the capture flops. Pins that a case
-* holds high rise 1.5 ns later, and the searched pin moves around the second edge.
+* holds high rise 1.5 ns later, and the searched pin moves around the second edge. The data
+* registers are clocked in writes only, so the data case raises CE and WE before the first edge
+* (tearly).
 .param tedge = 0.1n
 .param tfirst = 0.5n
 .param tsecond = 5n
 .param tstatic = {tfirst + 1.5n}
+.param tearly = 0.1n
 .param never = 1
 .param rise_ce = never fall_ce = {2*never}
 .param rise_we = never fall_we = {2*never}
@@ -18,6 +21,7 @@
 .csparam vsupply = {vdd}
 .csparam tsecondval = {tsecond}
 .csparam tstaticval = {tstatic}
+.csparam tearlyval = {tearly}
 .csparam neverval = {never}
 
 * SUPPLIES
@@ -46,13 +50,14 @@ rdone vdd done_b 50
 xctl clk ce we ref tm a0 vss vss vss
 + din0 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 pr rwl_in rwwl_in done_b
-+ pch_b tload wen wen_b read_b
++ pch_b sar_b tload wen wen_b read_b
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vdd vss control
 
 * LOADS
 * The macro's loads, estimated: 16 slices of precharge, write driver and sense gates with the
 * extracted wiring of the sense bench, word-line driver inputs, and the data lines.
-cpch pch_b 0 400f
+cpch pch_b 0 160f
+csar sar_b 0 75f
 ctload tload 0 100f
 cwen wen 0 120f
 cwenb wen_b 0 90f

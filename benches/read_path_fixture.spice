@@ -13,7 +13,7 @@
 xctl CLK CE WE REF TM A0 A1 A2 A3
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
 + PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 PR RWL_IN RWWL_IN DONE_B
-+ PCH_B TLOAD WEN WEN_B READ_B
++ PCH_B SAR_B TLOAD WEN WEN_B READ_B
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 vdd 0 control
 
 * ROW DECODER
@@ -48,19 +48,20 @@ xrep PR READ_B PCH_B SAE ISO_B ROW_EN vdd vdd 0 replica_column
 
 * COLUMN AND OUTPUT
 xcol BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ RWL_MID RWWL PCH_B TLOAD WEN WEN_B D0 SAE ISO_B SAT SAC vdd 0 column
++ RWL_MID RWWL PCH_B SAR_B TLOAD WEN WEN_B D0 SAE ISO_B SAT SAC vdd 0 column
 xdout SAT SAC DOUT0 vdd 0 dout
 cdout DOUT0 0 20f
 
 * LOADS OF THE OTHER 15 COLUMNS
 * As in the sense bench: gate area of 15 more columns and the wiring of these lines in 15 more
-* slices, from the slice's extraction (SAE 1.8, ISO_B 2.1, PCH_B 11.3, WEN 2.3, WEN_B 2.3 and a
-* word line 2.4 fF), and 3 fF of row wire from the drivers to the first slice. TLOAD is
+* slices, from the slice's extraction (SAE 1.8, ISO_B 2.1, PCH_B 2.2, SAR_B 2.1, WEN 2.3, WEN_B
+* 2.3 and a word line 2.4 fF), and 3 fF of row wire from the drivers to the first slice. TLOAD is
 * estimated: the gates of the MIM switches and their keepers, about 11 fF a column, and 2 fF of
 * wire.
 csae_l SAE 0 87f
 ciso_l ISO_B 0 103f
-cpch_l PCH_B 0 307f
+cpch_l PCH_B 0 135f
+csar_l SAR_B 0 70f
 cwen_l WEN 0 85f
 cwenb_l WEN_B 0 55f
 ctload_l TLOAD 0 195f

@@ -8,7 +8,7 @@ Fenmark WLPT screen of a healthy cell, both backgrounds, at the code of the supp
 
 * COLUMN
 * The unselected word lines are held low by their drivers.
-xcol BL BLB WL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RWL_FAR RWWL PCH_B TLOAD WEN WEN_B D SAE ISO_B SAT SAC VDD 0 column
+xcol BL BLB WL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RWL_FAR RWWL PCH_B PCH_B TLOAD WEN WEN_B D SAE ISO_B SAT SAC VDD 0 column
 
 * RWL LOAD
 * The other 15 columns' reference cells load RWL and RWWL. Their bitlines sit at VDD.

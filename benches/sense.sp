@@ -28,7 +28,7 @@ va0 a0_src 0 pwl(0 0 {tclk+tcycle/2} 0 {tclk+tcycle/2+tedge} {vdd})
 ra0 a0_src a0 50
 xck clk vss vss vdd vdd ck sky130_fd_sc_hd__clkbuf_4
 xra0 ck a0 vss vss vdd vdd a0_q sky130_fd_sc_hd__dfxtp_1
-xtime ck vdd vdd vss vss vss vss go_late wl_act wen wen_b read_b pch_b vdd vss self_timer
+xtime ck vdd vdd vss vss vss vss go_late wl_act wen wen_b read_b pch_b sar_b vdd vss self_timer
 xpa0 vss a0_q wl_act vdd vss vss vdd vdd pa0 sky130_fd_sc_hd__and4bb_1
 xpa1 vss a0_q wl_act vdd vss vss vdd vdd pa1 sky130_fd_sc_hd__and4b_1
 xpr vss vss wl_act vdd vss vss vdd vdd pr sky130_fd_sc_hd__and4bb_1
@@ -46,11 +46,12 @@ rrwwl rwwl_src rwwl 50
 
 * LOADS OF THE OTHER 15 COLUMNS
 * Gate area of 15 more columns, the wiring of these lines in 15 more slices (from the slice's
-* extraction: SAE 1.8, ISO_B 2.1, PCH_B 11.3, WEN 2.3, WEN_B 2.3 and a word line 2.4 fF), and
-* 3 fF of row wire from the drivers to the first slice.
+* extraction: SAE 1.8, ISO_B 2.1, PCH_B 2.2, SAR_B 2.1, WEN 2.3, WEN_B 2.3 and a word line
+* 2.4 fF), and 3 fF of row wire from the drivers to the first slice.
 csae_l sae 0 87f
 ciso_l iso_b 0 103f
-cpch_l pch_b 0 307f
+cpch_l pch_b 0 135f
+csar_l sar_b 0 70f
 cwen_l wen 0 85f
 cwenb_l wen_b 0 55f
 cwl0_l wl0 0 63f
@@ -80,7 +81,7 @@ xwl15 pa_off pa_off row_en wl15 vdd vss wl_driver
 
 * COLUMN AND OUTPUT
 xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ rwl rwwl pch_b tload wen wen_b d sae iso_b sat sac vdd vss column
++ rwl rwwl pch_b sar_b tload wen wen_b d sae iso_b sat sac vdd vss column
 xdout sat sac dout vdd vss dout
 cdout dout 0 20f
 

@@ -46,8 +46,8 @@ rdb db_src DB 50
 
 * COLUMNS
 * The unselected word lines are held low by their drivers.
-xa BLA BLBA 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RWL_FAR RWWL PCH_B TLOAD WEN WEN_B DA SAE ISO_B SATA SACA VDD 0 column
-xb BLB BLBB 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RWL_FAR RWWL PCH_B TLOAD WEN WEN_B DB SAE ISO_B SATB SACB VDD 0 column
+xa BLA BLBA 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RWL_FAR RWWL PCH_B PCH_B TLOAD WEN WEN_B DA SAE ISO_B SATA SACA VDD 0 column
+xb BLB BLBB 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RWL_FAR RWWL PCH_B PCH_B TLOAD WEN WEN_B DB SAE ISO_B SATB SACB VDD 0 column
 
 * PULSE PATH AND RWL LOAD
 * The other 14 columns' reference cells load RWL and RWWL. Their bitlines sit at VDD.

@@ -6,7 +6,7 @@ Fenmark screen window: stepped-bitline level below which a healthy cell flips in
 
 * COLUMN
 * The unselected word lines are held low by their drivers.
-xcol BL BLB WL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RWL 0 PCH_B TLOAD WEN WEN_B D SAE ISO_B SAT SAC VDD 0 column
+xcol BL BLB WL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RWL 0 PCH_B PCH_B TLOAD WEN WEN_B D SAE ISO_B SAT SAC VDD 0 column
 xsetbl BL LEV_BL SET SET_B 0 VDD level_gate
 xsetblb BLB LEV_BLB SET SET_B 0 VDD level_gate
 

@@ -405,12 +405,11 @@ doc/notes/read-path-redesign.md. The states below are those of the macro as it s
        45f7aef, each macro-sized run about 2.8 GB; CI takes 117 of its 120 minutes with the
        limit (README, signoff/pending)
    * - B11
-     - The supply current was taken with DOUT still in 15 of 16 reads. On ascending words every
-       read changes all 16 DOUT and the macro draws over 200 uA at tt.
+     - DOUT held still in 15 of 16 measured reads; ascending words drew 214.2 uA.
      - serious
-     - Not mended yet.
-     - ``supply_current`` (macro bench)
-     - open
+     - No PCH_B straps in the slice; sense reset in reads, data clocked in writes only.
+     - ``supply_current``, ascending words
+     - shown: 188.8 uA at tt
    * - Minor
      - The sense amplifier's pairs have no dummies, the reference cell's two read stacks are
        placed AABB, and the 1.0 fF between BL of one slice and BLB of the next is not simulated.

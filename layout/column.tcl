@@ -501,7 +501,7 @@ proc periph_sense_amp {} {
     periph_via1 4.00 5.62
 
     # reset pfets MRT, MRE and MRC
-    periph_line PCH_B 6.55 6.85
+    periph_line SAR_B 6.55 6.85
     slice_box poly 3.485 6.54 4.515 6.97
     periph_pc 4.00 6.705
     periph_mcon 4.00 6.705
@@ -900,15 +900,6 @@ proc column_slice {} {
         getcell $cell child 0 0 parent 0 [slice_um $y]
     }
 
-    # PCH_B
-    # The sense amplifier's reset and the precharge share PCH_B. Two straps on metal2, one at
-    # each edge, join the lines, so that BL and BLB see the same coupling to them.
-    foreach x {0.40 7.60} {
-        slice_box metal2 [expr {$x - 0.15}] 6.55 [expr {$x + 0.15}] 23.95
-        periph_via1 $x 6.70
-        periph_via1 $x 23.80
-    }
-
     # PORTS
     column_ports
 }
@@ -920,8 +911,11 @@ proc column_ports {} {
     foreach {name x1 x2} {SAT 3.00 3.30 SAC 4.70 5.00 D 5.94 6.20} {
         periph_port $name metal2 $x1 0.00 $x2 0.30
     }
+    # The sense amplifier's reset (SAR_B) and the precharge (PCH_B) are separate ports, which
+    # the control drives apart. A strap between them on metal2 would run beside BL and BLB under
+    # the MIM plate and carry most of the line's wiring capacitance.
     foreach {name y1 y2} {
-        SAE 0.30 0.60  PCH_B 6.55 6.85  ISO_B 9.18 9.48
+        SAE 0.30 0.60  SAR_B 6.55 6.85  ISO_B 9.18 9.48  PCH_B 23.65 23.95
         WEN 13.15 13.45  WEN_B 15.89 16.19  TLOAD 19.55 19.85
         RWL 26.32 26.55  RWWL 30.40 30.55
     } {

@@ -2,11 +2,11 @@
 * The drawn slice (layout/column.tcl) is extracted in its place, so no wire loads are added here.
 
 .subckt column BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ RWL RWWL PCH_B TLOAD WEN WEN_B D SAE ISO_B SAT SAC VDD VSS
++ RWL RWWL PCH_B SAR_B TLOAD WEN WEN_B D SAE ISO_B SAT SAC VDD VSS
 xref BL BLB RWL RWWL VDD VSS refcell
 xpre BL BLB PCH_B TLOAD VDD VSS precharge
 xwd BL BLB D WEN WEN_B VDD VSS write_driver
-xsa BL BLB SAE ISO_B PCH_B SAT SAC VDD VSS sense_amp
+xsa BL BLB SAE ISO_B SAR_B SAT SAC VDD VSS sense_amp
 xcell0 BL BLB WL0 VDD VSS bitcell
 xcell1 BL BLB WL1 VDD VSS bitcell
 xcell2 BL BLB WL2 VDD VSS bitcell

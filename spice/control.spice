@@ -3,12 +3,14 @@
 .subckt control CLK CE WE REF TM A0 A1 A2 A3
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
 + PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 PR RWL_IN RWWL_IN DONE_B
-+ PCH_B TLOAD WEN WEN_B READ_B
++ PCH_B SAR_B TLOAD WEN WEN_B READ_B
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 VDD VSS
 
 * CLOCK TREE
+* The data registers are clocked in write cycles only: their clock gate follows wr_d while CLK
+* is low and holds it while CLK is high.
 xck0 CLK VSS VSS VDD VDD ckc sky130_fd_sc_hd__clkbuf_4
-xck1 CLK VSS VSS VDD VDD ckd sky130_fd_sc_hd__clkbuf_4
+xck1 CLK wr_d VSS VSS VDD VDD ckd sky130_fd_sc_hd__dlclkp_4
 
 * CYCLE START
 * The cycle flops take their decode from the pins, so that each starts on the
@@ -18,8 +20,6 @@ xpgd WE CE REF TM VSS VSS VDD VDD pulse_d sky130_fd_sc_hd__and4b_1
 xpgo ckc pulse_d DONE_B VSS VSS VDD VDD RWL_IN sky130_fd_sc_hd__dfrtp_1
 
 * MODE REGISTERS
-xrce ckc CE VSS VSS VDD VDD ce_q sky130_fd_sc_hd__dfxtp_1
-xrwe ckc WE VSS VSS VDD VDD we_q sky130_fd_sc_hd__dfxtp_1
 xrref ckc REF VSS VSS VDD VDD ref_q sky130_fd_sc_hd__dfxtp_1
 xrtm ckc TM VSS VSS VDD VDD tm_q sky130_fd_sc_hd__dfxtp_1
 xra0 ckc A0 VSS VSS VDD VDD a0_q sky130_fd_sc_hd__dfxtp_1
@@ -53,7 +53,6 @@ xwrd TM CE WE VSS VSS VDD VDD wr_d sky130_fd_sc_hd__and3b_1
 xrwr ckc wr_d VSS VSS VDD VDD wr_q sky130_fd_sc_hd__dfxtp_1
 xrdd WE TM REF CE VSS VSS VDD VDD rd_d sky130_fd_sc_hd__nor4b_1
 xrrd ckc rd_d VSS VSS VDD VDD rd_q sky130_fd_sc_hd__dfxtp_1
-xtst we_q ce_q tm_q VSS VSS VDD VDD test_q sky130_fd_sc_hd__and3b_1
 
 * STRESS
 xsgd WE REF CE TM VSS VSS VDD VDD stress_d sky130_fd_sc_hd__and4bb_1
@@ -65,12 +64,13 @@ xstress ckc stress_d stress_en VDD VSS stress_path
 * the precharge for a read or write after a test cycle starts while CLK is still low, once the
 * inputs have left test mode and the test cycle's own row or pulse has ended.
 xtsd WE CE TM VSS VSS VDD VDD test_d sky130_fd_sc_hd__and3b_1
+xrts ckc test_d VSS VSS VDD VDD test_q sky130_fd_sc_hd__dfxtp_1
 xtsl test_d ckc VSS VSS VDD VDD test_l sky130_fd_sc_hd__dlxtn_1
 xtsb test_l stress_en RWL_IN VSS VSS VDD VDD test_busy sky130_fd_sc_hd__or3_1
 
 * CYCLE TIMING
-xtime ckc go_d rd_q wr_q test_q test_busy stress_en go_late wl_act WEN WEN_B READ_B PCH_B VDD VSS
-+ self_timer
+xtime ckc go_d rd_q wr_q test_q test_busy stress_en go_late wl_act WEN WEN_B READ_B PCH_B SAR_B
++ VDD VSS self_timer
 
 * PREDECODER
 xpa0 a1_q a0_q wl_act nref VSS VSS VDD VDD PA0 sky130_fd_sc_hd__and4bb_1
@@ -103,7 +103,7 @@ xtl tload_on VSS VSS VDD VDD TLOAD sky130_fd_sc_hd__buf_4
 * clearing go; the chain then empties before the next edge. Sense is timed by the replica
 * column, not by this chain.
 .subckt self_timer CK GO_D RD WR TEST TEST_BUSY STRESS_EN GO_LATE WL_ACT WEN WEN_B READ_B PCH_B
-+ VDD VSS
++ SAR_B VDD VSS
 xgo CK GO_D go_rst_b VSS VSS VDD VDD go sky130_fd_sc_hd__dfrtp_1
 
 * PRECHARGE AFTER A TEST CYCLE
@@ -141,9 +141,14 @@ xrdw GO_LATE RD VSS VSS VDD VDD READ_B sky130_fd_sc_hd__nand2_1
 
 * PRECHARGE
 * Precharge stops as en rises and waits for hold_d to fall, after the word line and WEN are
-* low. PCH_B carries about 350 fF, and the buf_16 takes it to 90 % as the word line reaches
-* 0.3 V at ss. In a test cycle TEST and TEST_BUSY hold it off. TEST enters the gate itself, so
-* precharge stops as early in a test cycle as with a plain OR.
+* low. PCH_B carries about 150 fF, and the buf_8 takes it to 90 % about 0.1 ns before the word
+* line reaches 0.3 V at ss. In a test cycle TEST and TEST_BUSY hold it off. TEST enters the gate
+* itself, so precharge stops as early in a test cycle as with a plain OR.
 xpch TEST TEST_BUSY en GO_LATE hold_d VSS VSS VDD VDD pch_hold sky130_fd_sc_hd__a2111o_4
-xpchb pch_hold VSS VSS VDD VDD PCH_B sky130_fd_sc_hd__buf_16
+xpchb pch_hold VSS VSS VDD VDD PCH_B sky130_fd_sc_hd__buf_8
+
+* SENSE AMPLIFIER RESET
+* The sense amplifiers are released with precharge in reads only, and stay reset through writes
+* and test cycles, when isolation keeps them off the bitlines. SAR_B carries about 75 fF.
+xsar pch_hold RD VSS VSS VDD VDD SAR_B sky130_fd_sc_hd__and2_4
 .ends

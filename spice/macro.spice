@@ -13,7 +13,7 @@
 xctl CLK CE WE REF TM A0 A1 A2 A3
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
 + PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 PR RWL_IN RWWL_IN DONE_B
-+ PCH_B TLOAD WEN WEN_B READ_B
++ PCH_B SAR_B TLOAD WEN WEN_B READ_B
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 VDD_CTRL VSS control
 
 * ROW DECODER
@@ -51,7 +51,7 @@ xtimer RWL_FAR DONE_B VDD_PERIPH VSS pulse_timer
 xrep PR READ_B PCH_B SAE ISO_B ROW_EN VDD_ARRAY VDD_PERIPH VSS replica_column
 
 xarr WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ RWL_MID RWWL PCH_B TLOAD WEN WEN_B SAE ISO_B
++ RWL_MID RWWL PCH_B SAR_B TLOAD WEN WEN_B SAE ISO_B
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 VDD_ARRAY VDD_PERIPH VSS array
 .ends

@@ -32,8 +32,8 @@ rwenb wenb_src WEN_B 50
 visob isob_src 0 {vdd}
 risob isob_src ISO_B 50
 
-xa BLA BLBA 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 PCH_B TLOAD_OFF 0 WEN_B 0 0 ISO_B SATA SACA VDD 0 column
-xb BLB BLBB 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 PCH_B TLOAD_ON 0 WEN_B 0 0 ISO_B SATB SACB VDD 0 column
+xa BLA BLBA 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 PCH_B PCH_B TLOAD_OFF 0 WEN_B 0 0 ISO_B SATA SACA VDD 0 column
+xb BLB BLBB 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 PCH_B PCH_B TLOAD_ON 0 WEN_B 0 0 ISO_B SATB SACB VDD 0 column
 
 .control
 save BLA BLB bl_src

@@ -43,8 +43,8 @@ vdb db_src 0 pwl(0 0 {tramp} {vdd})
 rdb db_src DB 50
 
 * COLUMNS AND PULSE PATH
-xa BLA BLBA 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RWL_FAR RWWL PCH_B TLOAD WEN WEN_B DA SAE ISO_B SATA SACA VDD 0 column
-xb BLB BLBB 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RWL_FAR RWWL PCH_B TLOAD WEN WEN_B DB SAE ISO_B SATB SACB VDD 0 column
+xa BLA BLBA 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RWL_FAR RWWL PCH_B PCH_B TLOAD WEN WEN_B DA SAE ISO_B SATA SACA VDD 0 column
+xb BLB BLBB 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RWL_FAR RWWL PCH_B PCH_B TLOAD WEN WEN_B DB SAE ISO_B SATB SACB VDD 0 column
 xpulse CLK DPULSE RWWL_IN RWL RWL_FAR RWWL VDD 0 wlpt_pulse_path
 xload VDD VDD RWL RWWL VDD 0 refcell_row_load copies=2
 

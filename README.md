@@ -43,7 +43,7 @@ windows`, which is not part of CI.
 | pattern: the same at every corner (0 bits) | 0 bits at every corner | all five | extracted columns in the macro | CI run, macro bench |
 | access: CLK to DOUT within 10 % (4.0 ns) | 1.43 ns tt, 2.29 ns ss, 1.21 ns ff, 1.73 ns sf, 1.74 ns fs | all five | extracted columns in the macro | CI run, macro bench |
 | access_stretch (2.5 ns, stretch) | met at every corner, 2.29 ns at ss (worst) | all five | extracted columns in the macro | CI run, macro bench |
-| supply_current, 50 MHz read/write (200 uA) | 189.3 uA, even words first, then odd words, so DOUT holds still; on ascending words, where every read changes all 16 DOUT, above 200 uA and the row fails | tt | extracted columns in the macro | CI run, macro bench |
+| supply_current, 50 MHz read/write (200 uA) | 188.8 uA, reads of ascending words (every read changes all 16 DOUT) alternating with writes of the inverse | tt | extracted columns in the macro | `signoff sim` of the macro bench at tt on the repaired circuits |
 | standby, clock stopped (10 uA) | 0.37 uA | ff, 1.98 V, 125 C | extracted columns in the macro | CI run, macro bench |
 | screen_tt_healthy, whole macro (0 cells) | 0 cells | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
 | screen_tt_defect, whole macro (at least 1) | 1 (Q side 1, QB side 1) | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
@@ -98,14 +98,16 @@ carry the wiring that the extraction gives a bitline and a MIM plate (benches/co
 
 The sense enable comes from the replica column (doc/notes/replica-sense-timing.md). The bitline
 of 16 rows is light, and the cell takes it down at about 4 V/ns at ss, so by SAE the split is
-0.86 to 1.41 V at ss over 40 samples, far above the architecture's 120 mV budget. Closing the
-row at SAE therefore saves little bitline charge, and the row gating costs more: the supply
-current at tt rose from 191.0 to 195.8 uA with it (array 76.6 to 71.9 uA, periphery 29.4 to
-38.9 uA; `signoff sim` of the macro bench at tt before and after the change). One buf_16 on
-PCH_B in place of two then took 6 uA off the control block in a scratch deck at tt
-(doc/notes/go-late-buffer.md), and the CI run on 45f7aef gives 189.3 uA at tt. The 150 uA aim
-would need SAE much earlier in the read, which the replica's trip and its chain of about 0.35 ns
-at ss do not allow on a bitline this fast.
+0.86 to 1.41 V at ss over 40 samples, far above the architecture's 120 mV budget, and a read
+still swings the low bitline most of the way to ground although the row closes at SAE.
+
+The supply current is taken on ascending words, so that every read changes all 16 DOUT. At tt
+the macro draws 188.8 uA there (array 70.9, periphery 54.0, control 63.9 uA; `signoff sim` of
+the macro bench at tt, extracted columns). The precharge line PCH_B carries only the precharge
+devices and its own line in each slice, the sense amplifiers' reset SAR_B is released in reads
+only, and the data registers are clocked in writes only (doc/notes/supply-current-ascending.md).
+The 150 uA aim would need SAE much earlier in the read, which the replica's trip and its chain
+of about 0.35 ns at ss do not allow on a bitline this fast.
 
 Each block's shortest bench was also run once at seven crossings of the specification's ranges
 (slow and hot, fast and cold, fast at low supply and hot, typical at both supply ends, and the
@@ -114,9 +116,9 @@ timing, on the circuits of commit 265bc99; the steps and screen benches, which h
 timer, were run again there on commit 40323d0. Every row held at those benches was met there but
 the access stretch (as at the slow corners) and the supply current, a row held at typical only,
 which reached 209.8 uA at ff, 1.98 V, 125 C with high RC. The runs, and a mend that an earlier
-run on the schematic column led to, are in doc/crossings.md. The crossings have not been run again on the read path as
-built, which draws 13.7 uA more at tt (CI runs on 883e031 and 45f7aef), so the supply current
-at ff, 1.98 V and 125 C is likely above 200 uA there; that row is held at typical only.
+run on the schematic column led to, are in doc/crossings.md. The crossings have not been run
+again on the read path as built, nor on the control and precharge line of the supply-current
+repair. The supply current is a row held at typical only.
 
 The planted fault `mim_switch_nmos` (the MIM load switch built as a lone NMOS, in the schematic and
 in the layout script) moves the model bench's figure: the load no longer follows the bitline near

@@ -20,11 +20,13 @@ its side, sense amplifier at the left and word 15 at the right.
 | VDD | metal 2, full height | x 3.70 to 4.30 |
 | VSS | metal 2, full height, and the MIM bottom plate | x 2.20 to 2.50, 5.50 to 5.80 |
 | SAT, SAC, D | metal 2, leaving the bottom edge | x 3.00, 4.70, 5.94 |
-| WL0 to WL15, RWL, RWWL, PCH_B, TLOAD, WEN, WEN_B, SAE, ISO_B | metal 1 across the slice | labelled at the left edge |
+| WL0 to WL15, RWL, RWWL, PCH_B, SAR_B, TLOAD, WEN, WEN_B, SAE, ISO_B | metal 1 across the slice | labelled at the left edge |
 | CTL load, CTLB load | cap_mim_m3_1, W 7.16 L 24.335 each | y 0.14 to 24.48 and 27.50 to 51.83 |
 
-The sense amplifier's reset and the precharge both take PCH_B. Two metal 2 straps, one at each
-edge of the slice, join the two lines.
+The sense amplifier's reset (SAR_B) and the precharge (PCH_B) have a metal 1 line each, with no
+strap between them in the slice. The control drives them apart (SAR_B follows PCH_B in reads
+only), and a metal 2 strap beside BL and BLB under the MIM plate would carry most of a line's
+wiring. PCH_B extracts to 2.23 fF of wiring and SAR_B to 2.06 fF.
 
 Each load keeps the area of the architecture's CT (174 um2). The width is the pitch less the
 capm spacing to the next slice's load, and the length follows from the area, so the loads reach
@@ -44,7 +46,8 @@ What is drawn alike:
 - In the bitcell, every device and contact is a mirror image except the cross-coupling.
 - The reference cell's two read stacks are one drawing moved by two rows, with the same
   orientation and current direction.
-- The PCH_B straps are placed at both edges, so each bitline sees 1.85 fF to PCH_B.
+- PCH_B and SAR_B cross the slice whole, so each bitline sees 0.16 fF to PCH_B and 0.09 fF to
+  SAR_B.
 
 What is not:
 - The bitcell's cross-coupling. Q reaches the right gate through a poly tab in the centre, QB
@@ -53,7 +56,7 @@ What is not:
 - The reference cell's surroundings. The BL stack faces the RWL contact row and the BLB stack
   faces the storage cell, and a metal 1 strap joins the third read row to BLB. RWL couples
   0.32 fF to BL and 0.59 fF to BLB.
-- BL and BLB carry 17.47 and 18.52 fF of wiring in all. The 1.05 fF difference comes from the
+- BL and BLB carry 16.77 and 17.83 fF of wiring in all. The 1.06 fF difference comes from the
   reference cell, the write driver's WEN and WEN_B lines and the bitcell's VDD contacts.
 - No dummy devices are drawn in the sense amplifier. A dummy on the latch diffusion would be a
   device that the schematic does not hold, so the mirror image and the shared tail stand in.

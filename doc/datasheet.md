@@ -132,14 +132,13 @@ the slow nfet with the fast pfet.
 
 | Figure | Value | Condition | Run |
 |---|---|---|---|
-| Average current, reads alternating with writes of the checkerboard at 50 MHz | 189.3 uA with the even words first, then the odd words, so DOUT holds still; on ascending words, where every read changes all 16 DOUT, the current is above 200 uA and the row fails | tt, test load off | CI run, macro bench, extracted columns |
+| Average current, reads of ascending words alternating with writes of the inverse of the checkerboard at 50 MHz, every read changing all 16 DOUT | 188.8 uA | tt, test load off | `signoff sim` of the macro bench at tt, extracted columns |
 | Standby, clock stopped | 0.37 uA | ff, 1.98 V, 125 C | CI run, macro bench, extracted columns |
 
-The specification's limits are 200 uA at typical and 10 uA. At 1.98 V the average current was
-192 to 210 uA (crossings of `make crossings`, extracted columns in the macro), the most at ff,
-125 C with high RC, on the circuits of commit 265bc99. The read path as built draws 13.7 uA more
-at tt (175.6 uA in the CI run on 883e031, 189.3 uA in the CI run on 45f7aef), and the crossings
-have not been run on it.
+The specification's limits are 200 uA at typical and 10 uA. Of the 188.8 uA, the array draws
+70.9 uA, the row drivers, sense timing and output stages 54.0 uA and the control block 63.9 uA.
+The current at 1.98 V has not been run on the circuits as built (`make crossings` last ran on
+commit 265bc99).
 
 ## WLPT steps and codes
 
@@ -300,7 +299,7 @@ OPEN, for the listed miss of the planted faults).
 | pattern: the same at every corner (0 bits) | 0 bits at every corner | all five | extracted columns in the macro | CI run, macro bench |
 | access: CLK to DOUT within 10 % (4.0 ns) | 1.43 ns tt, 2.29 ns ss, 1.21 ns ff, 1.73 ns sf, 1.74 ns fs | all five | extracted columns in the macro | CI run, macro bench |
 | access_stretch (2.5 ns, stretch) | met at every corner, 2.29 ns at ss (worst) | all five | extracted columns in the macro | CI run, macro bench |
-| supply_current, 50 MHz read/write (200 uA) | 189.3 uA, even words first, then odd words, so DOUT holds still; on ascending words, where every read changes all 16 DOUT, above 200 uA and the row fails | tt | extracted columns in the macro | CI run, macro bench |
+| supply_current, 50 MHz read/write (200 uA) | 188.8 uA, reads of ascending words (every read changes all 16 DOUT) alternating with writes of the inverse | tt | extracted columns in the macro | `signoff sim` of the macro bench at tt on the repaired circuits |
 | standby, clock stopped (10 uA) | 0.37 uA | ff, 1.98 V, 125 C | extracted columns in the macro | CI run, macro bench |
 | screen_tt_healthy, whole macro (0 cells) | 0 cells | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
 | screen_tt_defect, whole macro (at least 1) | 1 (Q side 1, QB side 1) | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
@@ -338,8 +337,8 @@ Not met or not built:
   schematic). It is kept as a listed miss.
 - CI takes 117 minutes on 8 cores and 531 core-minutes, against an aim of 30 minutes and 120
   core-minutes.
-- The supply current's aim of 150 uA at tt is not reached (189.3 uA against the specification's
-  200 uA).
+- The supply current's aim of 150 uA at tt is not reached (188.8 uA on ascending words, against
+  the specification's 200 uA).
 - Only the column slice is drawn. The control block, row decoder, replica column, output latches,
   RWL driver and pulse timer are schematic with estimated wire loads, and the sequencer's routed
   layout has not been joined to the macro.
