@@ -225,14 +225,15 @@ and were then fixed or recorded.
      - The code table is taken again from the window sweep with the extracted column: k = 12, 12
        and 13.
      - ``make windows`` and ``make codes``; ``screen_healthy`` and ``screen_defect`` in CI.
-     - shown: at least 71 mV to either window edge at the worst corner; rows in the CI run
+     - shown: at least 58 mV to either window edge at the worst corner (1.62 V, sf); rows in the CI run
    * - L3
      - A single PCH_B strap beside BLB couples 1.86 fF to BLB and 0.25 fF to BL, a systematic
        offset of the read.
      - minor
-     - A second strap at the other edge, so each bitline sees 1.85 fF.
+     - No strap in the slice: PCH_B and the sense amplifiers' reset SAR_B are separate lines, and each
+       bitline sees 0.16 fF to PCH_B.
      - Extraction of the slice (layout note).
-     - shown; 1.05 fF of other difference between BL and BLB is listed in the layout note
+     - shown; 1.06 fF of other difference between BL and BLB is listed in the layout note
    * - L4
      - Magic adds about 18 fF of metal 4 to metal 3 overlap over each MIM, where the top plate
        lies between the two on the same net.

@@ -54,7 +54,7 @@ windows`, which is not part of CI.
 | step_top (at least 90 %) | 99.61 % at ss | all five | extracted column | CI run, steps bench |
 | step_bottom (at most 30 %) | 4.45 % at ff (about -9 mV at ss and fs) | all five | extracted column | CI run, steps bench |
 | one_pulse_slow_clock (exactly 1, project row) | 1 pulse | all five | extracted column | CI run, steps bench |
-| screen_healthy, 40 samples (0 cells) | 0 of 400 samples flip; at the code, the nominal stepped bitline sits at least 71 mV from every corner's window edges (window sweep) | 25 C, 1.62 and 1.98 V | extracted column | CI run, screen bench |
+| screen_healthy, 40 samples (0 cells) | 0 of 400 samples flip; at the code, the nominal stepped bitline sits at least 58 mV from every corner's window edges (window sweep) | 25 C, 1.62 and 1.98 V | extracted column | CI run, screen bench |
 | screen_defect, 500 kohm open (at least 1) | flips at every corner and both supplies | 25 C, 1.62 and 1.98 V | schematic columns with the extraction's wiring | CI run, defect bench |
 | screen_defect_q_side, screen_defect_qb_side (at least 1, project rows) | both sides flip at every corner and both supplies | 25 C, 1.62 and 1.98 V | schematic columns with the extraction's wiring | CI run, defect bench |
 | screen_defect_200k (stretch) | flips at every corner and both supplies | 25 C, 1.62 and 1.98 V | schematic columns with the extraction's wiring | CI run, defect bench |
@@ -180,13 +180,13 @@ bitline level at which any of 40 mismatch samples of a healthy cell flips in a s
 level at which a 500 kohm open flips, and the steps bench's level after each code. The healthy
 cell and the steps run on the extracted column, the opens on schematic columns that carry the
 extraction's wiring. The code is the one of the common window that keeps the most margin at the
-worst corner:
+worst corner (window sweep on the circuits of commit eba5516):
 
 | Supply | Code | Common window | Least margin to a window edge |
 |---|---|---|---|
-| 1.62 V | 12 | codes 11 to 13 | 71 mV |
-| 1.80 V | 12 | codes 11 to 13 | 85 mV |
-| 1.98 V | 13 | codes 12 to 14 | 96 mV |
+| 1.62 V | 12 | codes 11 to 12 | 58 mV |
+| 1.80 V | 12 | codes 11 to 13 | 92 mV |
+| 1.98 V | 13 | codes 11 to 14 | 105 mV |
 
 The schematic column had given codes 11, 11 and 12. The extracted wiring makes each step about
 a sixth smaller at tt, which moves every window up by about one code, so each of the old codes

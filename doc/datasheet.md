@@ -81,22 +81,22 @@ than 1 ns, a CLK edge during the ramp and fewer than two idle cycles have not be
 
 | Corner | Setup (ns) | Hold (ns) | CLK to DOUT (ns) | Cycle shown (ns) |
 |---|---|---|---|---|
-| tt | 0.07 (REF into stress) | 0.07 (DIN0) | 1.43 | 20 |
-| ss | 0.17 (REF into read) | 0.09 (DIN0) | 2.29 | 20 |
-| ff | 0.04 (REF into stress) | 0.07 (DIN0) | 1.21 | 20 |
-| sf | 0.08 (REF into stress) | 0.05 (DIN0) | 1.73 | 20 |
-| fs | 0.10 (REF into read) | 0.11 (DIN0) | 1.74 | 20 |
+| tt | 0.16 (WE into the data clock gate) | 0.10 (DIN0) | 1.43 | 20 |
+| ss | 0.24 (WE into the data clock gate) | 0.13 (DIN0) | 2.29 | 20 |
+| ff | 0.12 (WE into the data clock gate) | 0.09 (DIN0) | 1.21 | 20 |
+| sf | 0.17 (WE into the data clock gate) | 0.10 (DIN0) | 1.73 | 20 |
+| fs | 0.21 (WE into the data clock gate) | 0.14 (DIN0) | 1.74 | 20 |
 
 - Setup and hold are the latest data edge before CLK, and the earliest after it, at which every
   capture flop still takes the right value within 1.5 ns of the edge. Each is the worst over A0,
-  DIN0 and the decoded paths of CE, WE, REF and TM into the cycle, pulse, stress, read and write
-  flops, and the path that sets it is named. They are measured between the 50 % points of 100 ps
-  edges driven through 50 ohm (input timing sweep of `make datasheet-runs`, both decks, on a clean
-  clone of commit 45f7aef, schematic control block with estimated loads, 3 ps resolution). On an
-  earlier control block, the same sweep at tt with a
-  5 ps in place of a 20 ps maximum time step moved no figure by more than one search step. The
-  test-mode latches (test_l, tm_l), which follow the pins while CLK is low and close at the
-  edge, are not in the sweep.
+  DIN0 (in a write, since the data registers are clocked in writes only), the decoded paths of CE,
+  WE, REF and TM into the cycle, pulse, stress, read and write flops, and WE into the data
+  registers' clock gate, and the path that sets it is named. They are measured between the 50 %
+  points of 100 ps edges driven through 50 ohm (input timing sweep of `make datasheet-runs`, both
+  decks, on the circuits of commit eba5516, schematic control block with estimated loads, 3 ps
+  resolution). On an earlier control block, the same sweep at tt with a 5 ps in place of a 20 ps
+  maximum time step moved no figure by more than one search step. The test-mode latches (test_l,
+  tm_l), which follow the pins while CLK is low and close at the edge, are not in the sweep.
 - At the pins we specify a setup of 0.5 ns and a hold of 0.5 ns, which leaves room for skew
   between CLK and the inputs in the system.
 - CLK to DOUT runs from the 50 % point of CLK until the last DOUT pin that changes has passed
@@ -152,12 +152,12 @@ The code k is fixed for each screening supply and is never set per die:
 
 | Supply | Code k | Codes that serve every corner | Least margin to a window edge |
 |---|---|---|---|
-| 1.62 V | 12 | 11 to 13 | 71 mV |
-| 1.80 V | 12 | 11 to 13 | 85 mV |
-| 1.98 V | 13 | 12 to 14 | 96 mV |
+| 1.62 V | 12 | 11 to 12 | 58 mV |
+| 1.80 V | 12 | 11 to 13 | 92 mV |
+| 1.98 V | 13 | 11 to 14 | 105 mV |
 
 The table is spice/wlpt_codes.spice, written by `make codes` from the window sweep (`make
-windows`): for every corner and supply at 25 C, the highest level at which any of 40
+windows`, run on the circuits of commit eba5516): for every corner and supply at 25 C, the highest level at which any of 40
 mismatch-sampled healthy cells flips in a real stress cycle, the level at which a 500 kohm
 pull-up open flips, and the steps bench's level after each code. The healthy cells and the
 steps run on the extracted column, the opens on schematic columns that carry the extraction's
@@ -174,21 +174,21 @@ scripts/step_table.tcl):
 
 | Supply | Corner | Code | Largest step (% VDD) | Smallest step (% VDD) | tpw (ns) | Replica flip (V) | Level at the code (V) |
 |---|---|---|---|---|---|---|---|
-| 1.62 V | tt | 12 | 5.20 | 3.87 | 7.01 | 0.874 | 0.640 |
-| 1.62 V | ss | 12 | 5.18 | 3.86 | 9.14 | 0.839 | 0.636 |
-| 1.62 V | ff | 12 | 5.21 | 3.85 | 5.42 | 0.912 | 0.641 |
-| 1.62 V | sf | 12 | 4.96 | 3.83 | 6.16 | 0.932 | 0.679 |
-| 1.62 V | fs | 12 | 5.39 | 4.24 | 7.95 | 0.812 | 0.606 |
-| 1.80 V | tt | 12 | 4.90 | 3.50 | 5.62 | 1.017 | 0.774 |
-| 1.80 V | ss | 12 | 4.84 | 3.52 | 7.24 | 0.992 | 0.780 |
-| 1.80 V | ff | 12 | 4.95 | 3.48 | 4.41 | 1.014 | 0.766 |
-| 1.80 V | sf | 12 | 4.74 | 3.49 | 5.05 | 0.983 | 0.805 |
-| 1.80 V | fs | 12 | 5.07 | 3.81 | 6.29 | 0.964 | 0.739 |
-| 1.98 V | tt | 13 | 4.70 | 3.19 | 4.75 | 1.066 | 0.814 |
-| 1.98 V | ss | 13 | 4.63 | 3.21 | 6.05 | 1.075 | 0.827 |
-| 1.98 V | ff | 13 | 4.79 | 3.42 | 3.77 | 1.064 | 0.799 |
-| 1.98 V | sf | 13 | 4.61 | 3.19 | 4.35 | 1.024 | 0.837 |
-| 1.98 V | fs | 13 | 4.83 | 3.45 | 5.23 | 1.102 | 0.784 |
+| 1.62 V | tt | 12 | 5.21 | 3.84 | 7.01 | 0.874 | 0.633 |
+| 1.62 V | ss | 12 | 5.19 | 3.83 | 9.14 | 0.839 | 0.630 |
+| 1.62 V | ff | 12 | 5.23 | 3.82 | 5.42 | 0.912 | 0.633 |
+| 1.62 V | sf | 12 | 4.97 | 3.81 | 6.16 | 0.932 | 0.672 |
+| 1.62 V | fs | 12 | 5.40 | 4.21 | 7.95 | 0.808 | 0.599 |
+| 1.80 V | tt | 12 | 4.90 | 3.48 | 5.62 | 1.017 | 0.766 |
+| 1.80 V | ss | 12 | 4.85 | 3.49 | 7.24 | 0.992 | 0.773 |
+| 1.80 V | ff | 12 | 4.96 | 3.45 | 4.41 | 1.014 | 0.758 |
+| 1.80 V | sf | 12 | 4.75 | 3.47 | 5.05 | 0.983 | 0.798 |
+| 1.80 V | fs | 12 | 5.08 | 3.79 | 6.29 | 0.964 | 0.731 |
+| 1.98 V | tt | 13 | 4.71 | 3.43 | 4.75 | 1.066 | 0.806 |
+| 1.98 V | ss | 13 | 4.64 | 3.18 | 6.05 | 1.075 | 0.820 |
+| 1.98 V | ff | 13 | 4.80 | 3.40 | 3.77 | 1.064 | 0.790 |
+| 1.98 V | sf | 13 | 4.62 | 3.16 | 4.35 | 1.024 | 0.829 |
+| 1.98 V | fs | 13 | 4.84 | 3.43 | 5.23 | 1.102 | 0.776 |
 
 ## Production screening procedure
 
@@ -310,7 +310,7 @@ OPEN, for the listed miss of the planted faults).
 | step_top (at least 90 %) | 99.61 % at ss | all five | extracted column | CI run, steps bench |
 | step_bottom (at most 30 %) | 4.45 % at ff (about -9 mV at ss and fs) | all five | extracted column | CI run, steps bench |
 | one_pulse_slow_clock (exactly 1, project row) | 1 pulse | all five | extracted column | CI run, steps bench |
-| screen_healthy, 40 samples (0 cells) | 0 of 400 samples flip; at the code, the nominal stepped bitline sits at least 71 mV from every corner's window edges (window sweep) | 25 C, 1.62 and 1.98 V | extracted column | CI run, screen bench |
+| screen_healthy, 40 samples (0 cells) | 0 of 400 samples flip; at the code, the nominal stepped bitline sits at least 58 mV from every corner's window edges (window sweep) | 25 C, 1.62 and 1.98 V | extracted column | CI run, screen bench |
 | screen_defect, 500 kohm open (at least 1) | flips at every corner and both supplies | 25 C, 1.62 and 1.98 V | schematic columns with the extraction's wiring | CI run, defect bench |
 | screen_defect_q_side, screen_defect_qb_side (at least 1, project rows) | both sides flip at every corner and both supplies | 25 C, 1.62 and 1.98 V | schematic columns with the extraction's wiring | CI run, defect bench |
 | screen_defect_200k (stretch) | flips at every corner and both supplies | 25 C, 1.62 and 1.98 V | schematic columns with the extraction's wiring | CI run, defect bench |

@@ -75,6 +75,11 @@ The data registers' clock gate adds an input path: WE into the gate has a setup 
 and 0.24 ns at ss, now the slowest setup at every corner, and the data hold grew to 0.10 ns at
 tt and 0.14 ns at fs, within the pins' 0.5 ns (input timing sweep of `make datasheet-runs`).
 
-The code table was not taken again. The slice's bitlines lost 0.7 fF of wiring with the
-straps, against about 390 fF in test mode, and the steps and screen rows are held by CI on the
-new extraction. The crossings of `make crossings` were not run on this change.
+The straps also coupled 1.85 fF of PCH_B into each bitline, so releasing precharge had lifted
+the floating test-mode bitline by about 8 mV before the first pulse. Without them the level at
+each code is 7 to 8 mV lower at every corner and supply (steps sweep of `make datasheet-runs`).
+We took the window sweep and the code table again (`make windows`, `make codes`): the codes
+stay 12, 12 and 13, and the least margin to a window edge is 58 mV at 1.62 V (sf, against the
+healthy cells' edge; 71 mV before), 92 mV at 1.80 V (85 before) and 105 mV at 1.98 V (96
+before). The margin in sigma of the review's finding B2 was not computed. The crossings of
+`make crossings` were not run on this change.
