@@ -75,7 +75,8 @@ The read path was shortened and tidied after a review of the built macro:
 
 - Read and write are decoded from the pins and registered in their own flops, and the word line
   follows the cycle flop through a buffer instead of a delay cell. PCH_B is driven by an
-  a2111o_4 and a larger buffer (doc/notes/go-late-buffer.md).
+  a2111o_4 and a buf_8, which bring its 150 fF up before the row opens
+  (doc/notes/go-late-buffer.md, doc/notes/supply-current-ascending.md).
 - The row driver's output PMOS is sized for the row's 70 fF (doc/notes/wl-driver-size.md).
 - The output latch sets and clears its node in one step each, behind an output inverter that
   drives the pin (doc/notes/dout-fast.md).
