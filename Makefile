@@ -111,6 +111,13 @@ unit-tests: netlists
 	tclsh tests/flow_reports_test.tcl
 	tclsh tests/edge_search_test.tcl
 
+# HUGE PAGES
+# glibc's malloc asks the kernel for transparent huge pages where the kernel offers them, so that a
+# macro run's 2.8 GB of kit models sit in 2 MB pages and its loads miss the TLB less. The first
+# 200 ns of the macro deck at tt took 329 s with them and 374 s without, each beside four other
+# runs, with the same iterations and time points (doc/notes/ci-time.md).
+export GLIBC_TUNABLES = glibc.malloc.hugetlb=1
+
 # A whole-macro run holds about 2.75 GB (1 MB a kit transistor), and fenmark has six of them
 # (five macro corners and wlpt), so at most five of its runs start together: under 14 GB of
 # macro runs, within 16 GB. Fewer cores than that set the limit on a smaller machine. The other
