@@ -55,7 +55,7 @@ Findings of the first review
      - serious
      - WEN is a pulse from the self-timed chain that ends with WL; precharge starts after WL and WEN fall.
      - macro march (the second phase reads ascending words, each from word 2 on after a write of the opposite data to the word two below) and ``supply_current``.
-     - shown: 0 errors at every corner, every read of the second phase but the first odd word's following a write of the opposite data; 118.7 uA at tt (CI run)
+     - shown: 0 errors at every corner, every read of the second phase but the first odd word's following a write of the opposite data; 188.8 uA at tt (CI run on 6e6c24a)
    * - R7
      - WLPT never runs through the real control path.
      - serious
@@ -294,8 +294,8 @@ doc/notes/read-path-redesign.md. The states below are those of the macro as it s
        with one extracted column at ss and ff (rows recover_reads and access_after_test), with
        inputs at the falling edge, at the recovery setup and at the pins' 0.5 ns setup.
      - shown: 0 wrong bits in the wlpt bench at tt and in the recover bench at ss and ff, whose
-       reads after a test cycle take 2.32 ns at ss with the recovery setup and 4.77 ns with a
-       0.5 ns setup (CI run on 45f7aef)
+       reads after a test cycle take 2.29 ns at ss with the recovery setup and 4.72 ns with a
+       0.5 ns setup (CI run on 6e6c24a)
    * - B2
      - The code table counts samples, not sigma: at sf and 1.62 V a healthy cell sits 4.1 sigma
        from the stepped level at code 12, and one code off fails at 1.62 V.
@@ -323,8 +323,8 @@ doc/notes/read-path-redesign.md. The states below are those of the macro as it s
        The isolation and sense nodes were not resized, so the column was not drawn again. With
        the row closed at SAE (B5) isolation now closes just ahead of SAE.
      - ``sense_margin_read0`` and ``read1`` at ss over 40 samples under that definition.
-     - shown: 361.3 and 371.3 mV (mean - 3 sigma), with 199 to 342 mV across SAT and SAC in
-       the plain reads (CI run on 45f7aef, extracted column, schematic control and replica);
+     - shown: 519.0 and 176.3 mV (mean - 3 sigma), with 155 to 283 mV across SAT and SAC in
+       the plain reads (CI run on 6e6c24a, extracted column, schematic control and replica);
        open: most of the bitline split still does not reach the sense nodes
    * - B5
      - The word line stays open 2.75 ns after SAE at ss, so every read swings the bitline
@@ -336,11 +336,11 @@ doc/notes/read-path-redesign.md. The states below are those of the macro as it s
        cycles keep their own width.
      - supply current (macro bench) and the lowest bitline (sense bench, ``bl_min_mv``).
      - shown for the lowest bitline: -1.5 mV at ss without mismatch (was -87.6 mV; signoff sim
-       of the sense bench), -54.1 to 58.9 mV over the 40 samples of the CI run on 45f7aef; the
+       of the sense bench), -7.8 to 78.8 mV over the 40 samples of the CI run on 6e6c24a; the
        row closes 0.18 ns after SAE. Open for the current: the bitline still falls to about
        75 mV before the row closes, and the row gating costs more than it saves (195.8 against
-       191.0 uA at tt in signoff sim of the macro bench; 189.3 uA in the CI run with one buf_16
-       on PCH_B, against the aim of 150 uA)
+       191.0 uA at tt in signoff sim of the macro bench; 188.8 uA on ascending words in the CI
+       run on 6e6c24a, against the aim of 150 uA)
    * - B6
      - CLK to word line is 2.3 ns at ss, and the access 3.36 ns against the 2.5 ns stretch.
      - serious
@@ -351,9 +351,9 @@ doc/notes/read-path-redesign.md. The states below are those of the macro as it s
        behind an output inverter sized for 20 fF (doc/notes/dout-fast.md). The address is
        still registered on the edge, not latched while CLK is low.
      - ``access`` and ``access_stretch`` (macro bench) at every corner.
-     - shown: access 1.43 ns tt, 2.29 ns ss, 1.21 ns ff, 1.73 ns sf and 1.74 ns fs in the whole
+     - shown: access 1.43 ns tt, 2.26 ns ss, 1.21 ns ff, 1.73 ns sf and 1.74 ns fs in the whole
        macro with extracted columns, so access_stretch is met at every corner (CI run on
-       45f7aef, against 3.36 ns at ss before); standby 0.37 uA at ff
+       6e6c24a, against 3.36 ns at ss before); standby 0.37 uA at ff
    * - B7
      - The mode registers come up 1, with the MIM loads on the bitlines, and power-up is not
        specified.
@@ -402,15 +402,16 @@ doc/notes/read-path-redesign.md. The states below are those of the macro as it s
        so at most five macro-sized runs stand at once, and the drawn column's configuration
        beside it on two cores; the README's bench table gives each bench's peak memory.
      - the CI run, with the machine's memory sampled every 20 s.
-     - shown: the machine's used memory was at most 14.5 GB at any 20 s sample of the CI run on
-       45f7aef, each macro-sized run about 2.8 GB; CI takes 117 of its 120 minutes with the
-       limit (README, signoff/pending)
+     - shown: used memory 14.4 to 14.5 GB while the five macro runs ran (20 s samples, CI run
+       on 6e6c24a; one sample of 17.3 GB 40 s in, with 3.2 GB in use from before the run), at
+       most 14.6 GB at 1 s samples over the first 150 s of a second clean-clone start; CI
+       takes 102 of its 120 minutes (README, signoff/pending)
    * - B11
      - DOUT held still in 15 of 16 measured reads; ascending words drew 214.2 uA.
      - serious
      - No PCH_B straps in the slice; sense reset in reads, data clocked in writes only.
      - ``supply_current``, ascending words
-     - shown: 188.8 uA at tt
+     - shown: 188.8 uA at tt in CI
    * - Minor
      - The sense amplifier's pairs have no dummies, the reference cell's two read stacks are
        placed AABB, and the 1.0 fF between BL of one slice and BLB of the next is not simulated.

@@ -30,7 +30,7 @@ The column slice (16 bitcells, the reference cell, precharge with the MIM loads,
 sense amplifier) is drawn in Magic, DRC clean and LVS matched, and its extraction (capacitance
 only) replaces the schematic column in every bench that holds a column. The rest (control, row
 decoder, replica column, output latches, RWL driver and pulse timer) is still schematic, with
-estimated wire loads. "CI run" is one `.ci/run` on a clean clone of commit 45f7aef with an
+estimated wire loads. "CI run" is one `.ci/run` on a clean clone of commit 6e6c24a with an
 empty HOME: `signoff run` on signoff/column.toml ended SIGNOFF PASS, and on signoff/fenmark.toml
 all 33 rows were met and the planted faults were caught but for the listed miss (SIGNOFF OPEN).
 "Window sweep" is `make
@@ -41,24 +41,24 @@ windows`, which is not part of CI.
 | column_write_read: the column alone writes and reads back 1 and 0 (0 bits) | 0 bits at every corner | all five | extracted column | CI run, column bench |
 | function_tt: checkerboard and inverse, whole macro (0 bits) | 0 bits | tt | extracted columns in the macro | CI run, macro bench |
 | pattern: the same at every corner (0 bits) | 0 bits at every corner | all five | extracted columns in the macro | CI run, macro bench |
-| access: CLK to DOUT within 10 % (4.0 ns) | 1.43 ns tt, 2.29 ns ss, 1.21 ns ff, 1.73 ns sf, 1.74 ns fs | all five | extracted columns in the macro | CI run, macro bench |
-| access_stretch (2.5 ns, stretch) | met at every corner, 2.29 ns at ss (worst) | all five | extracted columns in the macro | CI run, macro bench |
-| supply_current, 50 MHz read/write (200 uA) | 188.8 uA, reads of ascending words (every read changes all 16 DOUT) alternating with writes of the inverse | tt | extracted columns in the macro | `signoff sim` of the macro bench at tt on the repaired circuits |
+| access: CLK to DOUT within 10 % (4.0 ns) | 1.43 ns tt, 2.26 ns ss, 1.21 ns ff, 1.73 ns sf, 1.74 ns fs | all five | extracted columns in the macro | CI run, macro bench |
+| access_stretch (2.5 ns, stretch) | met at every corner, 2.26 ns at ss (worst) | all five | extracted columns in the macro | CI run, macro bench |
+| supply_current, 50 MHz read/write (200 uA) | 188.8 uA, reads of ascending words (every read changes all 16 DOUT) alternating with writes of the inverse | tt | extracted columns in the macro | CI run, macro bench |
 | standby, clock stopped (10 uA) | 0.37 uA | ff, 1.98 V, 125 C | extracted columns in the macro | CI run, macro bench |
 | screen_tt_healthy, whole macro (0 cells) | 0 cells | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
 | screen_tt_defect, whole macro (at least 1) | 1 (Q side 1, QB side 1) | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
-| sense_margin_read0 / read1, mean - 3 sigma (20 mV) | 361 mV / 371 mV; split at SAE 0.92 to 1.37 V / 0.95 to 1.38 V over the samples, and the read fails at a split of -809 to 302 mV / -855 to 566 mV (45 mV or less across SAT and SAC) | ss, 40 samples | extracted column, schematic control and replica | CI run, sense bench (failing split searched in the real read timing, doc/notes/sense-margin-at-latch.md) |
+| sense_margin_read0 / read1, mean - 3 sigma (20 mV) | 519 mV / 176 mV; split at SAE 0.95 to 1.39 V / 0.98 to 1.31 V over the samples, and the read fails at a split of -337 to 506 mV / -993 to 455 mV (44 mV or less across SAT and SAC) | ss, 40 samples | extracted column, schematic control and replica | CI run, sense bench (failing split searched in the real read timing, doc/notes/sense-margin-at-latch.md) |
 | read_snm, mean - 3 sigma (80 mV) | 296 mV at sf (worst) | 1.62 V, 125 C, 40 samples each | schematic bitcell | CI run, snm bench |
-| step_size (8 % of VDD) | 5.91 % at fs; first step 5.32 % at ss | all five | extracted column | CI run, steps bench |
-| step_monotonic (at least 0) | 2.85 % at ff | all five | extracted column | CI run, steps bench |
+| step_size (8 % of VDD) | 5.92 % at fs; first step 5.67 % at ss | all five | extracted column | CI run, steps bench |
+| step_monotonic (at least 0) | 2.82 % at ff | all five | extracted column | CI run, steps bench |
 | step_top (at least 90 %) | 99.61 % at ss | all five | extracted column | CI run, steps bench |
-| step_bottom (at most 30 %) | 4.45 % at ff (about -9 mV at ss and fs) | all five | extracted column | CI run, steps bench |
+| step_bottom (at most 30 %) | 4.45 % at ff (-8 and -9 mV at ss and fs) | all five | extracted column | CI run, steps bench |
 | one_pulse_slow_clock (exactly 1, project row) | 1 pulse | all five | extracted column | CI run, steps bench |
 | screen_healthy, 40 samples (0 cells) | 0 of 400 samples flip; at the code, the nominal stepped bitline sits at least 58 mV from every corner's window edges (window sweep) | 25 C, 1.62 and 1.98 V | extracted column | CI run, screen bench |
 | screen_defect, 500 kohm open (at least 1) | flips at every corner and both supplies | 25 C, 1.62 and 1.98 V | schematic columns with the extraction's wiring | CI run, defect bench |
 | screen_defect_q_side, screen_defect_qb_side (at least 1, project rows) | both sides flip at every corner and both supplies | 25 C, 1.62 and 1.98 V | schematic columns with the extraction's wiring | CI run, defect bench |
 | screen_defect_200k (stretch) | flips at every corner and both supplies | 25 C, 1.62 and 1.98 V | schematic columns with the extraction's wiring | CI run, defect bench |
-| model_agreement: column model against the transistors, bitline level after each code 0 to 63 (50 mV) | 27.18 mV tt, 26.12 mV ss, 28.45 mV ff, 20.69 mV sf, 28.47 mV fs | all five | model against the extracted column | CI run, model bench |
+| model_agreement: column model against the transistors, bitline level after each code 0 to 63 (50 mV) | 27.22 mV tt, 26.13 mV ss, 25.93 mV ff, 20.80 mV sf, 28.50 mV fs | all five | model against the extracted column | CI run, model bench |
 | logic_bench: the sequencer's self-checking bench around the model (0 checks) | 0 checks failed | tt | model, with parameters from block simulations of the extracted column | CI run, logic bench |
 | logic_reset: sequencer outputs unknown after reset (0 outputs) | 0 outputs | tt | RTL in Icarus | CI run, logic bench |
 | logic_reset_idle: output bits away from idle after a reset, also in the middle of a screen (0, project row) | 0 outputs | tt | RTL in Icarus | CI run, logic bench |
@@ -69,7 +69,7 @@ windows`, which is not part of CI.
 | power_up: after a 1 us supply ramp and two idle cycles, a write and reads of an unwritten and of the written word (0, project row) | 0 bits | ss and ff | one extracted column behind the schematic control, row decoder and replica column | CI run, powerup bench |
 | read_after_test: whole-macro screening pass, reads of a neighbour straight after the pulses and after the stress (0, project row) | 0 bits | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
 | recover_reads: one column read straight after 12 pulses and after two stresses, with inputs at the falling edge, 4 ns and 0.5 ns before the edge, and the reads after them (0, project row) | 0 bits | ss and ff | one extracted column behind the schematic control, row decoder and replica column | CI run, recover bench |
-| access_after_test: CLK to DOUT in a read straight after a test cycle, inputs at least the 4 ns recovery setup before the edge (4.0 ns, project row) | 2.32 ns ss, 1.23 ns ff; with inputs 0.5 ns before the edge 4.77 ns ss, 1.90 ns ff (not held to the row) | ss and ff | one extracted column behind the schematic control, row decoder and replica column | CI run, recover bench |
+| access_after_test: CLK to DOUT in a read straight after a test cycle, inputs at least the 4 ns recovery setup before the edge (4.0 ns, project row) | 2.29 ns ss, 1.22 ns ff; with inputs 0.5 ns before the edge 4.72 ns ss, 1.90 ns ff (not held to the row) | ss and ff | one extracted column behind the schematic control, row decoder and replica column | CI run, recover bench |
 
 The read path was shortened and tidied after a review of the built macro:
 
@@ -99,12 +99,12 @@ carry the wiring that the extraction gives a bitline and a MIM plate (benches/co
 
 The sense enable comes from the replica column (doc/notes/replica-sense-timing.md). The bitline
 of 16 rows is light, and the cell takes it down at about 4 V/ns at ss, so by SAE the split is
-0.86 to 1.41 V at ss over 40 samples, far above the architecture's 120 mV budget, and a read
-still swings the low bitline most of the way to ground although the row closes at SAE.
+0.95 to 1.39 V at ss over 40 samples (CI run), far above the architecture's 120 mV budget, and
+a read still swings the low bitline most of the way to ground although the row closes at SAE.
 
 The supply current is taken on ascending words, so that every read changes all 16 DOUT. At tt
-the macro draws 188.8 uA there (array 70.9, periphery 54.0, control 63.9 uA; `signoff sim` of
-the macro bench at tt, extracted columns). The precharge line PCH_B carries only the precharge
+the macro draws 188.8 uA there (array 70.9, periphery 54.0, control 63.9 uA; CI run, macro
+bench, extracted columns). The precharge line PCH_B carries only the precharge
 devices and its own line in each slice, the sense amplifiers' reset SAR_B is released in reads
 only, and the data registers are clocked in writes only (doc/notes/supply-current-ascending.md).
 The 150 uA aim would need SAE much earlier in the read, which the replica's trip and its chain
@@ -262,34 +262,39 @@ of its rows, one ngspice thread a run. Time points are for one run at tt.
 
 | Bench | What it holds | Runs in CI | Time points at tt | Wall time of one run in CI | Summed wall time in CI | Peak memory of one run |
 |---|---|---|---|---|---|---|
-| column | the extracted column alone: 1 and 0 written beside opposite neighbours and read back | 5 | 738 | about 1 s | under 1 min | 0.16 GB |
-| macro | whole macro, march at 50 MHz (second phase: ascending reads, each with a write of the inverse), then a stopped clock | 5 | 11,683 | 41 to 51 min | 231 min | 2.87 GB (tt) |
-| wlpt | whole macro, one screening pass with planted opens, and reads of a neighbour straight after the pulses and after the stress | 1 | 11,374 | 36 min | 36 min | 2.81 GB |
-| powerup | one extracted column behind the control, row decoder and replica column, the other columns as loads: a 1 us supply ramp, two idle cycles, a write and two reads | 2 | 1,440 (ss) | 49 to 74 s | about 2 min | 0.96 GB |
-| recover | the same column and control: reads straight after 12 pulses and after two stresses, with the inputs at three setups | 2 | 7,188 (ss) | 345 to 377 s | 12 min | 1.03 GB |
-| sense | one column read at the control block's timing with the replica column, the split across SAT and SAC at SAE, the lowest bitline in the two reads, and the bitline split at which each read fails | 40 | 485 read, up to 3,893 search (ss) | 56 to 98 s | 46 min | 0.58 GB |
+| column | the extracted column alone: 1 and 0 written beside opposite neighbours and read back | 5 | 757 | about 1 s | under 1 min | 0.16 GB |
+| macro | whole macro, march at 50 MHz (second phase: ascending reads, each with a write of the inverse), then a stopped clock | 5 | 12,039 | 39 to 45 min | 209 min | 2.87 GB (tt) |
+| wlpt | whole macro, one screening pass with planted opens, and reads of a neighbour straight after the pulses and after the stress | 1 | 11,715 | 31 min | 31 min | 2.81 GB |
+| powerup | one extracted column behind the control, row decoder and replica column, the other columns as loads: a 1 us supply ramp, two idle cycles, a write and two reads | 2 | 1,448 (ss) | 49 to 65 s | about 2 min | 0.96 GB |
+| recover | the same column and control: reads straight after 12 pulses and after two stresses, with the inputs at three setups | 2 | 7,263 (ss) | 277 to 314 s | 10 min | 1.03 GB |
+| sense | one column read at the control block's timing with the replica column, the split across SAT and SAC at SAE, the lowest bitline in the two reads, and the bitline split at which each read fails | 40 | 489 to 491 read, up to 3,927 search (ss) | 48 to 76 s | 38 min | 0.58 GB |
 | snm | read butterfly of the bitcell | 200 | 1,441 (DC) | 1 s | 2 min | 0.10 GB |
-| steps | two columns (both reference polarities), 63 pulses, then one 10 MHz cycle, and a second timer for the replica's flip level | 5 | 12,647 | 80 to 95 s | 7 min | 0.36 GB |
-| screen | one column, healthy cell, both backgrounds, stress from the stress path | 400 | 5,698 (ff, 1.62 V, one sample) | 20 to 34 s | 166 min | 0.24 GB |
-| defect | four columns with 500 k and 200 k opens on each side | 10 | 5,672 (ff, 1.62 V) | 47 to 71 s | 9 min | 0.56 GB |
-| model (command) | block simulations for the column model, the steps deck on the transistors, the model in Icarus | 5 | 12,647 in its steps run | 97 to 117 s | 9 min | 0.41 GB |
-| logic (command) | block simulations at tt, the sequencer around the model macro, the reset test, in Icarus | 1 | | 26 s | under 1 min | 0.41 GB |
-| flow (command) | the sequencer through Yosys and the stock OpenROAD flow, then timing at two corners and the reset test on the final netlist | 1 | | 137 s | 2 min | 0.60 GB |
+| steps | two columns (both reference polarities), 63 pulses, then one 10 MHz cycle, and a second timer for the replica's flip level | 5 | 12,647 | 67 to 74 s | 6 min | 0.36 GB |
+| screen | one column, healthy cell, both backgrounds, stress from the stress path | 400 | 5,709 (ff, 1.62 V, one sample) | 18 to 35 s | 145 min | 0.24 GB |
+| defect | four columns with 500 k and 200 k opens on each side | 10 | 5,742 (ff, 1.62 V) | 43 to 57 s | 8 min | 0.56 GB |
+| model (command) | block simulations for the column model, the steps deck on the transistors, the model in Icarus | 5 | 12,647 in its steps run | 83 to 90 s | 7 min | 0.41 GB |
+| logic (command) | block simulations at tt, the sequencer around the model macro, the reset test, in Icarus | 1 | | 25 s | under 1 min | 0.41 GB |
+| flow (command) | the sequencer through Yosys and the stock OpenROAD flow, then timing at two corners and the reset test on the final netlist | 1 | | 97 s | 2 min | 0.60 GB |
 
 The times are from the CI run, where at most five fenmark runs shared the 8 cores (and the
-column configuration two more), so they are an upper bound on the CPU of a run. Peak memory is
-the resident set of one run at the bench's first corner with mismatch off, measured with
-/usr/bin/time around `signoff sim` (wlpt at tt and recover at ss on the circuits of 883e031,
-macro at tt and sense at ss with mismatch on the read path as built, with two buf_16 on PCH_B).
-Each whole-macro run holds about 2.8 GB, so `make check` lets at most five fenmark runs start
-together (`signoff run -j 5`, fewer on a smaller machine): the machine's used memory, sampled
-every 20 s with `free`, was at most 14.5 GB during the CI run. The whole of `make check` took
-117 minutes on 8 cores on a clean clone with an empty HOME, and 531 core-minutes of user time:
-the five macro runs took the first 51 minutes, and wlpt, the sense samples and the 400 screen
-runs the next 57. That leaves 3 minutes of CI's 120, and it is far over the aim of 30 minutes
-and 120 core-minutes, which a machine with two cores needs, so the item stays open in
-`signoff/pending` (doc/notes/ci-time.md). The sense bench's failing-split search doubled its
-cost (46 against 29 minutes summed).
+column configuration two more, for its first 35 s), so they are an upper bound on the CPU of a
+run. Peak memory is the resident set of one run at the bench's first corner with mismatch off,
+measured with /usr/bin/time around `signoff sim` (wlpt at tt and recover at ss on the circuits
+of 883e031, macro at tt and sense at ss with mismatch on the read path as built, with two buf_16
+on PCH_B). Each whole-macro run holds about 2.8 GB, so `make check` lets at most five fenmark
+runs start together (`signoff run -j 5`, fewer on a smaller machine). glibc's malloc asks for
+transparent huge pages there (the Makefile sets GLIBC_TUNABLES); with them the macro runs took
+39 to 45 minutes each in CI, against 70 to 85 in the run on 6725c5b without them, on the same
+circuits (doc/notes/ci-time.md). The machine's used memory,
+sampled every 20 s with `free`, stood at 14.4 to 14.5 GB while the macro runs ran; one sample
+40 s in read 17.3 GB, with 3.2 GB in use from before the run began, and 1 s samples over the
+first 150 s of a second clean-clone start found at most 14.6 GB. The whole of `make check` took
+102 minutes on 8 cores on a clean clone with an empty HOME, and about 473 core-minutes of user
+and system time (the machine's CPU counters over the run): the five macro runs took the first
+45 minutes, wlpt minutes 39 to 69, the sense samples, steps and the 400 screen runs ended at 86
+minutes and recover at 94, and the planted faults took the last 6.5 minutes. That leaves 18
+minutes of CI's 120, and it is far over the aim of 30 minutes and 120 core-minutes, which a
+machine with two cores needs, so the item stays open in `signoff/pending`.
 
 The macro and wlpt decks size their steps by the error (trtol=1 and 0.6) rather than by a short
 maximum step. At the default trtol the solver flipped a resolving sense latch at ss and stepped

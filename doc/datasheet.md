@@ -82,7 +82,7 @@ than 1 ns, a CLK edge during the ramp and fewer than two idle cycles have not be
 | Corner | Setup (ns) | Hold (ns) | CLK to DOUT (ns) | Cycle shown (ns) |
 |---|---|---|---|---|
 | tt | 0.16 (WE into the data clock gate) | 0.10 (DIN0) | 1.43 | 20 |
-| ss | 0.24 (WE into the data clock gate) | 0.13 (DIN0) | 2.29 | 20 |
+| ss | 0.24 (WE into the data clock gate) | 0.13 (DIN0) | 2.26 | 20 |
 | ff | 0.12 (WE into the data clock gate) | 0.09 (DIN0) | 1.21 | 20 |
 | sf | 0.17 (WE into the data clock gate) | 0.10 (DIN0) | 1.73 | 20 |
 | fs | 0.21 (WE into the data clock gate) | 0.14 (DIN0) | 1.74 | 20 |
@@ -111,9 +111,9 @@ than 1 ns, a CLK edge during the ramp and fewer than two idle cycles have not be
 
   | Inputs of the read | ss | ff |
   |---|---|---|
-  | at least 4 ns before the edge (recovery setup) | 2.32 ns | 1.23 ns |
-  | 0.5 ns before the edge | 4.77 ns | 1.90 ns |
-  | a read after a read, for comparison | 2.31 ns | 1.23 ns |
+  | at least 4 ns before the edge (recovery setup) | 2.29 ns | 1.22 ns |
+  | 0.5 ns before the edge | 4.72 ns | 1.90 ns |
+  | a read after a read, for comparison | 2.29 ns | 1.22 ns |
 
 - The macro is verified at a 20 ns cycle (50 MHz) with a 50 % duty cycle and inputs changing in
   the middle of the cycle (macro bench, every corner). The sense bench reads two words back to
@@ -132,7 +132,7 @@ the slow nfet with the fast pfet.
 
 | Figure | Value | Condition | Run |
 |---|---|---|---|
-| Average current, reads of ascending words alternating with writes of the inverse of the checkerboard at 50 MHz, every read changing all 16 DOUT | 188.8 uA | tt, test load off | `signoff sim` of the macro bench at tt, extracted columns |
+| Average current, reads of ascending words alternating with writes of the inverse of the checkerboard at 50 MHz, every read changing all 16 DOUT | 188.8 uA | tt, test load off | CI run, macro bench, extracted columns |
 | Standby, clock stopped | 0.37 uA | ff, 1.98 V, 125 C | CI run, macro bench, extracted columns |
 
 The specification's limits are 200 uA at typical and 10 uA. Of the 188.8 uA, the array draws
@@ -288,7 +288,7 @@ RWL driver and pulse timer are not drawn yet, so the macro has no outline.
 ## Verification status
 
 Every row of the specification and of the project, with its figure and the run that made it.
-"CI run" is one `.ci/run` on a clean clone of commit 45f7aef with an empty HOME: signoff ended
+"CI run" is one `.ci/run` on a clean clone of commit 6e6c24a with an empty HOME: signoff ended
 SIGNOFF PASS on the drawn column's configuration, and on the macro's every row was met (SIGNOFF
 OPEN, for the listed miss of the planted faults).
 
@@ -297,24 +297,24 @@ OPEN, for the listed miss of the planted faults).
 | column_write_read: the column alone writes and reads back 1 and 0 (0 bits) | 0 bits at every corner | all five | extracted column | CI run, column bench |
 | function_tt: checkerboard and inverse, whole macro (0 bits) | 0 bits | tt | extracted columns in the macro | CI run, macro bench |
 | pattern: the same at every corner (0 bits) | 0 bits at every corner | all five | extracted columns in the macro | CI run, macro bench |
-| access: CLK to DOUT within 10 % (4.0 ns) | 1.43 ns tt, 2.29 ns ss, 1.21 ns ff, 1.73 ns sf, 1.74 ns fs | all five | extracted columns in the macro | CI run, macro bench |
-| access_stretch (2.5 ns, stretch) | met at every corner, 2.29 ns at ss (worst) | all five | extracted columns in the macro | CI run, macro bench |
-| supply_current, 50 MHz read/write (200 uA) | 188.8 uA, reads of ascending words (every read changes all 16 DOUT) alternating with writes of the inverse | tt | extracted columns in the macro | `signoff sim` of the macro bench at tt on the repaired circuits |
+| access: CLK to DOUT within 10 % (4.0 ns) | 1.43 ns tt, 2.26 ns ss, 1.21 ns ff, 1.73 ns sf, 1.74 ns fs | all five | extracted columns in the macro | CI run, macro bench |
+| access_stretch (2.5 ns, stretch) | met at every corner, 2.26 ns at ss (worst) | all five | extracted columns in the macro | CI run, macro bench |
+| supply_current, 50 MHz read/write (200 uA) | 188.8 uA, reads of ascending words (every read changes all 16 DOUT) alternating with writes of the inverse | tt | extracted columns in the macro | CI run, macro bench |
 | standby, clock stopped (10 uA) | 0.37 uA | ff, 1.98 V, 125 C | extracted columns in the macro | CI run, macro bench |
 | screen_tt_healthy, whole macro (0 cells) | 0 cells | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
 | screen_tt_defect, whole macro (at least 1) | 1 (Q side 1, QB side 1) | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
-| sense_margin_read0 / read1, mean - 3 sigma (20 mV) | 361 mV / 371 mV; split at SAE 0.92 to 1.37 V / 0.95 to 1.38 V over the samples, and the read fails at a split of -809 to 302 mV / -855 to 566 mV (45 mV or less across SAT and SAC) | ss, 40 samples | extracted column, schematic control and replica | CI run, sense bench (failing split searched in the real read timing, doc/notes/sense-margin-at-latch.md) |
+| sense_margin_read0 / read1, mean - 3 sigma (20 mV) | 519 mV / 176 mV; split at SAE 0.95 to 1.39 V / 0.98 to 1.31 V over the samples, and the read fails at a split of -337 to 506 mV / -993 to 455 mV (44 mV or less across SAT and SAC) | ss, 40 samples | extracted column, schematic control and replica | CI run, sense bench (failing split searched in the real read timing, doc/notes/sense-margin-at-latch.md) |
 | read_snm, mean - 3 sigma (80 mV) | 296 mV at sf (worst) | 1.62 V, 125 C, 40 samples each | schematic bitcell | CI run, snm bench |
-| step_size (8 % of VDD) | 5.91 % at fs; first step 5.32 % at ss | all five | extracted column | CI run, steps bench |
-| step_monotonic (at least 0) | 2.85 % at ff | all five | extracted column | CI run, steps bench |
+| step_size (8 % of VDD) | 5.92 % at fs; first step 5.67 % at ss | all five | extracted column | CI run, steps bench |
+| step_monotonic (at least 0) | 2.82 % at ff | all five | extracted column | CI run, steps bench |
 | step_top (at least 90 %) | 99.61 % at ss | all five | extracted column | CI run, steps bench |
-| step_bottom (at most 30 %) | 4.45 % at ff (about -9 mV at ss and fs) | all five | extracted column | CI run, steps bench |
+| step_bottom (at most 30 %) | 4.45 % at ff (-8 and -9 mV at ss and fs) | all five | extracted column | CI run, steps bench |
 | one_pulse_slow_clock (exactly 1, project row) | 1 pulse | all five | extracted column | CI run, steps bench |
 | screen_healthy, 40 samples (0 cells) | 0 of 400 samples flip; at the code, the nominal stepped bitline sits at least 58 mV from every corner's window edges (window sweep) | 25 C, 1.62 and 1.98 V | extracted column | CI run, screen bench |
 | screen_defect, 500 kohm open (at least 1) | flips at every corner and both supplies | 25 C, 1.62 and 1.98 V | schematic columns with the extraction's wiring | CI run, defect bench |
 | screen_defect_q_side, screen_defect_qb_side (at least 1, project rows) | both sides flip at every corner and both supplies | 25 C, 1.62 and 1.98 V | schematic columns with the extraction's wiring | CI run, defect bench |
 | screen_defect_200k (stretch) | flips at every corner and both supplies | 25 C, 1.62 and 1.98 V | schematic columns with the extraction's wiring | CI run, defect bench |
-| model_agreement: column model against the transistors, bitline level after each code 0 to 63 (50 mV) | 27.18 mV tt, 26.12 mV ss, 28.45 mV ff, 20.69 mV sf, 28.47 mV fs | all five | model against the extracted column | CI run, model bench |
+| model_agreement: column model against the transistors, bitline level after each code 0 to 63 (50 mV) | 27.22 mV tt, 26.13 mV ss, 25.93 mV ff, 20.80 mV sf, 28.50 mV fs | all five | model against the extracted column | CI run, model bench |
 | logic_bench: the sequencer's self-checking bench around the model (0 checks) | 0 checks failed | tt | model, with parameters from block simulations of the extracted column | CI run, logic bench |
 | logic_reset: sequencer outputs unknown after reset (0 outputs) | 0 outputs | tt | RTL in Icarus | CI run, logic bench |
 | logic_reset_idle: output bits away from idle after a reset, also in the middle of a screen (0, project row) | 0 outputs | tt | RTL in Icarus | CI run, logic bench |
@@ -325,7 +325,7 @@ OPEN, for the listed miss of the planted faults).
 | power_up: after a 1 us supply ramp and two idle cycles, a write and reads of an unwritten and of the written word (0, project row) | 0 bits | ss and ff | one extracted column behind the schematic control, row decoder and replica column | CI run, powerup bench |
 | read_after_test: whole-macro screening pass, reads of a neighbour straight after the pulses and after the stress (0, project row) | 0 bits | tt, code 12 | extracted columns; the planted column schematic | CI run, wlpt bench |
 | recover_reads: one column read straight after 12 pulses and after two stresses, with inputs at the falling edge, 4 ns and 0.5 ns before the edge, and the reads after them (0, project row) | 0 bits | ss and ff | one extracted column behind the schematic control, row decoder and replica column | CI run, recover bench |
-| access_after_test: CLK to DOUT in a read straight after a test cycle, inputs at least the 4 ns recovery setup before the edge (4.0 ns, project row) | 2.32 ns ss, 1.23 ns ff; with inputs 0.5 ns before the edge 4.77 ns ss, 1.90 ns ff (not held to the row) | ss and ff | one extracted column behind the schematic control, row decoder and replica column | CI run, recover bench |
+| access_after_test: CLK to DOUT in a read straight after a test cycle, inputs at least the 4 ns recovery setup before the edge (4.0 ns, project row) | 2.29 ns ss, 1.22 ns ff; with inputs 0.5 ns before the edge 4.72 ns ss, 1.90 ns ff (not held to the row) | ss and ff | one extracted column behind the schematic control, row decoder and replica column | CI run, recover bench |
 
 The planted faults `mim_switch_nmos` (caught by the model bench), `pulse_counter_short` and
 `phase_not_reset` (logic bench) and `mim_plate_contact` (LVS of the drawn column) are caught in
@@ -335,8 +335,8 @@ Not met or not built:
 - The planted fault `pulldown_at_access_width` (both pull-downs at the access device's width) is
   not caught: read SNM, mean - 3 sigma, stays at 155 mV at sf with it (snm bench, 40 samples,
   schematic). It is kept as a listed miss.
-- CI takes 117 minutes on 8 cores and 531 core-minutes, against an aim of 30 minutes and 120
-  core-minutes.
+- CI takes 102 minutes on 8 cores and about 473 core-minutes, against an aim of 30 minutes and
+  120 core-minutes.
 - The supply current's aim of 150 uA at tt is not reached (188.8 uA on ascending words, against
   the specification's 200 uA).
 - Only the column slice is drawn. The control block, row decoder, replica column, output latches,

@@ -82,3 +82,43 @@ minutes each, wlpt 36 minutes, the 40 sense samples 46 minutes summed (29 before
 the 400 screen runs 166 minutes summed on five cores, and the planted faults 8.5 minutes. The
 machine's used memory was at most 14.5 GB at any 20 s sample. This leaves only 3 minutes of
 CI's 120, so the next change that adds simulation must take time out elsewhere first.
+
+The clean-clone run on commit 6725c5b (the supply-current repair) did not finish within CI's 120
+minutes. On this machine the five macro runs took 70 to 85 minutes each, against 41 to 51 on
+45f7aef, with 2 % more time points; wlpt began at 69 minutes and ended at 130, and the screen
+runs were still going at 146 minutes. The first 200 ns of the macro deck at tt alone took 327 s
+(`rusage all`: 1,464 accepted and 472 rejected time points, 8,811 iterations; load 162 s,
+factoring 98 s, solving 37 s; 19,855 equations). Beside four other runs the same window took
+374 s.
+
+6. KLU in place of Sparse 1.3. On that window alone KLU took 199 s (factoring 21 s), and beside
+   six other runs 277 s. Over the whole march it did not keep the solution's path: at tt 13,883
+   time points against 12,039, at ss 13,802 against 12,496 (and 10,611 Newton iterations
+   against 8,811 in the first 200 ns), and each run took about an hour beside one to five other
+   runs. Access (1.4282 against 1.4270 ns at tt, 2.2642 against 2.2643 at ss) and errors (0)
+   held, and the supply current moved by 0.1 %.
+   On the steps deck at tt the bitline after the replica's flip moved from 31.77 to 30.97 % of
+   VDD, a figure that moves with the linear solver. On the screen deck (tt, 1.62 V, one sample)
+   it took 19.3 s against 22.6 s with the same iterations, time points and figures, and on the
+   sense deck (ss, one sample) 64 s against 75 s with margins within 0.05 mV. KLU was left out of
+   every deck: where it is safe it saves a few minutes of CI, and where it moves a figure each
+   deck would need its own check.
+7. Transparent huge pages. A macro run's 2.8 GB is mostly the kit's binned models, one copy for
+   each device instance, spread over 4 kB pages, so its loads miss the TLB. With
+   GLIBC_TUNABLES=glibc.malloc.hugetlb=1, glibc's malloc asks for huge pages (the kernel offers
+   them on request, `madvise`). The 200 ns window took 329 s against 374 s, each beside four
+   other runs, with the same iterations and time points. The Makefile exports the setting.
+
+The clean-clone run on commit 6e6c24a (the circuits of 6725c5b, with huge pages) took 102
+minutes on 8 cores and about 473 core-minutes of user and system time (the machine's CPU
+counters over the run), SIGNOFF PASS on the column and all 33 rows met on fenmark. Summed wall
+times: macro 209 minutes (5 runs, 39 to 45 minutes each, against 70 to 85 in the run on
+6725c5b), screen 145 (400 runs, 18 to 35 s), sense 38, wlpt 31, recover 10, defect 8, model 7,
+steps 6, snm 2, flow 2, powerup 2 and logic under 1, with 6.5 minutes of planted faults. The
+macro runs took the first 45 minutes, wlpt minutes 39 to 69; the screen runs ended at 86
+minutes and the two recover runs, which signoff starts last, at 94. The used memory stood at
+14.4 to 14.5 GB at the 20 s samples while the macro runs ran (one sample 40 s in read 17.3 GB,
+with 3.2 GB in use from before the run began); 1 s samples over the first 150 s of a second
+clean-clone start, while the five macro runs read their decks beside the column's runs, found
+at most 14.6 GB. This leaves 18 minutes of CI's 120. The aim of 30 minutes and 120
+core-minutes stays out of reach for the reasons above.

@@ -83,3 +83,11 @@ stay 12, 12 and 13, and the least margin to a window edge is 58 mV at 1.62 V (sf
 healthy cells' edge; 71 mV before), 92 mV at 1.80 V (85 before) and 105 mV at 1.98 V (96
 before). The margin in sigma of the review's finding B2 was not computed. The crossings of
 `make crossings` were not run on this change.
+
+The clean-clone CI run on 6e6c24a (these circuits, with malloc on huge pages) met all 33 rows:
+188.8 uA at tt, 0 wrong bits and access 1.43, 2.26, 1.21, 1.73 and 1.74 ns at tt, ss, ff, sf
+and fs. The sense margins at ss over 40 samples came out at 519.0 and 176.3 mV (mean - 3 sigma)
+against 361.3 and 371.3 mV in the CI run on 45f7aef: in reads of 1 the split at which the read
+fails now spreads over -993 to 455 mV (-855 to 566 mV before), while the split at SAE is 0.98
+to 1.31 V. The row's 20 mV still holds. The cause of the wider spread has not been traced; the
+sense amplifier's reset, now released in reads only, is the first place to look.
