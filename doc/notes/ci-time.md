@@ -83,10 +83,10 @@ the 400 screen runs 166 minutes summed on five cores, and the planted faults 8.5
 machine's used memory was at most 14.5 GB at any 20 s sample. This leaves only 3 minutes of
 CI's 120, so the next change that adds simulation must take time out elsewhere first.
 
-The clean-clone run on commit 6725c5b (the supply-current repair) did not finish within CI's 120
-minutes. On this machine the five macro runs took 70 to 85 minutes each, against 41 to 51 on
-45f7aef, with 2 % more time points; wlpt began at 69 minutes and ended at 130, and the screen
-runs were still going at 146 minutes. The first 200 ns of the macro deck at tt alone took 327 s
+The clean-clone run on commit 6725c5b (the supply-current repair) overran CI's 120 minutes. On
+this machine the five macro runs took 70 to 85 minutes each, against 41 to 51 on 45f7aef, with
+2 % more time points; wlpt began at 69 minutes and ended at 130, and the screen runs were still
+going at 146 minutes, when the run was stopped. The first 200 ns of the macro deck at tt alone took 327 s
 (`rusage all`: 1,464 accepted and 472 rejected time points, 8,811 iterations; load 162 s,
 factoring 98 s, solving 37 s; 19,855 equations). Beside four other runs the same window took
 374 s.
@@ -104,7 +104,8 @@ factoring 98 s, solving 37 s; 19,855 equations). Beside four other runs the same
    every deck: where it is safe it saves a few minutes of CI, and where it moves a figure each
    deck would need its own check.
 7. Transparent huge pages. A macro run's 2.8 GB is mostly the kit's binned models, one copy for
-   each device instance, spread over 4 kB pages, so its loads miss the TLB. With
+   each device instance (0.75 MB a kit nfet in a deck of 200 of them; the device's subcircuit
+   holds 48 binned models), spread over 4 kB pages, so its loads miss the TLB. With
    GLIBC_TUNABLES=glibc.malloc.hugetlb=1, glibc's malloc asks for huge pages (the kernel offers
    them on request, `madvise`). The 200 ns window took 329 s against 374 s, each beside four
    other runs, with the same iterations and time points. The Makefile exports the setting.
@@ -119,6 +120,6 @@ macro runs took the first 45 minutes, wlpt minutes 39 to 69; the screen runs end
 minutes and the two recover runs, which signoff starts last, at 94. The used memory stood at
 14.4 to 14.5 GB at the 20 s samples while the macro runs ran (one sample 40 s in read 17.3 GB,
 with 3.2 GB in use from before the run began); 1 s samples over the first 150 s of a second
-clean-clone start, while the five macro runs read their decks beside the column's runs, found
+clean-clone start (stopped there), while the five macro runs read their decks beside the column's runs, found
 at most 14.6 GB. This leaves 18 minutes of CI's 120. The aim of 30 minutes and 120
 core-minutes stays out of reach for the reasons above.
