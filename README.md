@@ -285,10 +285,10 @@ on PCH_B). Each whole-macro run holds about 2.8 GB, so `make check` lets at most
 runs start together (`signoff run -j 5`, fewer on a smaller machine). glibc's malloc asks for
 transparent huge pages there (the Makefile sets GLIBC_TUNABLES); with them the macro runs took
 39 to 45 minutes each in CI, against 70 to 85 in the run on 6725c5b without them, on the same
-circuits (doc/notes/ci-time.md). The machine's used memory,
-sampled every 20 s with `free`, stood at 14.4 to 14.5 GB while the macro runs ran; one sample
-40 s in read 17.3 GB, with 3.2 GB in use from before the run began, and 1 s samples over the
-first 150 s of a second clean-clone start found at most 14.6 GB. The whole of `make check` took
+circuits (doc/notes/ci-time.md). The machine's used memory, sampled every 20 s with `free`,
+stood at 14.4 to 14.5 GB while the macro runs ran; one sample 40 s in read 17.3 GB, with 3.2 GB
+in use from before the run began, and 1 s samples over the first 150 s of a second clean-clone
+start found at most 14.6 GB. The whole of `make check` took
 102 minutes on 8 cores on a clean clone with an empty HOME, and about 473 core-minutes of user
 and system time (the machine's CPU counters over the run): the five macro runs took the first
 45 minutes, wlpt minutes 39 to 69, the sense samples, steps and the 400 screen runs ended at 86
